@@ -1,0 +1,53 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK ?= sky130A
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG := signoff/zonetrim.toml
+
+LEAVES := $(basename $(notdir $(wildcard design/xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+RTL := design/rtl/cal_ctrl.sv design/rtl/cal_cosim.sv
+
+.PHONY: all netlists rtl sizing test pytest signoff pending clean
+
+all: netlists rtl
+	signoff sim $(CONFIG) top --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and parallel runs in one second can
+# fail, so leaves are netlisted one at a time with an in-memory undo buffer
+build/xschem/%.spice: design/xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(notdir $@) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+.NOTPARALLEL: $(NETLISTS)
+
+rtl: build/rtl/cal_cosim.vvp
+
+build/rtl/cal_cosim.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s cal_cosim $(RTL)
+
+sizing:
+	$(PYTHON) sizing/array.py
+	$(PYTHON) sizing/cml.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+test: netlists rtl pytest signoff pending
+
+clean:
+	rm -rf build
