@@ -27,11 +27,15 @@ build/xschem/%.spice: design/xschem/%.sch
 
 .NOTPARALLEL: $(NETLISTS)
 
-rtl: build/rtl/cal_cosim.vvp
+rtl: build/rtl/cal_cosim.vvp build/tb/hold_codes.vvp
 
 build/rtl/cal_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s cal_cosim $(RTL)
+
+build/tb/hold_codes.vvp: tb/hold_codes.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s hold_codes $<
 
 sizing:
 	$(PYTHON) sizing/array.py

@@ -1,0 +1,104 @@
+"""Running ngspice for the command benches, with the corner, models and cells that signoff gives."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["cml_latch", "cml_dff", "cml_datapath", "zonetrim_dac"]
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+                    r"no such command|Unable to open|Too (few|many) parameters|could not find a valid modelname|"
+                    r"unknown subckt|Unknown (model|subcircuit)", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        corner = cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                     os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]),
+                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+        return corner
+
+
+def includes(corner, levels=LEVELS):
+    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    for level in levels:
+        path = ROOT / "design" / "spice" / f"{level}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def cosim_model(corner, name="cal_logic", vvp="build/rtl/cal_cosim.vvp"):
+    """The d_cosim card. ngspice lowers the case of sim_args, so the file is linked into the run folder."""
+    source = ROOT / vvp
+    if not source.is_file():
+        raise BenchError(f"{source}: no such file (make rtl)")
+    link = corner.folder / Path(vvp).name.lower()
+    link.unlink(missing_ok=True)
+    link.symlink_to(source)
+    return f'.model {name} d_cosim simulation="ivlng" sim_args=["./{link.name}"]'
+
+
+def run(corner, deck_name, text, minutes):
+    """Run a deck in the corner's folder; returns the log. Any ngspice error or fallback raises."""
+    deck = corner.folder / f"{deck_name}.sp"
+    log = corner.folder / f"{deck_name}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck_name}: ngspice ran over {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
+    if done.returncode != 0 or found:
+        raise BenchError(f"{deck_name}: ngspice failed ({found[0] if found else f'exit code {done.returncode}'}); see {log}")
+    if "Transient op finished" in text:
+        print(f"note: {deck_name}: the operating point converged only through the transient fallback", file=sys.stderr)
+    return text
+
+
+def calrec(text):
+    """The calibration logic's records: searches, final codes and the done line."""
+    searches = [dict(re.findall(r"(\w+)=(\S+)", line)) for line in re.findall(r"(?m)^calrec attempt=.*$", text)]
+    finals = {int(cell): int(code) for cell, code in re.findall(r"(?m)^calrec final cell=(\d+) code=(-?\d+)", text)}
+    done = re.findall(r"(?m)^calrec done cal_ok=([01])", text)
+    return searches, finals, (int(done[-1]) if done else None)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(function):
+    try:
+        function(Corner.from_environment())
+    except Exception as error:  # any failure voids the run, with its reason on stderr
+        print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

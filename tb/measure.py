@@ -1,0 +1,283 @@
+"""Figures of zonetrim_dac from simulated waveforms, as the plan's Figures table defines them."""
+
+import math
+
+import numpy as np
+
+LSB_A = 62.5e-6
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _trace(time, value, name="trace"):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError(f"{name}: time and value differ in shape ({time.shape} against {value.shape})")
+    if time.size < 2:
+        raise MeasureError(f"{name}: fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError(f"{name}: holds a value that is not a finite number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    return time, value
+
+
+def _window(time, value, start, stop, name):
+    if not start < stop:
+        raise MeasureError(f"{name}: empty window {start:g} to {stop:g}")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"{name}: window {start:g} to {stop:g} lies outside the run {time[0]:g} to {time[-1]:g}")
+
+
+def mean_between(time, value, start, stop, name="mean"):
+    """Time-weighted mean of a piecewise-linear trace over [start, stop]."""
+    time, value = _trace(time, value, name)
+    _window(time, value, start, stop, name)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(points, time, value)
+    return float(np.trapezoid(levels, points) / (stop - start))
+
+
+def crossings(time, value, level, direction):
+    """Times at which a trace crosses level going up (+1) or down (-1), linearly interpolated."""
+    time, value = _trace(time, value, "crossing")
+    if direction not in (1, -1):
+        raise MeasureError("crossing: direction must be +1 or -1")
+    above = (value - level) * direction > 0
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    found = []
+    for index in starts:
+        v0, v1 = value[index] - level, value[index + 1] - level
+        share = 0.0 if v1 == v0 else -v0 / (v1 - v0)
+        found.append(time[index] + share * (time[index + 1] - time[index]))
+    return np.array(found)
+
+
+def first_crossing(time, value, level, direction, after):
+    times = crossings(time, value, level, direction)
+    times = times[times > after]
+    if times.size == 0:
+        raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:g} after {after:g}")
+    return float(times[0])
+
+
+# step response
+
+def settle_time(time, current, clock_crossing, hold_end, band=LSB_A, final_window=0.2e-9):
+    """Seconds from the clock crossing to the last time the current lies outside band of its final value.
+
+    The final value is the mean of the last final_window of the hold, which ends at hold_end.
+    """
+    time, current = _trace(time, current, "settle")
+    if band <= 0 or final_window <= 0:
+        raise MeasureError("settle: band and final window must be positive")
+    _window(time, current, clock_crossing, hold_end, "settle")
+    final = mean_between(time, current, hold_end - final_window, hold_end, "settle final value")
+    drift = np.interp([hold_end - final_window, hold_end], time, current)
+    if abs(drift[1] - drift[0]) > band:
+        raise MeasureError("settle: the current still moves by more than the band over the final window")
+    inside = (time >= clock_crossing) & (time <= hold_end)
+    span_time, span_current = time[inside], current[inside]
+    outside = np.nonzero(np.abs(span_current - final) > band)[0]
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last + 1 >= span_time.size:
+        raise MeasureError("settle: the current is still outside the band at the end of the hold")
+    # interpolate to where the error enters the band
+    e0 = abs(span_current[last] - final) - band
+    e1 = abs(span_current[last + 1] - final) - band
+    share = e0 / (e0 - e1) if e0 != e1 else 0.0
+    leave = span_time[last] + share * (span_time[last + 1] - span_time[last])
+    return float(leave - clock_crossing), final
+
+
+def worst(named):
+    """The largest of {name: value} and its name; every value must be a finite number."""
+    if not named:
+        raise MeasureError("worst: nothing to compare")
+    for name, value in named.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"worst: {name} has no finite value")
+    name = max(named, key=lambda key: named[key])
+    return named[name], name
+
+
+def time_constant(time, current, start, hold_end, final_window=0.2e-9):
+    """Output time constant from the slope of ln|error| between 50% and 5% of the step.
+
+    start is a time before the step begins, where the current still holds its old value.
+    """
+    time, current = _trace(time, current, "time constant")
+    _window(time, current, start, hold_end, "time constant")
+    final = mean_between(time, current, hold_end - final_window, hold_end)
+    initial = float(np.interp(start, time, current))
+    step = final - initial
+    if step == 0:
+        raise MeasureError("time constant: the current does not step")
+    inside = (time >= start) & (time <= hold_end)
+    error = (final - current[inside]) / step
+    span = time[inside]
+    half = np.nonzero(error <= 0.5)[0]
+    if half.size == 0:
+        raise MeasureError("time constant: the step never reaches half way")
+    begin = half[0]
+    low = np.nonzero(error[begin:] <= 0.05)[0]
+    if low.size == 0:
+        raise MeasureError("time constant: the step never reaches 95%")
+    end = begin + low[0]
+    t_half = span[begin - 1] + (0.5 - error[begin - 1]) / (error[begin] - error[begin - 1]) * (span[begin] - span[begin - 1]) if begin else span[0]
+    t_low = span[end - 1] + (0.05 - error[end - 1]) / (error[end] - error[end - 1]) * (span[end] - span[end - 1])
+    return float((t_low - t_half) / math.log(0.5 / 0.05))
+
+
+def edge_skew(time, first, second, level=0.0, after=0.0, direction=1):
+    """Seconds by which the crossing of second follows that of first (both differential)."""
+    one = first_crossing(time, first, level, direction, after)
+    two = first_crossing(time, second, level, direction, after)
+    return two - one
+
+
+def peak_deviation(time, value, start, stop, settle_window=0.2e-9):
+    """Largest excursion of a node over [start, stop] from its settled level at the end of the window."""
+    time, value = _trace(time, value, "glitch")
+    _window(time, value, start, stop, "glitch")
+    settled = mean_between(time, value, stop - settle_window, stop)
+    inside = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(value[inside] - settled)))
+
+
+# static linearity
+
+def _levels(levels, codes):
+    missing = [code for code in codes if code not in levels]
+    if missing:
+        raise MeasureError(f"no level for code {missing[0]}")
+    for code in codes:
+        if not math.isfinite(levels[code]):
+            raise MeasureError(f"the level of code {code} is not a finite number")
+
+
+def lsb_from_span(levels):
+    """Per-code step (I(63) - I(0)) / 63 of whatever current the levels hold."""
+    _levels(levels, (0, 63))
+    step = (levels[63] - levels[0]) / 63
+    if step == 0:
+        raise MeasureError("codes 0 and 63 give the same level")
+    return step
+
+
+def dnl_unary(levels):
+    """Largest |(I(8k) - I(8k - 1)) / LSB - 1| over k = 1..7, with its k."""
+    codes = [0, 63] + [code for k in range(1, 8) for code in (8 * k - 1, 8 * k)]
+    _levels(levels, codes)
+    lsb = lsb_from_span(levels)
+    steps = {k: (levels[8 * k] - levels[8 * k - 1]) / lsb - 1 for k in range(1, 8)}
+    k = max(steps, key=lambda key: abs(steps[key]))
+    return abs(steps[k]), k, steps
+
+
+def inl_endpoint(levels):
+    """Largest |I(c) - I(0) - c LSB| / LSB over the 64 codes, with its code."""
+    codes = list(range(64))
+    _levels(levels, codes)
+    lsb = lsb_from_span(levels)
+    errors = {code: (levels[code] - levels[0]) / lsb - code for code in codes}
+    code = max(errors, key=lambda key: abs(errors[key]))
+    return abs(errors[code]), code, errors
+
+
+# spectrum
+
+def test_vector(k=7, samples=64):
+    """code[n] = round(31.5 + 31.5 sin(2 pi k n / 64 + pi / 64))."""
+    return [int(math.floor(31.5 + 31.5 * math.sin(2 * math.pi * k * n / samples + math.pi / 64) + 0.5)) for n in range(samples)]
+
+
+def sfdr(time, current, end, period, cycles=64, points=32, tone=7):
+    """SFDR in dB of the current over the last cycles periods before end.
+
+    The trace is resampled to points a period, with no window. The fundamental is the bin of
+    the tone, and the spur is the largest other bin in (0, fs/2], so the sinc droop counts.
+    """
+    time, current = _trace(time, current, "sfdr")
+    if not 0 < tone < cycles / 2:
+        raise MeasureError(f"sfdr: tone {tone} is not below half of {cycles} samples")
+    start = end - cycles * period
+    _window(time, current, start, end, "sfdr")
+    grid = start + (np.arange(cycles * points) + 0.5) * period / points
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, current)))
+    bins = np.arange(1, cycles // 2 + 1)
+    fundamental = spectrum[tone]
+    spurs = spectrum[bins[bins != tone]]
+    largest = float(np.max(spurs))
+    if fundamental == 0:
+        raise MeasureError("sfdr: no tone in the trace")
+    if largest == 0:
+        return math.inf, None
+    spur_bin = int(bins[bins != tone][int(np.argmax(spurs))])
+    return float(20 * math.log10(fundamental / largest)), spur_bin
+
+
+# supply
+
+def code_dependence(time, current, start, stop, window=2e-9):
+    """Largest mean over consecutive windows against the mean over [start, stop], in percent."""
+    time, current = _trace(time, current, "supply")
+    _window(time, current, start, stop, "supply")
+    count = int(round((stop - start) / window))
+    if count < 2:
+        raise MeasureError("supply: fewer than two windows")
+    total = mean_between(time, current, start, start + count * window)
+    if total == 0:
+        raise MeasureError("supply: zero mean current")
+    means = [mean_between(time, current, start + n * window, start + (n + 1) * window) for n in range(count)]
+    return float(max(abs(mean - total) for mean in means) / abs(total) * 100)
+
+
+def held_movement(time, value, windows):
+    """Largest peak-to-peak of value inside any of the (start, stop) windows, with its index."""
+    time, value = _trace(time, value, "held movement")
+    if not windows:
+        raise MeasureError("held movement: no windows")
+    spans = []
+    for start, stop in windows:
+        _window(time, value, start, stop, "held movement")
+        inside = (time >= start) & (time <= stop)
+        edges = np.interp([start, stop], time, value)
+        points = np.concatenate((value[inside], edges))
+        spans.append(float(np.max(points) - np.min(points)))
+    index = int(np.argmax(spans))
+    return spans[index], index
+
+
+# noise
+
+def input_referred_sigma(frequency, density, gain):
+    """sqrt of the integral of density squared over frequency, divided by the DC gain.
+
+    density is the output noise in V/sqrt(Hz) at the latch input, so the integral is taken
+    over the band that the stage itself sets, and referred to its input by its DC gain.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 3:
+        raise MeasureError("noise: frequency and density must be equal columns of three or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("noise: a value is not a finite number")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] < 0:
+        raise MeasureError("noise: frequency must rise")
+    if np.any(density < 0):
+        raise MeasureError("noise: negative density")
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasureError(f"noise: gain {gain} is not a positive number")
+    # the sweep is logarithmic, so integrate in ln f to keep the low decades accurate
+    variance = np.trapezoid(density ** 2 * frequency, np.log(frequency)) if frequency[0] > 0 else np.trapezoid(density ** 2, frequency)
+    tail = density[-1] ** 2 * frequency[-1]
+    if tail > 0.01 * variance:
+        raise MeasureError("noise: the density has not fallen at the end of the sweep, so the band is not covered")
+    return float(math.sqrt(variance) / gain)

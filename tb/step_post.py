@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Settling, edge skew and common-source glitch of the full-scale steps of tb/step.sp."""
+
+import os
+import sys
+from pathlib import Path
+
+import bench
+import measure
+import waves
+
+UP_EDGE = 9e-9
+DOWN_EDGE = 15e-9
+HOLD = 6e-9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = waves.read_table(folder / "step_waves.txt")
+    time = table["time"]
+    differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")
+    clock = waves.column(table, "v(clk_p)") - waves.column(table, "v(clk_n)")
+
+    # the crossings of clk_p - clk_n that take 63 and then 0
+    up = measure.first_crossing(time, clock, 0.0, 1, UP_EDGE - 0.5e-9)
+    down = measure.first_crossing(time, clock, 0.0, 1, DOWN_EDGE - 0.5e-9)
+    rise, _ = measure.settle_time(time, differential, up, up + HOLD)
+    fall, _ = measure.settle_time(time, differential, down, down + HOLD)
+    settle, _ = measure.worst({"rise": rise, "fall": fall})
+    bench.emit("settle_rise_ns", rise * 1e9)
+    bench.emit("settle_fall_ns", fall * 1e9)
+    bench.emit("settle_ns", settle * 1e9)
+    tau = max(measure.time_constant(time, differential, up, up + HOLD), measure.time_constant(time, differential, down, down + HOLD))
+    bench.emit("tau_ns", tau * 1e9)
+
+    # switch-gate edges of U1 (line 0) against B1 (line 9)
+    unary = waves.column(table, "v(xdut.sw_p0)") - waves.column(table, "v(xdut.sw_n0)")
+    binary = waves.column(table, "v(xdut.sw_p9)") - waves.column(table, "v(xdut.sw_n9)")
+    skews = {"rise": abs(measure.edge_skew(time, unary, binary, 0.0, up - 0.2e-9, 1)),
+             "fall": abs(measure.edge_skew(time, unary, binary, 0.0, down - 0.2e-9, -1))}
+    skew, _ = measure.worst(skews)
+    bench.emit("edge_skew_ps", skew * 1e12)
+
+    # crossing level of the U1 pair and the glitch of its source node
+    p, n = waves.column(table, "v(xdut.sw_p0)"), waves.column(table, "v(xdut.sw_n0)")
+    cross = measure.first_crossing(time, p - n, 0.0, 1, up - 0.2e-9)
+    level = float(measure.mean_between(time, p, cross - 1e-13, cross + 1e-13))
+    bench.emit("crossing_below_vdd_mv", (vdd - level) * 1e3)
+    glitch = measure.peak_deviation(time, waves.column(table, "v(xdut.xarray.cs0)"), up - 0.2e-9, up + 2e-9)
+    bench.emit("cs_glitch_mv", glitch * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"step figures failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

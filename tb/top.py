@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Whole zonetrim_dac: reset, calibration with the sample clock running, a 64-code ramp, then the 7/64 fs tone."""
+
+import bench
+import measure
+import stimulus as stim
+import waves
+
+RELEASE = 30.05e-9
+RAMP_START = stim.FIRST_RISE + stim.PERIOD / 2 + 1449 * stim.PERIOD  # 2.9 us, on a falling edge
+RAMP_HOLD = 3
+TONE_WARMUP = 16
+TONE_SAMPLES = 64
+LATENCY = 0.1e-9
+MINUTES = 40
+
+
+def schedule():
+    """Codes from t = 0 on the launch edges: 0 and 63 in turn during calibration, the ramp, the tone."""
+    toggling = [63 * (n % 2) for n in range(int(round((RAMP_START - 2e-9) / stim.PERIOD)))]
+    ramp = [code for code in range(64) for _ in range(RAMP_HOLD)]
+    vector = measure.test_vector(7)
+    tone = [vector[n % 64] for n in range(TONE_WARMUP + TONE_SAMPLES)]
+    return toggling, ramp, tone
+
+
+def deck(corner, codes, stop):
+    return "\n".join([
+        f"* zonetrim_dac whole circuit at {corner.name}",
+        bench.includes(corner),
+        bench.cosim_model(corner),
+        ".options klu",
+        stim.supplies(),
+        stim.dut(),
+        stim.loads(),
+        stim.reference(),
+        stim.sample_clock(),
+        stim.cal_clock(stop),
+        stim.reset(RELEASE),
+        stim.data(codes, 2e-9),
+        ".save i(vammp) i(vammn) i(vdd) v(clk_p) v(clk_n) v(clk_cal) v(rst_n) v(done) v(cal_ok)",
+        f".tran 25p {stop:.6g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata top_waves.txt i(vammp) i(vammn) i(vdd) v(clk_p) v(clk_n) v(clk_cal) v(rst_n) v(done) v(cal_ok)",
+        ".endc",
+        ".end",
+    ])
+
+
+def figures(corner, table, log):
+    time = table["time"]
+    outp, outn = waves.column(table, "i(vammp)"), waves.column(table, "i(vammn)")
+    differential = outp - outn
+    supply = -waves.column(table, "i(vdd)")
+    clock = waves.column(table, "v(clk_p)") - waves.column(table, "v(clk_n)")
+    half = corner.vdd / 2
+
+    # calibration
+    released = measure.first_crossing(time, waves.column(table, "v(rst_n)"), half, 1, 0)
+    done = measure.first_crossing(time, waves.column(table, "v(done)"), half, 1, released)
+    bench.emit("done_us", (done - released) * 1e6)
+    searches, finals, cal_ok = bench.calrec(log)
+    if cal_ok is None or len(finals) != 7:
+        raise bench.BenchError("the logic printed no complete set of final codes")
+    bench.emit("cal_ok", cal_ok)
+    bench.emit("cal_ok_pin", float(waves.column(table, "v(cal_ok)")[-1] > half))
+    for cell in range(1, 8):
+        bench.emit(f"code_u{cell}", finals[cell])
+    bench.emit("restarts", max(int(record["attempt"]) for record in searches) - 1)
+    if done > RAMP_START - 20 * stim.PERIOD:
+        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the ramp at {RAMP_START * 1e6:.3f} us")
+
+    # output movement in each held calibration state, between the settled trim and the strobe
+    rises = measure.crossings(time, waves.column(table, "v(clk_cal)"), half, 1)
+    held = [(rise + 5e-9, rise + 9.5e-9) for rise in rises if released < rise and rise + 9.5e-9 < done]
+    movement, _ = measure.held_movement(time, differential, held)
+    bench.emit("predone_lsb", movement / (2 * measure.LSB_A))
+
+    # ramp
+    levels = {}
+    for code in range(64):
+        edge = stim.capture_edge(RAMP_START, code * RAMP_HOLD)
+        start = edge + (RAMP_HOLD - 1) * stim.PERIOD + LATENCY
+        levels[code] = measure.mean_between(time, differential, start, start + stim.PERIOD)
+    inl, _, _ = measure.inl_endpoint(levels)
+    bench.emit("inl_lsb", inl)
+    bench.emit("lsb_ua", (levels[63] - levels[0]) / 126 * 1e6)
+    dnl, worst_k, _ = measure.dnl_unary(levels)
+    bench.emit("dnl_unary_after_lsb", dnl)
+    bench.emit("dnl_unary_worst_k", worst_k)
+    ramp_begin = stim.capture_edge(RAMP_START, 0) + LATENCY
+    ramp_end = stim.capture_edge(RAMP_START, 64 * RAMP_HOLD) + LATENCY
+    bench.emit("idd_code_pct", measure.code_dependence(time, supply, ramp_begin, ramp_end))
+
+    # tone
+    tone_start = RAMP_START + 64 * RAMP_HOLD * stim.PERIOD
+    end = stim.capture_edge(tone_start, TONE_WARMUP + TONE_SAMPLES) + LATENCY
+    sfdr, spur = measure.sfdr(time, differential, end, stim.PERIOD, tone=7)
+    bench.emit("sfdr_db", sfdr)
+    bench.emit("sfdr_spur_bin", spur)
+    power = corner.vdd * measure.mean_between(time, supply, end - TONE_SAMPLES * stim.PERIOD, end)
+    bench.emit("power_mw", power * 1e3)
+
+
+def main(corner):
+    toggling, ramp, tone = schedule()
+    codes = toggling + ramp + tone
+    stop = stim.capture_edge(2e-9, len(codes)) + LATENCY + 0.5e-9
+    log = bench.run(corner, "top", deck(corner, codes, stop), MINUTES)
+    table = waves.read_table(corner.folder / "top_waves.txt")
+    figures(corner, table, log)
+
+
+if __name__ == "__main__":
+    bench.main(main)
