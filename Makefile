@@ -5,6 +5,8 @@ export PDK ?= sky130A
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/zonetrim.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
 
 LEAVES := $(basename $(notdir $(wildcard design/xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -45,13 +47,19 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists rtl
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-test: netlists rtl pytest signoff pending
+# every part runs, and the open items are printed, before the verdict
+test: netlists rtl
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build
