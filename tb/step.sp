@@ -49,7 +49,7 @@ xbuf_d4 data_src 0 0 vbench vbench d4 sky130_fd_sc_hd__buf_1
 xbuf_d5 data_src 0 0 vbench vbench d5 sky130_fd_sc_hd__buf_1
 
 .save i(vammp) i(vammn) v(clk_p) v(clk_n) v(xdut.sw_p0) v(xdut.sw_n0) v(xdut.sw_p9) v(xdut.sw_n9) v(xdut.xarray.cs0)
-.tran 2p 21.3n
+.tran 10p 21.3n
 
 .control
 set wr_singlescale

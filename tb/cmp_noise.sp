@@ -1,0 +1,72 @@
+* cal_cmp noise at its calibration bias, an estimate from .noise
+
+vsup vdd 0 {vdd}
+
+* inputs near vdd - 50 mV through a 50 ohm stand-in for each load
+vcm cm 0 {vdd - 0.05}
+vin cm_in cm dc 0 ac 1
+rinp cm_in inp 50
+rinn cm inn 50
+
+* dc 0 holds clk_cal low, so the latch evaluates what the preamp drives; the pulse serves the transient
+vclk clk_cal 0 dc 0 pulse({vdd} 0 2n 50p 50p 20n 40n)
+vbusy cal_busy 0 {vdd}
+
+ibias vdd vbn 50u
+xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdut inp inn clk_cal cal_busy cmp vbn vdd 0 cal_cmp
+
+* bench clamp on the latch outputs, open (1 Tohm) for the transient and 1 ohm to vdd for the
+* small-signal runs, which holds the latch where its strobe has just risen: tail on, input pair
+* saturated, outputs still precharged
+vhold hold 0 {vdd}
+rhold_p xdut.dp hold 1e12
+rhold_m xdut.dm hold 1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* integration time: strobe edge to the outputs' common mode 0.4 V below vdd, where the lvt pfets
+* of the latch start to conduct and regeneration takes over
+tran 5p 6n
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+let turn_on = supply - 0.4
+let common = (v(xdut.dp) + v(xdut.dm)) / 2
+meas tran strobe_at when v(xdut.strb)=$&half rise=1
+meas tran integrated_at when common=$&turn_on fall=1
+let integration = integrated_at - strobe_at
+
+alter rhold_p = 1
+alter rhold_m = 1
+op
+
+ac dec 20 1k 100g
+let preamp = mag(v(xdut.lp) - v(xdut.lm))
+let latch_gain = mag(v(xdut.dp) - v(xdut.dm)) / preamp
+meas ac preamp_gain find preamp at=1k
+meas ac preamp_f3 when preamp=0.7071*preamp_gain fall=1
+
+* preamp output noise at the latch input
+noise v(xdut.lp, xdut.lm) vin dec 20 1k 100g
+setplot noise1
+wrdata preamp_onoise.txt onoise_spectrum
+
+* latch noise: the input pair's share of the clamped output noise, referred to the latch input through
+* the same path, gives its density S; the pair integrates for the time T above before the latch
+* regenerates, which passes white noise over a band of 1 / (2 T), so sigma = sqrt(S / (2 T)).
+* the cross-coupled pairs act only once the signal has been amplified and are left out
+noise v(xdut.dp, xdut.dm) vin dec 20 1k 100g 1
+setplot noise3
+let pair = onoise.m.xdut.xmlip.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xmlim.msky130_fd_pr__nfet_01v8^2
+setplot ac1
+let latch_density = noise3.pair / latch_gain^2
+meas ac latch_density_100m find latch_density at=100e6
+let latch_sigma = sqrt(latch_density_100m / (2 * tran1.integration))
+let integration_ns = tran1.integration * 1e9
+echo "integration_ns = $&integration_ns"
+echo "latch_sigma_v = $&latch_sigma"
+.endc
+
+.end
