@@ -57,7 +57,7 @@ def deck(corner, logic, codes, name, clock_start):
         stim.reset(RELEASE),
         stim.data(codes, clock_start - stim.PERIOD / 2),
         ".save i(vammp) i(vammn) v(outp) v(outn) v(rst_n) v(done) v(cal_ok)",
-        f".tran 50p {stop:.6g}",
+        f".tran 50p {stop:.6g} 0 2n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

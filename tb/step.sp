@@ -13,6 +13,9 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 xdut vdd 0 d0 d1 d2 d3 d4 d5 clk_p clk_n clk_cal rst_n iref outp outn done cal_ok zonetrim_dac
+* the bias generator's operating point needs a start at ss_cold
+.nodeset v(xdut.vbn_cs)=1.1 v(xdut.vbn_trim)=1.1 v(xdut.vbn_cml)=0.9 v(xdut.vbn_cmp)=0.9
++ v(iref)=1.15 v(xdut.xbias.nbias)=0.85 v(xdut.xbias.pbias)=0.85 v(xdut.xbias.pcas)=0.65
 
 * loads: res_generic_po 20 um by 41.5 um is 100 ohm, mim 22.2 um square is 1 pF
 vammp vdd loadp 0
@@ -27,9 +30,10 @@ iiref vdd iref 100u
 riref vdd iref 1meg
 ciref vdd iref 0.2p
 
-* sample clock from 100 ohm sources, rising edges at 1 ns + k 2 ns
-vclk_p clk_p_src 0 pulse({vdd-0.4} {vdd} 1n 60p 60p 0.94n 2n)
-vclk_n clk_n_src 0 pulse({vdd} {vdd-0.4} 1n 60p 60p 0.94n 2n)
+* sample clock from 100 ohm sources, parked while the cells and their bias settle after enable,
+* then rising edges at 79 ns + k 2 ns
+vclk_p clk_p_src 0 pulse({vdd-0.4} {vdd} 79n 60p 60p 0.94n 2n)
+vclk_n clk_n_src 0 pulse({vdd} {vdd-0.4} 79n 60p 60p 0.94n 2n)
 rclk_p clk_p_src clk_p 100
 rclk_n clk_n_src clk_n 100
 
@@ -39,8 +43,8 @@ xbuf_rst rst_n_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 vclk_cal clk_cal_src 0 0
 xbuf_clk clk_cal_src 0 0 vbench vbench clk_cal sky130_fd_sc_hd__buf_1
 
-* data: 63 launched on the falling edge at 8 ns and taken at 9 ns, 0 launched at 14 ns and taken at 15 ns
-vdata data_src 0 pwl(0 0 8n 0 8.06n {vdd} 14n {vdd} 14.06n 0)
+* data: 63 launched on the falling edge at 86 ns and taken at 87 ns, 0 launched at 92 ns and taken at 93 ns
+vdata data_src 0 pwl(0 0 86n 0 86.06n {vdd} 92n {vdd} 92.06n 0)
 xbuf_d0 data_src 0 0 vbench vbench d0 sky130_fd_sc_hd__buf_1
 xbuf_d1 data_src 0 0 vbench vbench d1 sky130_fd_sc_hd__buf_1
 xbuf_d2 data_src 0 0 vbench vbench d2 sky130_fd_sc_hd__buf_1
@@ -49,7 +53,7 @@ xbuf_d4 data_src 0 0 vbench vbench d4 sky130_fd_sc_hd__buf_1
 xbuf_d5 data_src 0 0 vbench vbench d5 sky130_fd_sc_hd__buf_1
 
 .save i(vammp) i(vammn) v(clk_p) v(clk_n) v(xdut.sw_p0) v(xdut.sw_n0) v(xdut.sw_p9) v(xdut.sw_n9) v(xdut.xarray.cs0)
-.tran 10p 21.3n
+.tran 10p 99.3n 0 50p
 
 .control
 set wr_singlescale

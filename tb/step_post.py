@@ -9,8 +9,8 @@ import bench
 import measure
 import waves
 
-UP_EDGE = 9e-9
-DOWN_EDGE = 15e-9
+UP_EDGE = 87e-9
+DOWN_EDGE = 93e-9
 HOLD = 6e-9
 
 

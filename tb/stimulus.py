@@ -101,4 +101,9 @@ def capture_edge(start, n):
 
 
 def dut():
-    return "xdut vdd 0 d0 d1 d2 d3 d4 d5 clk_p clk_n clk_cal rst_n iref outp outn done cal_ok zonetrim_dac"
+    return "\n".join([
+        "xdut vdd 0 d0 d1 d2 d3 d4 d5 clk_p clk_n clk_cal rst_n iref outp outn done cal_ok zonetrim_dac",
+        "* the bias generator's operating point needs a start at ss_cold",
+        ".nodeset v(xdut.vbn_cs)=1.1 v(xdut.vbn_trim)=1.1 v(xdut.vbn_cml)=0.9 v(xdut.vbn_cmp)=0.9",
+        "+ v(iref)=1.15 v(xdut.xbias.nbias)=0.85 v(xdut.xbias.pbias)=0.85 v(xdut.xbias.pcas)=0.65",
+    ])

@@ -39,7 +39,7 @@ def deck(corner, codes, stop):
         stim.reset(RELEASE),
         stim.data(codes, 2e-9),
         ".save i(vammp) i(vammn) i(vdd) v(clk_p) v(clk_n) v(clk_cal) v(rst_n) v(done) v(cal_ok)",
-        f".tran 25p {stop:.6g}",
+        f".tran 25p {stop:.6g} 0 200p",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
