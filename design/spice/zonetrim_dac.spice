@@ -18,29 +18,30 @@ xdata d0 d1 d2 d3 d4 d5 clk_p clk_n cal_busy swap
 + sw_p5 sw_n5 sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9
 + swe_p swe_n vbn_cml vdd vss cml_datapath
 
-* wire: switch-gate lines, about 150 um of met2 each from the drivers into the array
-cw_sw_p0 sw_p0 vss 20f
-cw_sw_n0 sw_n0 vss 20f
-cw_sw_p1 sw_p1 vss 20f
-cw_sw_n1 sw_n1 vss 20f
-cw_sw_p2 sw_p2 vss 20f
-cw_sw_n2 sw_n2 vss 20f
-cw_sw_p3 sw_p3 vss 20f
-cw_sw_n3 sw_n3 vss 20f
-cw_sw_p4 sw_p4 vss 20f
-cw_sw_n4 sw_n4 vss 20f
-cw_sw_p5 sw_p5 vss 20f
-cw_sw_n5 sw_n5 vss 20f
-cw_sw_p6 sw_p6 vss 20f
-cw_sw_n6 sw_n6 vss 20f
-cw_sw_p7 sw_p7 vss 20f
-cw_sw_n7 sw_n7 vss 20f
-cw_sw_p8 sw_p8 vss 20f
-cw_sw_n8 sw_n8 vss 20f
-cw_sw_p9 sw_p9 vss 20f
-cw_sw_n9 sw_n9 vss 20f
-cw_swe_p swe_p vss 20f
-cw_swe_n swe_n vss 20f
+* wire: switch-gate lines, about 30 um of met2 each, because the switch pairs sit in one row beside the
+* drivers and the long runs are the source nodes inside the array
+cw_sw_p0 sw_p0 vss 5f
+cw_sw_n0 sw_n0 vss 5f
+cw_sw_p1 sw_p1 vss 5f
+cw_sw_n1 sw_n1 vss 5f
+cw_sw_p2 sw_p2 vss 5f
+cw_sw_n2 sw_n2 vss 5f
+cw_sw_p3 sw_p3 vss 5f
+cw_sw_n3 sw_n3 vss 5f
+cw_sw_p4 sw_p4 vss 5f
+cw_sw_n4 sw_n4 vss 5f
+cw_sw_p5 sw_p5 vss 5f
+cw_sw_n5 sw_n5 vss 5f
+cw_sw_p6 sw_p6 vss 5f
+cw_sw_n6 sw_n6 vss 5f
+cw_sw_p7 sw_p7 vss 5f
+cw_sw_n7 sw_n7 vss 5f
+cw_sw_p8 sw_p8 vss 5f
+cw_sw_n8 sw_n8 vss 5f
+cw_sw_p9 sw_p9 vss 5f
+cw_sw_n9 sw_n9 vss 5f
+cw_swe_p swe_p vss 5f
+cw_swe_n swe_n vss 5f
 
 * current cells
 xarray outp outn

@@ -1,0 +1,11 @@
+* cml_dff
+
+.subckt cml_dff d_p d_n clk_p clk_n q_p q_n vbn vdd vss
+* master is transparent while clk_p is low, so the clock enters it crossed
+xmaster d_p d_n clk_n clk_p mid_p mid_n vbn vdd vss cml_latch
+xslave mid_p mid_n clk_p clk_n q_p q_n vbn vdd vss cml_latch
+
+* master to slave, 10 um of met1 each
+Cwmid_p mid_p vss 1.5f
+Cwmid_n mid_n vss 1.5f
+.ends cml_dff

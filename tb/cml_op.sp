@@ -1,0 +1,108 @@
+cml_op: operating points of the unit mux and latch
+
+.include design/spice/cml_latch.spice
+
+* supplies and the vbn_cml fixture
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+Ibias vdd vbn 50u
+XMbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cmos stimuli of the drivers, four 10 ns phases
+* the mux passes a, b, a, b and the latch tracks, holds, tracks, holds while d moves
+Vsel_p sel_cp 0 PWL(0 {vdd} 9.9n {vdd} 10n 0 19.9n 0 20n {vdd} 29.9n {vdd} 30n 0)
+Vsel_n sel_cn 0 PWL(0 0 9.9n 0 10n {vdd} 19.9n {vdd} 20n 0 29.9n 0 30n {vdd})
+Va_p a_cp 0 PWL(0 {vdd} 19.9n {vdd} 20n 0)
+Va_n a_cn 0 PWL(0 0 19.9n 0 20n {vdd})
+Vd_p d_cp 0 PWL(0 {vdd} 14.9n {vdd} 15n 0 34.9n 0 35n {vdd})
+Vd_n d_cn 0 PWL(0 0 14.9n 0 15n {vdd} 34.9n {vdd} 35n 0)
+
+* unit buffers give every input the level it has in the data path
+xdrv_s sel_cp sel_cn s_p s_n vbn vdd vss cml_buf
+xdrv_a a_cp a_cn a_p a_n vbn vdd vss cml_buf
+xdrv_b a_cn a_cp b_p b_n vbn vdd vss cml_buf
+xdrv_d d_cp d_cn d_p d_n vbn vdd vss cml_buf
+
+* devices under test, each loaded by a unit buffer
+xmux a_p a_n b_p b_n s_p s_n mux_p mux_n vbn vdd vss cml_mux
+xlat d_p d_n s_p s_n lat_p lat_n vbn vdd vss cml_latch
+xload_mux mux_p mux_n load_mux_p load_mux_n vbn vdd vss cml_buf
+xload_lat lat_p lat_n load_lat_p load_lat_n vbn vdd vss cml_buf
+
+.control
+define max2(a, b) (a + b + abs(a - b)) / 2
+define min2(a, b) (a + b - abs(a - b)) / 2
+
+save v(mux_p) v(mux_n) v(lat_p) v(lat_n) v(xload_mux.tail)
+save v(xmux.tail) v(xmux.src_a) v(xmux.src_b)
+save @m.xmux.xma1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmux.xma2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xmux.xmb1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmux.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xmux.xms1.msky130_fd_pr__nfet_01v8[id] @m.xmux.xms2.msky130_fd_pr__nfet_01v8[id]
+save v(xlat.xmux.tail) v(xlat.xmux.src_a) v(xlat.xmux.src_b)
+save @m.xlat.xmux.xma1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xlat.xmux.xma2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xlat.xmux.xmb1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xlat.xmux.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xlat.xmux.xms1.msky130_fd_pr__nfet_01v8[id] @m.xlat.xmux.xms2.msky130_fd_pr__nfet_01v8[id]
+save @m.xmux.xmt.msky130_fd_pr__nfet_01v8[id] @m.xmux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xlat.xmux.xmt.msky130_fd_pr__nfet_01v8[id] @m.xlat.xmux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xload_mux.xmt.msky130_fd_pr__nfet_01v8[id] @m.xload_mux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+tran 20p 40n
+linearize
+
+* tail margins use the model's own vdsat at each point
+let tail_mux = @m.xmux.xmt.msky130_fd_pr__nfet_01v8[id]
+let margin_mux = v(xmux.tail) - @m.xmux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_lat = @m.xlat.xmux.xmt.msky130_fd_pr__nfet_01v8[id]
+let margin_lat = v(xlat.xmux.tail) - @m.xlat.xmux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_buf = @m.xload_mux.xmt.msky130_fd_pr__nfet_01v8[id]
+let margin_buf = v(xload_mux.tail) - @m.xload_mux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+
+* the smaller current of each stacked pair is its off device
+let share_mux = max2(max2(min2(abs(@m.xmux.xma1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xmux.xma2.msky130_fd_pr__nfet_01v8_lvt[id])), min2(abs(@m.xmux.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xmux.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]))), min2(abs(@m.xmux.xms1.msky130_fd_pr__nfet_01v8[id]), abs(@m.xmux.xms2.msky130_fd_pr__nfet_01v8[id]))) / tail_mux
+let select_mux = min2(v(xmux.src_a), v(xmux.src_b)) - v(xmux.tail)
+let share_lat = max2(max2(min2(abs(@m.xlat.xmux.xma1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xlat.xmux.xma2.msky130_fd_pr__nfet_01v8_lvt[id])), min2(abs(@m.xlat.xmux.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xlat.xmux.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]))), min2(abs(@m.xlat.xmux.xms1.msky130_fd_pr__nfet_01v8[id]), abs(@m.xlat.xmux.xms2.msky130_fd_pr__nfet_01v8[id]))) / tail_lat
+let select_lat = min2(v(xlat.xmux.src_a), v(xlat.xmux.src_b)) - v(xlat.xmux.tail)
+
+* settled end of each phase, at 20 ps a point
+compose mux_high values 1 0 0 1
+compose lat_high values 1 1 0 0
+let margin = 1
+let buf_margin = 1
+let share = 0
+let select = 1
+let swing = 1
+let tail = 1
+let errors = 0
+let k = 0
+while k < 4
+  let n = 475 + 500 * k
+  let margin = min2(margin, min2(margin_mux[n], margin_lat[n]))
+  let buf_margin = min2(buf_margin, margin_buf[n])
+  let share = max2(share, max2(share_mux[n], share_lat[n]))
+  let select = min2(select, min2(select_mux[n], select_lat[n]))
+  let tail = min2(tail, min2(tail_mux[n], tail_lat[n]))
+  let out_mux = (v(mux_p)[n] - v(mux_n)[n]) * (2 * mux_high[k] - 1)
+  let out_lat = (v(lat_p)[n] - v(lat_n)[n]) * (2 * lat_high[k] - 1)
+  let swing = min2(swing, min2(out_mux, out_lat))
+  if out_mux < 0.2
+    let errors = errors + 1
+  end
+  if out_lat < 0.2
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+
+let tail_margin_mv = 1000 * margin
+let buf_tail_margin_mv = 1000 * buf_margin
+let off_share_pct = 100 * share
+let select_vds_mv = 1000 * select
+let tail_ua = 1e6 * tail
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "off_share_pct = $&off_share_pct"
+echo "buf_tail_margin_mv = $&buf_tail_margin_mv"
+echo "select_vds_mv = $&select_vds_mv"
+echo "tail_ua = $&tail_ua"
+echo "swing_v = $&swing"
+echo "level_errors = $&errors"
+.endc
+.end
