@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard design/xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := design/rtl/cal_ctrl.sv design/rtl/cal_cosim.sv
 
-.PHONY: all netlists rtl sizing test pytest signoff pending clean
+.PHONY: all netlists rtl sizing crossing test pytest signoff pending clean
 
 all: netlists rtl
 	signoff sim $(CONFIG) top --corner tt
@@ -42,6 +42,10 @@ build/tb/hold_codes.vvp: tb/hold_codes.sv
 sizing:
 	$(PYTHON) sizing/array.py
 	$(PYTHON) sizing/cml.py
+
+# source-node glitch against the CML swing, recorded in doc/crossing_sweep.txt
+crossing:
+	$(PYTHON) sizing/crossing.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -61,3 +61,48 @@ Bias generator needs a nodeset at ss_cold
 At ss_cold the operating point of bias_gen fell back to gmin stepping without help. The
 benches give ``.nodeset`` values on the bias nodes so that the operating point converges
 directly.
+
+Select pairs steer without a level shift
+----------------------------------------
+
+The plan allows the high level of a clock or select pair to be shifted down so that the
+lower pair of a MUX stays out of triode. The unit MUX instead uses a standard-threshold select
+pair under lvt data pairs. Its threshold sits about 0.19 V above theirs at the same source
+voltage, so it steers fully with the select at full CML levels and keeps 105 mV to 145 mV of
+drain-source voltage. At W = 8 um the off device carried 0.8% of the tail at ff_hot, and
+W = 12 um brings that to 0.6% (``signoff sim signoff/zonetrim.toml cml_op --corner ff_hot``).
+
+Switch-gate edges of B1 trailed the unary ones
+----------------------------------------------
+
+With 150 um of wire on every switch-gate line, the single unit BUF that drives B1 saw about
+25 fF where each of the four unary BUFs saw about 10 fF, and the edges differed by 36 ps to
+52 ps against the 20 ps of the edge_skew row. Wire capacitance does not scale with the cell,
+so the driver counts of 4, 2, 1 and 1 only match the edges when the lines are short. The switch
+pairs are now placed in one row beside the drivers, so the gate lines are about 30 um long
+(5 fF) and the long runs are the source nodes inside the array. The skew is 9.5 ps at ss_cold
+and 85 C (``signoff sim signoff/zonetrim.toml step --corner ss_cold --at temp=85``).
+
+Unequal loads on the force MUX outputs
+--------------------------------------
+
+A unary force MUX drives four driver inputs and a binary one drives fewer, which gave B1 38 ps
+of extra delay and 24 ps of edge mismatch in the data path bench. Dummy unit BUFs on the B4,
+B2 and B1 force MUX outputs give every force MUX four buffer inputs. They cost 1.6 mA.
+
+Transient runs bound by the print step
+--------------------------------------
+
+ngspice takes the smaller of the print step and a fiftieth of the run as its largest time
+step, so the first cal deck with a 50 ps print step was forced to 58,000 time points and did
+not finish in 20 minutes. The whole-circuit decks now give the largest step explicitly
+(200 ps in top, 2 ns in cal), and the circuit's own edges set the step where it switches.
+
+Cells and their bias need time after enable
+-------------------------------------------
+
+In the first step deck the logic fixture enabled all seven unary cells at the start of the
+run, and the current was still 0.6 mA short of full scale 21 ns later because vbn_cs
+recovers slowly from the charge that the unit gates take. The step deck now parks the sample
+clock for 78 ns after enable before it applies the steps. In the whole circuit the cells are
+enabled at done, 280 ns before the ramp.

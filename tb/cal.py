@@ -13,7 +13,7 @@ CLOCK_START = 2.801e-6  # first rising edge of clk_p, well after done
 PRECAL_CLOCK_START = 0.101e-6
 HOLD = 3
 LATENCY = 0.1e-9
-MINUTES = 20
+MINUTES = 45
 NOISE_MINUTES = 5
 
 
@@ -55,7 +55,7 @@ def deck(corner, logic, codes, name, clock_start):
         stim.sample_clock(parked_until=clock_start),
         stim.cal_clock(stop),
         stim.reset(RELEASE),
-        stim.data(codes, clock_start - stim.PERIOD / 2),
+        stim.data([code for code in codes for _ in range(HOLD)], clock_start - stim.PERIOD / 2),
         ".save i(vammp) i(vammn) v(outp) v(outn) v(rst_n) v(done) v(cal_ok)",
         f".tran 50p {stop:.6g} 0 2n",
         ".control",

@@ -47,6 +47,9 @@ def main():
     cross = measure.first_crossing(time, p - n, 0.0, 1, up - 0.2e-9)
     level = float(measure.mean_between(time, p, cross - 1e-13, cross + 1e-13))
     bench.emit("crossing_below_vdd_mv", (vdd - level) * 1e3)
+    settled = up + 2e-9
+    swing = measure.mean_between(time, p - n, settled, settled + 0.5e-9)
+    bench.emit("sw_swing_mv", swing * 1e3)
     glitch = measure.peak_deviation(time, waves.column(table, "v(xdut.xarray.cs0)"), up - 0.2e-9, up + 2e-9)
     bench.emit("cs_glitch_mv", glitch * 1e3)
 
