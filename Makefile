@@ -42,6 +42,7 @@ build/tb/hold_codes.vvp: tb/hold_codes.sv
 sizing:
 	$(PYTHON) sizing/array.py
 	$(PYTHON) sizing/cml.py
+	$(PYTHON) sizing/cmp.py
 
 # source-node glitch against the CML swing, recorded in doc/crossing_sweep.txt
 crossing:

@@ -106,3 +106,14 @@ run, and the current was still 0.6 mA short of full scale 21 ns later because vb
 recovers slowly from the charge that the unit gates take. The step deck now parks the sample
 clock for 78 ns after enable before it applies the steps. In the whole circuit the cells are
 enabled at done, 280 ns before the ramp.
+
+Swing and crossing point
+------------------------
+
+The step bench was run with the load length of the unit cells scaled from 0.85 to 1.15
+(``make crossing``, recorded in ``doc/crossing_sweep.txt``, schematic at tt). The source-node
+glitch of U1 falls steadily with the swing, from 98 mV at 440 mV of swing to 79 mV at 375 mV,
+and the crossing of each switch pair stays near the middle of the swing. No minimum lies
+inside the range that the CML gates allow, so the swing is the smallest that still keeps
+0.35 V and full steering at ff_hot (0.352 V there, and 0.6% in the off device, from
+``signoff sim signoff/zonetrim.toml cml_op --corner ff_hot``), which is the load of scale 1.0.

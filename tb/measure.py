@@ -239,6 +239,21 @@ def code_dependence(time, current, start, stop, window=2e-9):
     return float(max(abs(mean - total) for mean in means) / abs(total) * 100)
 
 
+def steady_edges(states, hold=2):
+    """Indices of the edges at which the state equals that of the hold edges before it.
+
+    states[k] is the tuple of control levels just after edge k. An edge right after a change is
+    left out as well, so every window that is judged lies one full cycle past the last change.
+    """
+    if hold < 1:
+        raise MeasureError("steady edges: hold must be at least 1")
+    found = []
+    for index in range(hold, len(states)):
+        if all(tuple(states[index - back]) == tuple(states[index]) for back in range(1, hold + 1)):
+            found.append(index)
+    return found
+
+
 def held_movement(time, value, windows):
     """Largest peak-to-peak of value inside any of the (start, stop) windows, with its index."""
     time, value = _trace(time, value, "held movement")

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Whole zonetrim_dac: reset, calibration with the sample clock running, a 64-code ramp, then the 7/64 fs tone."""
 
+import numpy as np
+
 import bench
 import measure
 import stimulus as stim
@@ -12,7 +14,8 @@ RAMP_HOLD = 3
 TONE_WARMUP = 16
 TONE_SAMPLES = 64
 LATENCY = 0.1e-9
-MINUTES = 40
+CONTROL = ["en_u0", "en_u1", "en_u2", "en_u3", "en_u4", "en_u5", "en_u6", "en_x", "swap"]
+MINUTES = 150
 
 
 def schedule():
@@ -22,6 +25,9 @@ def schedule():
     vector = measure.test_vector(7)
     tone = [vector[n % 64] for n in range(TONE_WARMUP + TONE_SAMPLES)]
     return toggling, ramp, tone
+
+
+CONTROLS = " ".join(f"v(xdut.{name})" for name in CONTROL)
 
 
 def deck(corner, codes, stop):
@@ -38,13 +44,13 @@ def deck(corner, codes, stop):
         stim.cal_clock(stop),
         stim.reset(RELEASE),
         stim.data(codes, 2e-9),
-        ".save i(vammp) i(vammn) i(vdd) v(clk_p) v(clk_n) v(clk_cal) v(rst_n) v(done) v(cal_ok)",
+        ".save i(vammp) i(vammn) i(vdd) v(clk_p) v(clk_n) v(clk_cal) v(rst_n) v(done) v(cal_ok) " + CONTROLS,
         f".tran 25p {stop:.6g} 0 200p",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata top_waves.txt i(vammp) i(vammn) i(vdd) v(clk_p) v(clk_n) v(clk_cal) v(rst_n) v(done) v(cal_ok)",
+        "wrdata top_waves.txt i(vammp) i(vammn) i(vdd) v(clk_p) v(clk_n) v(clk_cal) v(rst_n) v(done) v(cal_ok) " + CONTROLS,
         ".endc",
         ".end",
     ])
@@ -73,11 +79,16 @@ def figures(corner, table, log):
     if done > RAMP_START - 20 * stim.PERIOD:
         raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the ramp at {RAMP_START * 1e6:.3f} us")
 
-    # output movement in each held calibration state, between the settled trim and the strobe
-    rises = measure.crossings(time, waves.column(table, "v(clk_cal)"), half, 1)
-    held = [(rise + 5e-9, rise + 9.5e-9) for rise in rises if released < rise and rise + 9.5e-9 < done]
+    # output movement in each held calibration state, between the settled trim and the strobe;
+    # a cycle in which a cell, E or the order changed is left out with the cycle after it, because
+    # the bias of the newly enabled sources still recovers there and no data code is involved
+    rises = [rise for rise in measure.crossings(time, waves.column(table, "v(clk_cal)"), half, 1) if released < rise and rise + 9.5e-9 < done]
+    levels = np.column_stack([waves.column(table, f"v(xdut.{name})") > half for name in CONTROL])
+    states = [tuple(levels[np.searchsorted(time, rise + 2e-9)]) for rise in rises]
+    held = [(rises[index] + 5e-9, rises[index] + 9.5e-9) for index in measure.steady_edges(states)]
     movement, _ = measure.held_movement(time, differential, held)
     bench.emit("predone_lsb", movement / (2 * measure.LSB_A))
+    bench.emit("predone_windows", len(held))
 
     # ramp
     levels = {}

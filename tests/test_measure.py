@@ -230,6 +230,14 @@ def test_held_movement_picks_the_worst_window_in_both_orders():
     assert measure.held_movement(time, value, [(20e-9, 30e-9), (0, 10e-9)]) == (pytest.approx(3.0), 0)
 
 
+def test_steady_edges_leave_out_a_change_and_the_edge_after():
+    states = [(0, 0)] * 4 + [(1, 0)] * 4 + [(1, 1)] * 3
+    assert measure.steady_edges(states) == [2, 3, 6, 7, 10]
+    assert measure.steady_edges(states, hold=1) == [1, 2, 3, 5, 6, 7, 9, 10]
+    with pytest.raises(MeasureError):
+        measure.steady_edges(states, hold=0)
+
+
 # noise conversion
 
 def single_pole(frequency, density0, pole):
