@@ -117,3 +117,16 @@ and the crossing of each switch pair stays near the middle of the swing. No mini
 inside the range that the CML gates allow, so the swing is the smallest that still keeps
 0.35 V and full steering at ff_hot (0.352 V there, and 0.6% in the off device, from
 ``signoff sim signoff/zonetrim.toml cml_op --corner ff_hot``), which is the load of scale 1.0.
+
+Calibration can add a trim step to a well-matched array
+-------------------------------------------------------
+
+With the unit sources at 0.44% sigma, the mismatch draws of the cal bench give a unary-step
+DNL of 0.017 LSB to 0.026 LSB before calibration and 0.02 LSB to 0.10 LSB after it
+(``signoff sim signoff/zonetrim.toml cal --corner ss_cold`` and ``--corner ff_hot``,
+schematic, two samples each). Each 4-bit search settles on the largest code at which the cell
+is not larger than the reference, so it rounds down, and the final code
+round((cA + cB) / 2) keeps that bias of half a step on average. The mismatch-free top run at tt
+ends with every cell at c = -1 for the same reason. The row is met with a wide margin, so the
+search is left as the plan gives it. A search that rounds to the nearest code would need a
+half-step offset in the reference during the search, which the plan does not have.
