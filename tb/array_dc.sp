@@ -13,13 +13,18 @@ xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vddb 0 bias_gen
 .nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 
-* array
-vmarray vdd vdda 0
+* gate switches and array
+vmgates vdd vddg 0
+xgates vdd vdd vdd vdd vdd vdd vdd en_x
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13
++ trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
++ vbn_cs vbn_trim gu0 gu1 gu2 gu3 gu4 gu5 gu6
++ gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
++ gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vddg 0 gate_switch
 xdut outp outn sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5 sw_n5
-+ sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n vdd vdd vdd vdd vdd
-+ vdd vdd en_x trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10
-+ trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22
-+ trim23 trim24 trim25 trim26 trim27 vbn_cs vbn_trim vdda 0 dac_array
++ sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n gu0 gu1 gu2 gu3 gu4 gu5 gu6
++ gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
++ gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vbn_cs 0 dac_array
 
 * loads, 100 ohm and 1 pF per side
 vmp vdd loadp 0
@@ -145,9 +150,9 @@ set dzero = "$&dnow"
 let offpct = i(vmp) / (i(vmp) + i(vmn)) * 100
 echo "sw_off_pct = $&offpct"
 let ibias = i(vmbias) * 1e6
-let iarray = i(vmarray) * 1e6
+let igates = i(vmgates) * 1e6
 echo "idd_bias_ua = $&ibias"
-echo "idd_array_ua = $&iarray"
+echo "idd_gates_ua = $&igates"
 echo "vbn_cs_v = $&v(vbn_cs)"
 echo "vbn_trim_v = $&v(vbn_trim)"
 echo "vbn_cml_v = $&v(vbn_cml)"
@@ -157,20 +162,20 @@ echo "replica_drain_v = $&v(xbias.rcs)"
 
 * saturation margins inside bias_gen
 let bm = vector(14)
-let bm[0] = @m.xbias.xmnin0.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnin0.msky130_fd_pr__nfet_01v8[vdsat]
-let bm[1] = @m.xbias.xmninc0.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmninc0.msky130_fd_pr__nfet_01v8[vdsat]
-let bm[2] = @m.xbias.xmno0.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmno0.msky130_fd_pr__nfet_01v8[vdsat]
-let bm[3] = @m.xbias.xmnoc0.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnoc0.msky130_fd_pr__nfet_01v8[vdsat]
-let bm[4] = @m.xbias.xmpr0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpr0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[5] = @m.xbias.xmprc0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmprc0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[6] = @m.xbias.xmpcs0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcs0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[7] = @m.xbias.xmpcsc0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcsc0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[8] = @m.xbias.xmptr0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmptr0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[9] = @m.xbias.xmptrc0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmptrc0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[10] = @m.xbias.xmpcml0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcml0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[11] = @m.xbias.xmpcmlc0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcmlc0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[12] = @m.xbias.xmpcmp0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcmp0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[13] = @m.xbias.xmpcmpc0.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcmpc0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[0] = @m.xbias.xmnin.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnin.msky130_fd_pr__nfet_01v8[vdsat]
+let bm[1] = @m.xbias.xmninc.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmninc.msky130_fd_pr__nfet_01v8[vdsat]
+let bm[2] = @m.xbias.xmno.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmno.msky130_fd_pr__nfet_01v8[vdsat]
+let bm[3] = @m.xbias.xmnoc.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnoc.msky130_fd_pr__nfet_01v8[vdsat]
+let bm[4] = @m.xbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[5] = @m.xbias.xmprc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmprc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[6] = @m.xbias.xmpcs.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcs.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[7] = @m.xbias.xmpcsc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcsc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[8] = @m.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[9] = @m.xbias.xmptrc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmptrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[10] = @m.xbias.xmpcml.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcml.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[11] = @m.xbias.xmpcmlc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcmlc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[12] = @m.xbias.xmpcmp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[13] = @m.xbias.xmpcmpc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let bmin = vecmin(bm) * 1e3
 echo "bias_margin_mv = $&bmin"
 let rswm = (@m.xbias.xmrsw.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbias.xmrsw.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3
@@ -367,8 +372,9 @@ end
 echo "b4_lsb = $cur7"
 echo "b2_lsb = $cur8"
 echo "b1_lsb = $cur9"
-let erel = ($cur10 - 1) * 100
-echo "e_vs_lsb_pct = $&erel"
+* E with the half trim unit of the reference, 1/16 LSB above one LSB
+let eexcess = $cur10 - 1
+echo "e_ref_excess_lsb = $&eexcess"
 .endc
 
 .end

@@ -13,13 +13,18 @@ xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vddb 0 bias_gen
 .nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 
-* array
-vmarray vdd vdda 0
+* gate switches and array
+vmgates vdd vddg 0
+xgates vdd vdd vdd vdd vdd vdd vdd en_x
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13
++ trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
++ vbn_cs vbn_trim gu0 gu1 gu2 gu3 gu4 gu5 gu6
++ gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
++ gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vddg 0 gate_switch
 xdut outp outn sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5 sw_n5
-+ sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n vdd vdd vdd vdd vdd
-+ vdd vdd en_x trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10
-+ trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22
-+ trim23 trim24 trim25 trim26 trim27 vbn_cs vbn_trim vdda 0 dac_array
++ sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n gu0 gu1 gu2 gu3 gu4 gu5 gu6
++ gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
++ gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vbn_cs 0 dac_array
 
 * loads, 100 ohm and 1 pF per side
 vmp vdd loadp 0
@@ -154,9 +159,10 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
   alter vstn$k dc = 0
 end
 
-* deviation of each cell from the mean unit, scaled by the root of its unit count
-let cells = vector(11)
-let units = vector(11)
+* deviation of each cell from the mean unit, scaled by the root of its unit count; E carries the
+* half trim unit of the reference as well, so it is left out of the unit sigma
+let cells = vector(10)
+let units = vector(10)
 let cells[0] = $cur0
 let cells[1] = $cur1
 let cells[2] = $cur2
@@ -167,7 +173,6 @@ let cells[6] = $cur6
 let cells[7] = $cur7
 let cells[8] = $cur8
 let cells[9] = $cur9
-let cells[10] = $cur10
 let units[0] = 8
 let units[1] = 8
 let units[2] = 8
@@ -178,35 +183,34 @@ let units[6] = 8
 let units[7] = 4
 let units[8] = 2
 let units[9] = 1
-let units[10] = 1
-let unit = mean(cells) * 11 / 64
+let unit = mean(cells) * 10 / 63
 let dev = (cells / (units * unit) - 1) * sqrt(units) * 100
 let unitua = unit * 1e6
 let rms = sqrt(mean(dev * dev))
 echo "unit_ua = $&unitua"
 echo "unit_dev_rms_pct = $&rms"
 let d0 = dev[0]
-let d1 = dev[1]
-let d2 = dev[2]
-let d3 = dev[3]
-let d4 = dev[4]
-let d5 = dev[5]
-let d6 = dev[6]
-let d7 = dev[7]
-let d8 = dev[8]
-let d9 = dev[9]
-let d10 = dev[10]
 echo "dev_u1_pct = $&d0"
+let d1 = dev[1]
 echo "dev_u2_pct = $&d1"
+let d2 = dev[2]
 echo "dev_u3_pct = $&d2"
+let d3 = dev[3]
 echo "dev_u4_pct = $&d3"
+let d4 = dev[4]
 echo "dev_u5_pct = $&d4"
+let d5 = dev[5]
 echo "dev_u6_pct = $&d5"
+let d6 = dev[6]
 echo "dev_u7_pct = $&d6"
+let d7 = dev[7]
 echo "dev_b4_pct = $&d7"
+let d8 = dev[8]
 echo "dev_b2_pct = $&d8"
+let d9 = dev[9]
 echo "dev_b1_pct = $&d9"
-echo "dev_e_pct = $&d10"
+let eref = ($cur10 / unit - 1) * 100
+echo "e_ref_vs_unit_pct = $&eref"
 .endc
 
 .end

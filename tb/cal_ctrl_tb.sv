@@ -13,6 +13,9 @@ module cal_ctrl_tb;
 
   always #10 clk_cal = ~clk_cal;
 
+  // the half trim unit beside E, so that each search returns the nearest code
+  localparam real HALF_TRIM = 1.0 / 16.0;
+
   // cell errors and comparator offset in LSB; stuck < 0 means a working comparator
   real error [7];
   real reference;
@@ -47,7 +50,7 @@ module cal_ctrl_tb;
     cells = 0.0;
     for (int index = 0; index < 7; index++)
       if (en_u[index]) cells += cell_current(index, trim[4*index +: 4]);
-    held = 7.0 + reference + (en_x ? 1.0 : 0.0);
+    held = 7.0 + reference + (en_x ? 1.0 + HALF_TRIM : 0.0);
     outp = swap ? held : cells;
     outn = swap ? cells : held;
     if (stuck >= 0) cmp <= #1 stuck[0];
@@ -60,7 +63,7 @@ module cal_ctrl_tb;
     int result;
     result = 0;
     for (int code = 0; code < 16; code++) begin
-      real difference = cell_current(index, code) - (8.0 + reference);
+      real difference = cell_current(index, code) - (8.0 + HALF_TRIM + reference);
       if (stuck >= 0) larger[code] = order_b ? !stuck[0] : stuck[0];
       else            larger[code] = order_b ? !(offset - difference > 0.0) : (difference + offset > 0.0);
     end
@@ -163,10 +166,17 @@ module cal_ctrl_tb;
     offset = 0.23;
     run_case("nominal", 129, 1'b1, 0);
 
-    offset = -0.37;
+    offset = -0.30;
     run_case("offset_negative", 129, 1'b1, 0);
 
     run_case("reset_while_running", 129, 1'b1, 60);
+
+    // a matched array ends at c = 0, and U1 sits exactly on the reference at c = 0, so the
+    // comparator sees a tie in both orders
+    set_errors(HALF_TRIM, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0);
+    reference = 0.0;
+    offset = 0.0;
+    run_case("tie", 129, 1'b1, 0);
 
     // an offset near the end of the range clips order A of U1 while every end point passes
     set_errors(0.16, -0.01, 0.0, 0.02, 0.04, 0.05, 0.03);

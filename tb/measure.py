@@ -142,6 +142,27 @@ def edge_skew(time, first, second, level=0.0, after=0.0, direction=1):
     return two - one
 
 
+def transition_time(time, value, start, stop, low_share=0.1, high_share=0.9):
+    """Seconds the edge inside [start, stop] takes from low_share to high_share of its swing.
+
+    The levels before and after are those at start and stop, so the window holds one edge. A
+    falling edge is measured the same way, from 90% down to 10%.
+    """
+    time, value = _trace(time, value, "edge")
+    _window(time, value, start, stop, "edge")
+    before, after = np.interp([start, stop], time, value)
+    swing = after - before
+    if swing == 0:
+        raise MeasureError("edge: no swing between start and stop")
+    direction = 1 if swing > 0 else -1
+    low = before + low_share * swing
+    high = before + high_share * swing
+    inside = (time >= start) & (time <= stop)
+    first = first_crossing(time[inside], value[inside], low, direction, start - 1)
+    second = first_crossing(time[inside], value[inside], high, direction, first)
+    return second - first
+
+
 def peak_deviation(time, value, start, stop, settle_window=0.2e-9):
     """Largest excursion of a node over [start, stop] from its settled level at the end of the window."""
     time, value = _trace(time, value, "glitch")
@@ -296,3 +317,68 @@ def input_referred_sigma(frequency, density, gain):
     if tail > 0.01 * variance:
         raise MeasureError("noise: the density has not fallen at the end of the sweep, so the band is not covered")
     return float(math.sqrt(variance) / gain)
+
+
+# figure arithmetic of the whole-circuit benches
+
+FULL_SCALE_STEP_A = 126 * LSB_A
+
+
+def full_scale_step(initial, final, nominal=FULL_SCALE_STEP_A, tolerance=0.05):
+    """The differential step final - initial, refused unless it lies within tolerance of nominal.
+
+    A flat trace or a step in which only some lines switch would otherwise settle at once.
+    """
+    for name, value in (("initial", initial), ("final", final)):
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"step: the {name} level is not a finite number")
+    step = abs(final - initial)
+    if abs(step - nominal) > tolerance * nominal:
+        raise MeasureError(f"step: {step * 1e3:.4g} mA is not the full-scale step of {nominal * 1e3:.4g} mA within {tolerance:.0%}")
+    return step
+
+
+def per_side_lsb(differential_levels):
+    """Per-side LSB in A from outp - outn levels, which move two per-side LSB per code."""
+    return lsb_from_span(differential_levels) / 2
+
+
+def noise_lsb(sigma_v, lsb_a, load_ohm, spread=3.0):
+    """spread sigma of the input-referred comparator noise, in per-side LSB of the run."""
+    if not (math.isfinite(sigma_v) and sigma_v >= 0):
+        raise MeasureError(f"noise: sigma {sigma_v} is not a non-negative number")
+    if not (math.isfinite(lsb_a) and lsb_a > 0 and math.isfinite(load_ohm) and load_ohm > 0):
+        raise MeasureError("noise: the LSB current and the load must be positive")
+    return spread * sigma_v / (lsb_a * load_ohm)
+
+
+def held_movement_lsb(movement_a):
+    """Peak-to-peak outp - outn movement in per-side LSB."""
+    if not (math.isfinite(movement_a) and movement_a >= 0):
+        raise MeasureError(f"movement {movement_a} is not a non-negative number")
+    return movement_a / (2 * LSB_A)
+
+
+def search_offset(code_a, code_b, step_v):
+    """(cA - cB) / 2 trim steps as a voltage: the comparator offset and the load mismatch together."""
+    return (code_a - code_b) / 2 * step_v
+
+
+def gain_error_pct(lsb_a, nominal=LSB_A):
+    return (lsb_a / nominal - 1) * 100
+
+
+def midscale_offset_lsb(differential_levels):
+    """(I(63) + I(0)) / 2 of outp - outn in per-side LSB, zero for a symmetric output."""
+    return (differential_levels[63] + differential_levels[0]) / 2 / lsb_from_span(differential_levels)
+
+
+def inl_at(levels):
+    """Largest |I(c) - I(0) - c LSB| / LSB over the codes that levels holds, end points from 0 and 63."""
+    lsb = lsb_from_span(levels)
+    for code, value in levels.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"the level of code {code} is not a finite number")
+    errors = {code: (levels[code] - levels[0]) / lsb - code for code in levels}
+    code = max(errors, key=lambda key: abs(errors[key]))
+    return abs(errors[code]), code

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "design" / "rtl" / "cal_ctrl.sv", ROOT / "tb" / "cal_ctrl_tb.sv"]
-CASES = ["nominal", "offset_negative", "reset_while_running", "clipped", "stuck_low", "stuck_high"]
+CASES = ["nominal", "offset_negative", "reset_while_running", "tie", "clipped", "stuck_low", "stuck_high"]
 
 SEARCH = re.compile(r"calrec attempt=(\d+) cell=([1-7]) order=([AB]) check=(pass|fail) code=(-?\d+)")
 FINAL = re.compile(r"calrec final cell=([1-7]) code=(-?\d+)")
@@ -74,7 +74,7 @@ def test_bench_passes(transcript):
 
 def test_final_codes_average_both_orders(transcript):
     cases = split_cases(transcript)
-    for name in ("nominal", "offset_negative", "clipped"):
+    for name in ("nominal", "offset_negative", "tie", "clipped"):
         searches, finals, done = records(cases[name][1])
         assert {attempt for attempt, *_ in searches} == {"1"}
         assert len(searches) == 14 and len(finals) == 7 and len(done) == 1
@@ -107,3 +107,13 @@ def test_dead_comparator_restarts_three_times(transcript, name):
     assert all(check == "fail" for *_, check, _ in searches)
     assert finals == {cell: 0 for cell in range(1, 8)}
     assert done == [0]
+
+
+def test_matched_array_and_tie_end_at_zero(transcript):
+    searches, finals, done = records(split_cases(transcript)["tie"][1])
+    codes = {(int(cell), order): int(code) for _, cell, order, _, code in searches}
+    assert finals == {cell: 0 for cell in range(1, 8)}
+    assert all(codes[cell, order] == 0 for cell in range(2, 8) for order in "AB")
+    # the tie resolves to "not larger" in either input order, so the orders straddle it
+    assert (codes[1, "A"], codes[1, "B"]) == (0, -1)
+    assert done == [1]

@@ -2,19 +2,20 @@
 
 .subckt cml_datapath d0 d1 d2 d3 d4 d5 clk_p clk_n cal_busy swap sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5 sw_n5 sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n vbn_cml vdd vss
 
-* cmos inputs
+* cmos inputs, held at 0 while cal_busy is high so that the decoder and the flip-flops
+* stay still during calibration whatever the sample clock and d[5:0] do
 xinv_d0 d0 vss vss vdd vdd d0_b sky130_fd_sc_hd__inv_1
-xin_d0 d0 d0_b in0_p in0_n vbn_cml vdd vss cml_buf
+xin_d0 busy_n busy_p d0 d0_b busy_p busy_n in0_p in0_n vbn_cml vdd vss cml_mux
 xinv_d1 d1 vss vss vdd vdd d1_b sky130_fd_sc_hd__inv_1
-xin_d1 d1 d1_b in1_p in1_n vbn_cml vdd vss cml_buf
+xin_d1 busy_n busy_p d1 d1_b busy_p busy_n in1_p in1_n vbn_cml vdd vss cml_mux
 xinv_d2 d2 vss vss vdd vdd d2_b sky130_fd_sc_hd__inv_1
-xin_d2 d2 d2_b in2_p in2_n vbn_cml vdd vss cml_buf
+xin_d2 busy_n busy_p d2 d2_b busy_p busy_n in2_p in2_n vbn_cml vdd vss cml_mux
 xinv_d3 d3 vss vss vdd vdd d3_b sky130_fd_sc_hd__inv_1
-xin_d3 d3 d3_b in3_p in3_n vbn_cml vdd vss cml_buf
+xin_d3 busy_n busy_p d3 d3_b busy_p busy_n in3_p in3_n vbn_cml vdd vss cml_mux
 xinv_d4 d4 vss vss vdd vdd d4_b sky130_fd_sc_hd__inv_1
-xin_d4 d4 d4_b in4_p in4_n vbn_cml vdd vss cml_buf
+xin_d4 busy_n busy_p d4 d4_b busy_p busy_n in4_p in4_n vbn_cml vdd vss cml_mux
 xinv_d5 d5 vss vss vdd vdd d5_b sky130_fd_sc_hd__inv_1
-xin_d5 d5 d5_b in5_p in5_n vbn_cml vdd vss cml_buf
+xin_d5 busy_n busy_p d5 d5_b busy_p busy_n in5_p in5_n vbn_cml vdd vss cml_mux
 xinv_cal_busy cal_busy vss vss vdd vdd cal_busy_b sky130_fd_sc_hd__inv_1
 xin_cal_busy cal_busy cal_busy_b busy_p busy_n vbn_cml vdd vss cml_buf
 xinv_swap swap vss vss vdd vdd swap_b sky130_fd_sc_hd__inv_1

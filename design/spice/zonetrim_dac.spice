@@ -43,14 +43,59 @@ cw_sw_n9 sw_n9 vss 5f
 cw_swe_p swe_p vss 5f
 cw_swe_n swe_n vss 5f
 
+* gate switches of the enables and trim bits
+xgates en_u0 en_u1 en_u2 en_u3 en_u4 en_u5 en_u6 en_x
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13
++ trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
++ vbn_cs vbn_trim gu0 gu1 gu2 gu3 gu4 gu5 gu6
++ gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
++ gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vdd vss gate_switch
+* wire: gate lines from the switches beside the array to its edge, about 20 um of met1 each
+cw_gu0 gu0 vss 3f
+cw_gu1 gu1 vss 3f
+cw_gu2 gu2 vss 3f
+cw_gu3 gu3 vss 3f
+cw_gu4 gu4 vss 3f
+cw_gu5 gu5 vss 3f
+cw_gu6 gu6 vss 3f
+cw_gt0 gt0 vss 3f
+cw_gt1 gt1 vss 3f
+cw_gt2 gt2 vss 3f
+cw_gt3 gt3 vss 3f
+cw_gt4 gt4 vss 3f
+cw_gt5 gt5 vss 3f
+cw_gt6 gt6 vss 3f
+cw_gt7 gt7 vss 3f
+cw_gt8 gt8 vss 3f
+cw_gt9 gt9 vss 3f
+cw_gt10 gt10 vss 3f
+cw_gt11 gt11 vss 3f
+cw_gt12 gt12 vss 3f
+cw_gt13 gt13 vss 3f
+cw_gt14 gt14 vss 3f
+cw_gt15 gt15 vss 3f
+cw_gt16 gt16 vss 3f
+cw_gt17 gt17 vss 3f
+cw_gt18 gt18 vss 3f
+cw_gt19 gt19 vss 3f
+cw_gt20 gt20 vss 3f
+cw_gt21 gt21 vss 3f
+cw_gt22 gt22 vss 3f
+cw_gt23 gt23 vss 3f
+cw_gt24 gt24 vss 3f
+cw_gt25 gt25 vss 3f
+cw_gt26 gt26 vss 3f
+cw_gt27 gt27 vss 3f
+cw_ge ge vss 3f
+cw_geh geh vss 3f
+
 * current cells
 xarray outp outn
 + sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4
 + sw_p5 sw_n5 sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n
-+ en_u0 en_u1 en_u2 en_u3 en_u4 en_u5 en_u6 en_x
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13
-+ trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
-+ vbn_cs vbn_trim vdd vss dac_array
++ gu0 gu1 gu2 gu3 gu4 gu5 gu6
++ gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
++ gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vbn_cs vss dac_array
 
 * calibration comparator
 xcmp outp outn clk_cal_in cal_busy cmp vbn_cmp vdd vss cal_cmp

@@ -17,24 +17,24 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=RN L=2.6 model=res_high_po
 C {devices/lab_pin.sym} 0 270 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l2 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNINC0,MNINC1,MNINC2,MNINC3 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNINC W=32 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l4 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l5 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l6 sig_type=std_logic lab=nin}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MNIN0,MNIN1,MNIN2,MNIN3 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MNIN W=32 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l8 sig_type=std_logic lab=nin}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l9 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {nmos 8/2 mirror fingers at 25 uA and 8/0.5 cascodes,
 the sink is a copy of the input} -40 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNOC0,MNOC1,MNOC2,MNOC3 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNOC W=32 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l12 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l13 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l14 sig_type=std_logic lab=nout}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 650 0 0 {name=MNO0,MNO1,MNO2,MNO3 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 650 0 0 {name=MNO W=32 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 620 0 1 {name=l16 sig_type=std_logic lab=nout}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l17 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 320 680 0 1 {name=l18 sig_type=std_logic lab=vss}
@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 320 650 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {lvt pmos 16/3 fingers at 12.5 uA and 16/0.5 cascodes. The standard pfet
 needs about 1.3 V of Vsg at ss_cold and leaves no room for a cascode.
 2 kohm sets the pmos cascode 0.2 V below the mirror gate.} 240 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MPR0,MPR1,MPR2,MPR3,MPR4,MPR5,MPR6,MPR7 W=16 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MPR W=128 L=3 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l22 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 50 0 0 {name=MPRC0,MPRC1,MPRC2,MPRC3,MPRC4,MPRC5,MPRC6,MPRC7 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 50 0 0 {name=MPRC W=128 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 20 0 1 {name=l24 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 280 50 0 0 {name=l25 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 320 80 0 1 {name=l26 sig_type=std_logic lab=pbias}
@@ -58,42 +58,42 @@ C {devices/lab_pin.sym} 320 280 0 1 {name=l29 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 300 250 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {pmos outputs: 20 fingers for the 4-unit replica, 5 for the trim replica,
 4 each for the 50 uA tail references (512 uA from vdd)} 560 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MPCS0,MPCS1,MPCS2,MPCS3,MPCS4,MPCS5,MPCS6,MPCS7,MPCS8,MPCS9,MPCS10,MPCS11,MPCS12,MPCS13,MPCS14,MPCS15,MPCS16,MPCS17,MPCS18,MPCS19 W=16 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MPCS W=320 L=3 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l33 sig_type=std_logic lab=pcs}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 50 0 0 {name=MPCSC0,MPCSC1,MPCSC2,MPCSC3,MPCSC4,MPCSC5,MPCSC6,MPCSC7,MPCSC8,MPCSC9,MPCSC10,MPCSC11,MPCSC12,MPCSC13,MPCSC14,MPCSC15,MPCSC16,MPCSC17,MPCSC18,MPCSC19 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 50 0 0 {name=MPCSC W=320 L=0.5 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 20 0 1 {name=l35 sig_type=std_logic lab=pcs}
 C {devices/lab_pin.sym} 580 50 0 0 {name=l36 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 620 80 0 1 {name=l37 sig_type=std_logic lab=vbn_cs}
 C {devices/lab_pin.sym} 620 50 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MPTR0,MPTR1,MPTR2,MPTR3,MPTR4 W=16 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MPTR W=80 L=3 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l40 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l41 sig_type=std_logic lab=ptr}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l42 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 50 0 0 {name=MPTRC0,MPTRC1,MPTRC2,MPTRC3,MPTRC4 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 50 0 0 {name=MPTRC W=80 L=0.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 20 0 1 {name=l43 sig_type=std_logic lab=ptr}
 C {devices/lab_pin.sym} 880 50 0 0 {name=l44 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 920 80 0 1 {name=l45 sig_type=std_logic lab=vbn_trim}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MPCML0,MPCML1,MPCML2,MPCML3 W=16 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MPCML W=64 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l48 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l49 sig_type=std_logic lab=pcml}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 50 0 0 {name=MPCMLC0,MPCMLC1,MPCMLC2,MPCMLC3 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 50 0 0 {name=MPCMLC W=64 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 20 0 1 {name=l51 sig_type=std_logic lab=pcml}
 C {devices/lab_pin.sym} 1180 50 0 0 {name=l52 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1220 80 0 1 {name=l53 sig_type=std_logic lab=vbn_cml}
 C {devices/lab_pin.sym} 1220 50 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MPCMP0,MPCMP1,MPCMP2,MPCMP3 W=16 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MPCMP W=64 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l56 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l57 sig_type=std_logic lab=pcmp}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 50 0 0 {name=MPCMPC0,MPCMPC1,MPCMPC2,MPCMPC3 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 50 0 0 {name=MPCMPC W=64 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 20 0 1 {name=l59 sig_type=std_logic lab=pcmp}
 C {devices/lab_pin.sym} 1480 50 0 0 {name=l60 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1520 80 0 1 {name=l61 sig_type=std_logic lab=vbn_cmp}
@@ -139,12 +139,12 @@ T {nmos capacitors of 0.83 pF: 1.7 pF on vbn_cs against source-node glitches,
 2.5 pF on vbn_cml against the kick of 96 CML tails, 0.83 pF on vbn_cmp
 against latch kickback. vbn_trim has none, so it recovers within a trial
 after trim gates are switched on.} 560 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 650 0 0 {name=MCCS0,MCCS1 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 650 0 0 {name=MCCS W=20 L=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l88 sig_type=std_logic lab=vbn_cs}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 650 0 0 {name=MCCML0,MCCML1,MCCML2 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 650 0 0 {name=MCCML W=30 L=10 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l92 sig_type=std_logic lab=vbn_cml}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l93 sig_type=std_logic lab=vss}
