@@ -226,6 +226,8 @@ let swmin = vecmin(swm) * 1e3
 let srcmin = vecmin(srcm) * 1e3
 echo "sw_margin_fs_mv = $&swmin"
 echo "src_margin_fs_mv = $&srcmin"
+set swfs = "$&swmin"
+set srcfs = "$&srcmin"
 
 * full scale with every trim at c = +7
 foreach k 0 1 2 4 5 6 8 9 10 12 13 14 16 17 18 20 21 22 24 25 26
@@ -239,6 +241,17 @@ echo "sw_margin_fs_trim7_mv = $&swm0"
 echo "src_margin_fs_trim7_mv = $&srcm0"
 echo "trim_src_margin_fs_trim7_mv = $&fracm0"
 echo "outp_fs_trim7_v = $&v(outp)"
+let margins = vector(3)
+let margins[0] = $srcfs
+let margins[1] = srcm0
+let margins[2] = fracm0
+let srcall = vecmin(margins)
+let margins[0] = $swfs
+let margins[1] = swm0
+let margins[2] = swm0
+let swall = vecmin(margins)
+echo "src_margin_mv = $&srcall"
+echo "sw_margin_mv = $&swall"
 foreach k 0 1 2 4 5 6 8 9 10 12 13 14 16 17 18 20 21 22 24 25 26
   alter vst$k dc = 0
 end

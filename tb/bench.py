@@ -14,8 +14,23 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"unknown subckt|Unknown (model|subcircuit)", re.M)
 
 
+# without ngbehavior=hsa ngspice bins a multi-finger device by its total width and says no more
+# than a warning, so a log must show the mode and no model warning
+COMPATIBILITY = "Compatibility modes selected: hs a"
+MODEL_WARNINGS = re.compile(r"(?im)^.*warning.*\b(model|parameter|param|bin|binning|negative|out of range)\b.*$|^.*\bis negative\b.*$")
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def check_log(text, name):
+    """Raise unless an ngspice log shows the kit's compatibility mode and no model warning."""
+    if COMPATIBILITY not in text:
+        raise BenchError(f"{name}: the log lacks '{COMPATIBILITY}', so devices with nf > 1 may be binned wrongly")
+    warning = MODEL_WARNINGS.search(text)
+    if warning:
+        raise BenchError(f"{name}: model warning in the log: {warning[0].strip()[:120]}")
 
 
 @dataclass
@@ -79,6 +94,7 @@ def run(corner, deck_name, text, minutes):
     found = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
     if done.returncode != 0 or found:
         raise BenchError(f"{deck_name}: ngspice failed ({found[0] if found else f'exit code {done.returncode}'}); see {log}")
+    check_log(text, deck_name)
     if "Transient op finished" in text:
         print(f"note: {deck_name}: the operating point converged only through the transient fallback", file=sys.stderr)
     return text

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Unary-step DNL after calibration with mismatch, the sample clock parked while the logic calibrates."""
+"""Unary-step DNL after calibration with mismatch, with the sample clock parked until order B of U7 begins."""
 
 import math
+
+import numpy as np
 
 import bench
 import measure
@@ -9,12 +11,15 @@ import stimulus as stim
 import waves
 
 RELEASE = 30.05e-9
-CLOCK_START = 2.801e-6  # first rising edge of clk_p, well after done
+CLOCK_START = 2.381e-6  # first rising edge of clk_p, 4 ns before order B of U7 begins at 2.385 us
+DNL_START = 2.650e-6  # first DNL code, on a falling edge 45 ns after done
 PRECAL_CLOCK_START = 0.101e-6
 HOLD = 3
 LATENCY = 0.1e-9
-MINUTES = 45
+MINUTES = 30
 NOISE_MINUTES = 5
+CONTROL = ["en_u0", "en_u1", "en_u2", "en_u3", "en_u4", "en_u5", "en_u6", "en_x", "swap"]
+U7_ORDER_B = (0, 0, 0, 0, 0, 0, 1, 1, 1)
 
 
 def dnl_codes():
@@ -41,8 +46,17 @@ def noise(corner):
     return math.sqrt(preamp ** 2 + latch ** 2), preamp, latch, gain
 
 
-def deck(corner, logic, codes, name, clock_start):
-    stop = stim.capture_edge(clock_start - stim.PERIOD / 2, len(codes) * HOLD) + LATENCY + 0.5e-9
+def schedule(clock_start, dnl_start, codes):
+    """Codes on the launch edges from clock_start: 0 and 63 in turn until dnl_start, then each DNL code HOLD times."""
+    first_fall = clock_start + stim.PERIOD / 2
+    toggling = [63 * (n % 2) for n in range(int(round((dnl_start - first_fall) / stim.PERIOD)))]
+    return toggling + [code for code in codes for _ in range(HOLD)], first_fall, len(toggling)
+
+
+def deck(corner, logic, codes, name, clock_start, dnl_start, probes=()):
+    launched, first_fall, _ = schedule(clock_start, dnl_start, codes)
+    stop = stim.capture_edge(first_fall, len(launched)) + LATENCY + 0.5e-9
+    saved = "i(vammp) i(vammn) v(outp) v(rst_n) v(done) v(cal_ok) v(clk_cal) " + " ".join(probes)
     return "\n".join([
         f"* zonetrim_dac {name} at {corner.name}",
         bench.includes(corner),
@@ -55,29 +69,28 @@ def deck(corner, logic, codes, name, clock_start):
         stim.sample_clock(parked_until=clock_start),
         stim.cal_clock(stop),
         stim.reset(RELEASE),
-        stim.data([code for code in codes for _ in range(HOLD)], clock_start - stim.PERIOD / 2),
-        ".save i(vammp) i(vammn) v(outp) v(outn) v(rst_n) v(done) v(cal_ok)",
+        stim.data(launched, first_fall),
+        f".save {saved}",
         f".tran 50p {stop:.6g} 0 2n",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *stim.run_options(),
         "run",
-        f"wrdata {name}_waves.txt i(vammp) i(vammn) v(outp) v(rst_n) v(done)",
+        f"wrdata {name}_waves.txt {saved}",
         ".endc",
         ".end",
     ])
 
 
-def levels_of(table, codes, clock_start):
+def levels_of(table, codes, clock_start, dnl_start):
     time = table["time"]
     differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")
-    start = clock_start - stim.PERIOD / 2
+    _, first_fall, offset = schedule(clock_start, dnl_start, codes)
     found = {}
     for index, code in enumerate(codes):
-        edge = stim.capture_edge(start, index * HOLD)
+        edge = stim.capture_edge(first_fall, offset + index * HOLD)
         window = edge + (HOLD - 1) * stim.PERIOD + LATENCY
         found[code] = measure.mean_between(time, differential, window, window + stim.PERIOD)
-    return found
+    return found, stim.capture_edge(first_fall, offset + (len(codes) - 1) * HOLD) + (HOLD - 1) * stim.PERIOD + LATENCY
 
 
 def load_resistance(table, corner, at):
@@ -87,6 +100,37 @@ def load_resistance(table, corner, at):
     if current <= 0:
         raise bench.BenchError("no current in the outp load")
     return (corner.vdd - voltage) / current
+
+
+def predone(table, corner, released, done):
+    """Largest movement of outp - outn in the held states of U7's order B, one cycle past every change."""
+    time = table["time"]
+    half = corner.vdd / 2
+    differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")
+    rises = [rise for rise in measure.crossings(time, waves.column(table, "v(clk_cal)"), half, 1) if released < rise and rise + 9.5e-9 < done]
+    levels = np.column_stack([waves.column(table, f"v(xdut.{name})") > half for name in CONTROL])
+    states = [tuple(int(level) for level in levels[np.searchsorted(time, rise + 2e-9)]) for rise in rises]
+    chosen = [index for index in measure.steady_edges(states) if states[index] == U7_ORDER_B]
+    if len(chosen) < 4:
+        raise bench.BenchError(f"only {len(chosen)} held states of U7's order B were found")
+    if rises[chosen[0]] < CLOCK_START + 4 * stim.PERIOD:
+        raise bench.BenchError("a held state of U7's order B lies before the sample clock starts")
+    windows = [(rises[index] + 5e-9, rises[index] + 9.5e-9) for index in chosen]
+    movement, _ = measure.held_movement(time, differential, windows)
+    return measure.held_movement_lsb(movement), len(windows)
+
+
+def linearity(prefix, levels):
+    """Offset, gain error, INL at the measured codes and unary DNL of one set of levels."""
+    lsb = measure.per_side_lsb(levels)
+    dnl, worst_k, _ = measure.dnl_unary(levels)
+    inl, _ = measure.inl_at(levels)
+    bench.emit(f"{prefix}_offset_lsb", measure.midscale_offset_lsb(levels))
+    bench.emit(f"{prefix}_gain_error_pct", measure.gain_error_pct(lsb))
+    bench.emit(f"{prefix}_inl_lsb", inl)
+    bench.emit(f"dnl_unary_{prefix}_lsb", dnl)
+    bench.emit(f"dnl_unary_{prefix}_worst_k", worst_k)
+    return lsb, dnl
 
 
 def main(corner):
@@ -99,15 +143,17 @@ def main(corner):
     codes = dnl_codes()
 
     # calibrated by the logic
-    log = bench.run(corner, "cal", deck(corner, bench.cosim_model(corner), codes, "cal", CLOCK_START), MINUTES)
+    probes = [f"v(xdut.{name})" for name in CONTROL]
+    text = deck(corner, bench.cosim_model(corner), codes, "cal", CLOCK_START, DNL_START, probes)
+    log = bench.run(corner, "cal", text, MINUTES)
     table = waves.read_table(corner.folder / "cal_waves.txt")
     time = table["time"]
     half = corner.vdd / 2
     released = measure.first_crossing(time, waves.column(table, "v(rst_n)"), half, 1, 0)
     done = measure.first_crossing(time, waves.column(table, "v(done)"), half, 1, released)
     bench.emit("done_us", (done - released) * 1e6)
-    if done > CLOCK_START - 50e-9:
-        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, after the clock was due to start")
+    if done > DNL_START - 40e-9:
+        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the DNL codes at {DNL_START * 1e6:.3f} us")
     searches, finals, cal_ok = bench.calrec(log)
     if cal_ok is None or len(finals) != 7:
         raise bench.BenchError("the logic printed no complete set of final codes")
@@ -119,37 +165,36 @@ def main(corner):
         raise bench.BenchError(f"the last attempt holds {len(orders)} searches, not 14")
     bench.emit("restarts", last - 1)
 
-    after = levels_of(table, codes, CLOCK_START)
-    lsb = measure.lsb_from_span(after) / 2
-    resistance = load_resistance(table, corner, stim.capture_edge(CLOCK_START - stim.PERIOD / 2, (len(codes) - 1) * HOLD) + (HOLD - 1) * stim.PERIOD + LATENCY)
-    lsb_volts = lsb * resistance
-    dnl_after, worst_k, _ = measure.dnl_unary(after)
-    noise_lsb = 3 * sigma / lsb_volts
+    movement, windows = predone(table, corner, released, done)
+    bench.emit("predone_lsb", movement)
+    bench.emit("predone_windows", windows)
+
+    after, last_window = levels_of(table, codes, CLOCK_START, DNL_START)
+    lsb, dnl_after = linearity("after", after)
+    resistance = load_resistance(table, corner, last_window)
+    noise_term = measure.noise_lsb(sigma, lsb, resistance)
     bench.emit("lsb_ua", lsb * 1e6)
     bench.emit("load_ohm", resistance)
-    bench.emit("noise_3sigma_lsb", noise_lsb)
-    bench.emit("dnl_unary_after_lsb", dnl_after)
-    bench.emit("dnl_unary_worst_k", worst_k)
-    bench.emit("dnl_unary_lsb", dnl_after + noise_lsb)
+    bench.emit("noise_3sigma_lsb", noise_term)
+    bench.emit("dnl_unary_lsb", dnl_after + noise_term + movement)
 
-    step_mv = lsb_volts / 8 * 1e3
+    step_v = lsb * resistance / 8
     offsets = []
     for cell in range(1, 8):
         code_a, code_b = orders[(cell, "A")], orders[(cell, "B")]
         bench.emit(f"ca_u{cell}", code_a)
         bench.emit(f"cb_u{cell}", code_b)
         bench.emit(f"code_u{cell}", finals[cell])
-        offsets.append((code_a - code_b) / 2 * step_mv)
-    bench.emit("cmp_load_offset_mv", sum(offsets) / len(offsets))
+        offsets.append(measure.search_offset(code_a, code_b, step_v))
+    bench.emit("cmp_load_offset_mv", sum(offsets) / len(offsets) * 1e3)
     bench.emit("clipped", sum(code in (-8, 7) for code in orders.values()))
 
     # the same mismatch draw with every trim held at c = 0, a bench fixture in place of the logic
     hold = bench.cosim_model(corner, vvp="build/tb/hold_codes.vvp")
-    bench.run(corner, "precal", deck(corner, hold, codes, "precal", PRECAL_CLOCK_START), MINUTES)
-    before = levels_of(waves.read_table(corner.folder / "precal_waves.txt"), codes, PRECAL_CLOCK_START)
-    dnl_before, worst_before, _ = measure.dnl_unary(before)
-    bench.emit("dnl_unary_before_lsb", dnl_before)
-    bench.emit("dnl_unary_before_worst_k", worst_before)
+    precal_dnl_start = PRECAL_CLOCK_START + stim.PERIOD / 2
+    bench.run(corner, "precal", deck(corner, hold, codes, "precal", PRECAL_CLOCK_START, precal_dnl_start), MINUTES)
+    before, _ = levels_of(waves.read_table(corner.folder / "precal_waves.txt"), codes, PRECAL_CLOCK_START, precal_dnl_start)
+    linearity("before", before)
     # binary cells carry no trim, so codes 0 to 7 must match between the runs if the draw is the same
     binary = [(after[7] - after[0]), (before[7] - before[0])]
     bench.emit("same_draw_pct", abs(binary[0] - binary[1]) / abs(binary[0]) * 100)

@@ -2,11 +2,15 @@
 
 vsup vdd 0 {vdd}
 
-* inputs near vdd - 50 mV through a 50 ohm stand-in for each load
-vcm cm 0 {vdd - 0.05}
-vin cm_in cm dc 0 ac 1
-rinp cm_in inp 50
-rinn cm inn 50
+* inputs as in calibration: each side's 100 ohm res_generic_po load and 1 pF filter capacitor,
+* with a cell of 8 LSB (0.5 mA) in each load, so the inputs sit near vdd - 50 mV
+vin vdd loadp dc 0 ac 1
+xrloadp loadp inp sky130_fd_pr__res_generic_po w=20 l=41.5
+xrloadn vdd inn sky130_fd_pr__res_generic_po w=20 l=41.5
+xcfiltp inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfiltn inn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+icellp inp 0 0.5m
+icelln inn 0 0.5m
 
 * dc 0 holds clk_cal low, so the latch evaluates what the preamp drives; the pulse serves the transient
 vclk clk_cal 0 dc 0 pulse({vdd} 0 2n 50p 50p 20n 40n)

@@ -6,10 +6,16 @@ vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
 vbusy busy_src 0 {vdd}
 
-* zero input: one source, 50 ohm to each input
-vcm_zero cm_zero 0 {vdd - 0.05}
-rinp_zero cm_zero inp_zero 50
-rinn_zero cm_zero inn_zero 50
+* inputs as in calibration: each side's 100 ohm res_generic_po load and 1 pF filter capacitor,
+* with a cell of 8 LSB (0.5 mA) in each load, so the inputs sit near vdd - 50 mV
+
+* zero input
+xrp_zero vdd inp_zero sky130_fd_pr__res_generic_po w=20 l=41.5
+xrn_zero vdd inn_zero sky130_fd_pr__res_generic_po w=20 l=41.5
+xcp_zero inp_zero 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn_zero inn_zero 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+icp_zero inp_zero 0 0.5m
+icn_zero inn_zero 0 0.5m
 xclk_zero clk_src 0 0 vdd vdd clk_zero sky130_fd_sc_hd__buf_1
 xbusy_zero busy_src 0 0 vdd vdd busy_zero sky130_fd_sc_hd__buf_1
 ibias_zero vdd vbn_zero 50u
@@ -23,12 +29,15 @@ xlogic_zero cmp_zero 0 0 vdd vdd cmp_zero_logic sky130_fd_sc_hd__buf_1
 
 * small inputs, v(inn) - v(inp) set on each rising edge and decided one cycle later:
 * +6.25 mV, -0.2 mV, -6.25 mV, +0.2 mV, twice, so each small step follows a large opposite one
-vcm_small cm_small 0 {vdd - 0.05}
-vstep cm_step cm_small pwl(0 0 5n 0 5.2n 6.25m 25n 6.25m 25.2n -0.2m 45n -0.2m 45.2n -6.25m
+vstep step_small vdd pwl(0 0 5n 0 5.2n 6.25m 25n 6.25m 25.2n -0.2m 45n -0.2m 45.2n -6.25m
 + 65n -6.25m 65.2n 0.2m 85n 0.2m 85.2n 6.25m 105n 6.25m 105.2n -0.2m 125n -0.2m 125.2n -6.25m
 + 145n -6.25m 145.2n 0.2m)
-rinp_small cm_small inp_small 50
-rinn_small cm_step inn_small 50
+xrp_small vdd inp_small sky130_fd_pr__res_generic_po w=20 l=41.5
+xrn_small step_small inn_small sky130_fd_pr__res_generic_po w=20 l=41.5
+xcp_small inp_small 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcn_small inn_small 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+icp_small inp_small 0 0.5m
+icn_small inn_small 0 0.5m
 xclk_small clk_src 0 0 vdd vdd clk_small sky130_fd_sc_hd__buf_1
 xbusy_small busy_src 0 0 vdd vdd busy_small sky130_fd_sc_hd__buf_1
 ibias_small vdd vbn_small 50u

@@ -108,7 +108,22 @@ Cwire_ne swe_n 0 20f
 define max2(a, b) (a + b + abs(a - b)) / 2
 define min2(a, b) (a + b - abs(a - b)) / 2
 save v(clk_p) v(clk_n) i(Vvdd) v(swe_p) v(swe_n) v(cs0) v(cs9) v(sw_p0) v(sw_n0) v(sw_p1) v(sw_n1) v(sw_p2) v(sw_n2) v(sw_p3) v(sw_n3) v(sw_p4) v(sw_n4) v(sw_p5) v(sw_n5) v(sw_p6) v(sw_n6) v(sw_p7) v(sw_n7) v(sw_p8) v(sw_n8) v(sw_p9) v(sw_n9)
+save v(xdut.q0_p) v(xdut.q0_n) v(xdut.q1_p) v(xdut.q1_n) v(xdut.q2_p) v(xdut.q2_n) v(xdut.q3_p) v(xdut.q3_n) v(xdut.q4_p) v(xdut.q4_n) v(xdut.q5_p) v(xdut.q5_n) v(xdut.q6_p) v(xdut.q6_n) v(xdut.q7_p) v(xdut.q7_n) v(xdut.q8_p) v(xdut.q8_n) v(xdut.q9_p) v(xdut.q9_n)
 tran 5p 53n
+
+* while cal_busy is high the input stage holds 0, so every flip-flop output must hold low whatever d does
+let held_q = v(xdut.q0_n) - v(xdut.q0_p)
+let held_q = min2(held_q, v(xdut.q1_n) - v(xdut.q1_p))
+let held_q = min2(held_q, v(xdut.q2_n) - v(xdut.q2_p))
+let held_q = min2(held_q, v(xdut.q3_n) - v(xdut.q3_p))
+let held_q = min2(held_q, v(xdut.q4_n) - v(xdut.q4_p))
+let held_q = min2(held_q, v(xdut.q5_n) - v(xdut.q5_p))
+let held_q = min2(held_q, v(xdut.q6_n) - v(xdut.q6_p))
+let held_q = min2(held_q, v(xdut.q7_n) - v(xdut.q7_p))
+let held_q = min2(held_q, v(xdut.q8_n) - v(xdut.q8_p))
+let held_q = min2(held_q, v(xdut.q9_n) - v(xdut.q9_p))
+meas tran held_q_margin_v min held_q from=29n to=53n
+echo "held_q_margin_v = $&held_q_margin_v"
 
 * clock to switch gate, the rising edge at 3 ns takes code 63 and the one at 5 ns takes code 0
 let clk = v(clk_p) - v(clk_n)

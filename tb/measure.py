@@ -150,16 +150,20 @@ def transition_time(time, value, start, stop, low_share=0.1, high_share=0.9):
     """
     time, value = _trace(time, value, "edge")
     _window(time, value, start, stop, "edge")
-    before, after = np.interp([start, stop], time, value)
+    inside = (time > start) & (time < stop)
+    span_time = np.concatenate(([start], time[inside], [stop]))
+    span_value = np.interp(span_time, time, value)
+    before, after = span_value[0], span_value[-1]
     swing = after - before
-    if swing == 0:
-        raise MeasureError("edge: no swing between start and stop")
+
+    # a pulse or a flat trace with a little drift leaves a swing far below its own excursion
+    if not abs(swing) > 0.5 * np.ptp(span_value):
+        raise MeasureError("edge: no swing between start and stop, or more than one edge")
     direction = 1 if swing > 0 else -1
     low = before + low_share * swing
     high = before + high_share * swing
-    inside = (time >= start) & (time <= stop)
-    first = first_crossing(time[inside], value[inside], low, direction, start - 1)
-    second = first_crossing(time[inside], value[inside], high, direction, first)
+    first = first_crossing(span_time, span_value, low, direction, start - 1)
+    second = first_crossing(span_time, span_value, high, direction, first)
     return second - first
 
 
@@ -250,7 +254,8 @@ def code_dependence(time, current, start, stop, window=2e-9):
     """Largest mean over consecutive windows against the mean over [start, stop], in percent."""
     time, current = _trace(time, current, "supply")
     _window(time, current, start, stop, "supply")
-    count = int(round((stop - start) / window))
+    # whole windows only, so the last one never reaches past stop
+    count = int(math.floor((stop - start) / window * (1 + 1e-9)))
     if count < 2:
         raise MeasureError("supply: fewer than two windows")
     total = mean_between(time, current, start, start + count * window)
@@ -353,24 +358,38 @@ def noise_lsb(sigma_v, lsb_a, load_ohm, spread=3.0):
 
 
 def held_movement_lsb(movement_a):
-    """Peak-to-peak outp - outn movement in per-side LSB."""
+    """Peak-to-peak outp - outn movement in per-side LSB, each 62.5 uA of outp - outn.
+
+    The movement is not halved, because the comparator sees all of it, as it does the noise
+    that is divided by the per-side LSB voltage.
+    """
     if not (math.isfinite(movement_a) and movement_a >= 0):
         raise MeasureError(f"movement {movement_a} is not a non-negative number")
-    return movement_a / (2 * LSB_A)
+    return movement_a / LSB_A
 
 
 def search_offset(code_a, code_b, step_v):
     """(cA - cB) / 2 trim steps as a voltage: the comparator offset and the load mismatch together."""
+    for name, code in (("cA", code_a), ("cB", code_b)):
+        if code is None or not math.isfinite(code) or code != int(code) or not -8 <= code <= 7:
+            raise MeasureError(f"search: {name} = {code} is not a trim code from -8 to +7")
+    if step_v is None or not (math.isfinite(step_v) and step_v > 0):
+        raise MeasureError(f"search: trim step {step_v} is not a positive number")
     return (code_a - code_b) / 2 * step_v
 
 
 def gain_error_pct(lsb_a, nominal=LSB_A):
+    if lsb_a is None or not math.isfinite(lsb_a):
+        raise MeasureError(f"gain: LSB {lsb_a} is not a finite number")
+    if nominal is None or not (math.isfinite(nominal) and nominal > 0):
+        raise MeasureError(f"gain: nominal LSB {nominal} is not a positive number")
     return (lsb_a / nominal - 1) * 100
 
 
 def midscale_offset_lsb(differential_levels):
-    """(I(63) + I(0)) / 2 of outp - outn in per-side LSB, zero for a symmetric output."""
-    return (differential_levels[63] + differential_levels[0]) / 2 / lsb_from_span(differential_levels)
+    """(I(63) + I(0)) / 2 of outp - outn in per-side LSB of the run, zero for a symmetric output."""
+    lsb = per_side_lsb(differential_levels)
+    return (differential_levels[63] + differential_levels[0]) / 2 / lsb
 
 
 def inl_at(levels):

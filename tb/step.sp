@@ -58,6 +58,7 @@ xbuf_d5 data_src 0 0 vbench vbench d5 sky130_fd_sc_hd__buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 run
 wrdata step_waves.txt i(vammp) i(vammn) v(clk_p) v(clk_n) v(xdut.sw_p0) v(xdut.sw_n0) v(xdut.sw_p9) v(xdut.sw_n9) v(xdut.xarray.cs0)
 .endc

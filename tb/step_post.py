@@ -12,6 +12,7 @@ import waves
 UP_EDGE = 87e-9
 DOWN_EDGE = 93e-9
 HOLD = 6e-9
+EDGE_WINDOW = 1.0e-9  # from the clock crossing, holds the one switch-gate edge of each line
 
 
 def main():
@@ -25,8 +26,14 @@ def main():
     # the crossings of clk_p - clk_n that take 63 and then 0
     up = measure.first_crossing(time, clock, 0.0, 1, UP_EDGE - 0.5e-9)
     down = measure.first_crossing(time, clock, 0.0, 1, DOWN_EDGE - 0.5e-9)
-    rise, _ = measure.settle_time(time, differential, up, up + HOLD)
-    fall, _ = measure.settle_time(time, differential, down, down + HOLD)
+    bench.check_log((folder / "run.log").read_text(errors="replace"), "step")
+
+    # a flat or partial step would settle at once, so the step itself is checked first
+    rise, high = measure.settle_time(time, differential, up, up + HOLD)
+    fall, low = measure.settle_time(time, differential, down, down + HOLD)
+    before = measure.mean_between(time, differential, up - 0.7e-9, up - 0.5e-9)
+    bench.emit("step_ma", measure.full_scale_step(before, high) * 1e3)
+    measure.full_scale_step(high, low)
     settle, _ = measure.worst({"rise": rise, "fall": fall})
     bench.emit("settle_rise_ns", rise * 1e9)
     bench.emit("settle_fall_ns", fall * 1e9)
@@ -39,8 +46,16 @@ def main():
     binary = waves.column(table, "v(xdut.sw_p9)") - waves.column(table, "v(xdut.sw_n9)")
     skews = {"rise": abs(measure.edge_skew(time, unary, binary, 0.0, up - 0.2e-9, 1)),
              "fall": abs(measure.edge_skew(time, unary, binary, 0.0, down - 0.2e-9, -1))}
-    skew, _ = measure.worst(skews)
+    edges = {}
+    for name, edge in (("rise", up), ("fall", down)):
+        edges[f"unary_{name}"] = measure.transition_time(time, unary, edge, edge + EDGE_WINDOW)
+        edges[f"b1_{name}"] = measure.transition_time(time, binary, edge, edge + EDGE_WINDOW)
+        skews[f"{name}_time"] = abs(edges[f"unary_{name}"] - edges[f"b1_{name}"])
+    for name, value in edges.items():
+        bench.emit(f"edge_{name}_ps", value * 1e12)
+    skew, worst_edge = measure.worst(skews)
     bench.emit("edge_skew_ps", skew * 1e12)
+    bench.emit("edge_skew_from_times", float(worst_edge.endswith("_time")))
 
     # crossing level of the U1 pair and the glitch of its source node
     p, n = waves.column(table, "v(xdut.sw_p0)"), waves.column(table, "v(xdut.sw_n0)")

@@ -107,3 +107,12 @@ def dut():
         ".nodeset v(xdut.vbn_cs)=1.1 v(xdut.vbn_trim)=1.1 v(xdut.vbn_cml)=0.9 v(xdut.vbn_cmp)=0.9",
         "+ v(iref)=1.15 v(xdut.xbias.nbias)=0.85 v(xdut.xbias.pbias)=0.85 v(xdut.xbias.pcas)=0.65",
     ])
+
+
+def run_options():
+    """.control lines ahead of run.
+
+    ngspice drops trtol to 1 beside XSPICE devices, and xtrtol gives back its usual truncation
+    error control.
+    """
+    return ["set wr_singlescale", "set wr_vecnames", "set xtrtol=7"]

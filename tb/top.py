@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole zonetrim_dac: reset, calibration with the sample clock running, a 64-code ramp, then the 7/64 fs tone."""
+"""Whole zonetrim_dac: reset and calibration with the sample clock parked and d[5:0] held, then a 64-code ramp and the 7/64 fs tone."""
 
 import numpy as np
 
@@ -9,25 +9,22 @@ import stimulus as stim
 import waves
 
 RELEASE = 30.05e-9
-RAMP_START = stim.FIRST_RISE + stim.PERIOD / 2 + 1449 * stim.PERIOD  # 2.9 us, on a falling edge
+CLOCK_START = 2.741e-6  # first rising edge of clk_p, about 130 ns after done
+WARMUP_PERIODS = 8
+RAMP_START = CLOCK_START + stim.PERIOD / 2 + WARMUP_PERIODS * stim.PERIOD  # on a falling edge
 RAMP_HOLD = 3
 TONE_WARMUP = 16
 TONE_SAMPLES = 64
 LATENCY = 0.1e-9
-CONTROL = ["en_u0", "en_u1", "en_u2", "en_u3", "en_u4", "en_u5", "en_u6", "en_x", "swap"]
-MINUTES = 150
+MINUTES = 40
 
 
 def schedule():
-    """Codes from t = 0 on the launch edges: 0 and 63 in turn during calibration, the ramp, the tone."""
-    toggling = [63 * (n % 2) for n in range(int(round((RAMP_START - 2e-9) / stim.PERIOD)))]
+    """Codes on the launch edges from RAMP_START: the ramp, then the tone. d[5:0] stays at 0 before."""
     ramp = [code for code in range(64) for _ in range(RAMP_HOLD)]
     vector = measure.test_vector(7)
     tone = [vector[n % 64] for n in range(TONE_WARMUP + TONE_SAMPLES)]
-    return toggling, ramp, tone
-
-
-CONTROLS = " ".join(f"v(xdut.{name})" for name in CONTROL)
+    return ramp, tone
 
 
 def deck(corner, codes, stop):
@@ -40,17 +37,16 @@ def deck(corner, codes, stop):
         stim.dut(),
         stim.loads(),
         stim.reference(),
-        stim.sample_clock(),
+        stim.sample_clock(parked_until=CLOCK_START),
         stim.cal_clock(stop),
         stim.reset(RELEASE),
-        stim.data(codes, 2e-9),
-        ".save i(vammp) i(vammn) i(vdd) v(clk_p) v(clk_n) v(clk_cal) v(rst_n) v(done) v(cal_ok) " + CONTROLS,
+        stim.data(codes, RAMP_START),
+        ".save i(vammp) i(vammn) i(vdd) v(rst_n) v(done) v(cal_ok)",
         f".tran 25p {stop:.6g} 0 200p",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *stim.run_options(),
         "run",
-        "wrdata top_waves.txt i(vammp) i(vammn) i(vdd) v(clk_p) v(clk_n) v(clk_cal) v(rst_n) v(done) v(cal_ok) " + CONTROLS,
+        "wrdata top_waves.txt i(vammp) i(vammn) i(vdd) v(rst_n) v(done) v(cal_ok)",
         ".endc",
         ".end",
     ])
@@ -61,7 +57,6 @@ def figures(corner, table, log):
     outp, outn = waves.column(table, "i(vammp)"), waves.column(table, "i(vammn)")
     differential = outp - outn
     supply = -waves.column(table, "i(vdd)")
-    clock = waves.column(table, "v(clk_p)") - waves.column(table, "v(clk_n)")
     half = corner.vdd / 2
 
     # calibration
@@ -76,19 +71,8 @@ def figures(corner, table, log):
     for cell in range(1, 8):
         bench.emit(f"code_u{cell}", finals[cell])
     bench.emit("restarts", max(int(record["attempt"]) for record in searches) - 1)
-    if done > RAMP_START - 20 * stim.PERIOD:
-        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the ramp at {RAMP_START * 1e6:.3f} us")
-
-    # output movement in each held calibration state, between the settled trim and the strobe;
-    # a cycle in which a cell, E or the order changed is left out with the cycle after it, because
-    # the bias of the newly enabled sources still recovers there and no data code is involved
-    rises = [rise for rise in measure.crossings(time, waves.column(table, "v(clk_cal)"), half, 1) if released < rise and rise + 9.5e-9 < done]
-    levels = np.column_stack([waves.column(table, f"v(xdut.{name})") > half for name in CONTROL])
-    states = [tuple(levels[np.searchsorted(time, rise + 2e-9)]) for rise in rises]
-    held = [(rises[index] + 5e-9, rises[index] + 9.5e-9) for index in measure.steady_edges(states)]
-    movement, _ = measure.held_movement(time, differential, held)
-    bench.emit("predone_lsb", movement / (2 * measure.LSB_A))
-    bench.emit("predone_windows", len(held))
+    if done > CLOCK_START - 60e-9:
+        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the sample clock at {CLOCK_START * 1e6:.3f} us")
 
     # ramp
     levels = {}
@@ -117,9 +101,9 @@ def figures(corner, table, log):
 
 
 def main(corner):
-    toggling, ramp, tone = schedule()
-    codes = toggling + ramp + tone
-    stop = stim.capture_edge(2e-9, len(codes)) + LATENCY + 0.5e-9
+    ramp, tone = schedule()
+    codes = ramp + tone
+    stop = stim.capture_edge(RAMP_START, len(codes)) + LATENCY + 0.5e-9
     log = bench.run(corner, "top", deck(corner, codes, stop), MINUTES)
     table = waves.read_table(corner.folder / "top_waves.txt")
     figures(corner, table, log)

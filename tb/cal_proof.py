@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Proof of calibration: a known error from the bench side on U3 and U5, the DNL and the 7/64 fs tone before and after."""
+
+import bench
+import cal
+import measure
+import stimulus as stim
+import waves
+
+RELEASE = 30.05e-9
+CLOCK_START = 2.741e-6  # about 130 ns after done, as in top
+PRECAL_CLOCK_START = 0.101e-6
+WARMUP_PERIODS = 8
+TONE_WARMUP = 16
+TONE_SAMPLES = 64
+LATENCY = 0.1e-9
+MINUTES = 30
+
+# the design is unchanged: each error is a kit device beside the array, switched by its cell's
+# gate line, so it is on exactly while the cell's main sources are
+ERRORS = """* bench-side errors, about +0.6 LSB on U3 and -0.6 LSB on U5
+vinj3 xdut.xarray.cs2 inj3 0
+xinj3 inj3 xdut.gu2 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xinj5 mirror5 xdut.gu4 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xinj5d mirror5 mirror5 vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinj5m inj5 mirror5 vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vinj5 inj5 xdut.xarray.cs4 0"""
+
+
+def schedule():
+    """DNL codes, each held cal.HOLD periods, then the tone."""
+    vector = measure.test_vector(7)
+    dnl = [code for code in cal.dnl_codes() for _ in range(cal.HOLD)]
+    return dnl + [vector[n % 64] for n in range(TONE_WARMUP + TONE_SAMPLES)]
+
+
+def deck(corner, logic, name, clock_start):
+    first = clock_start + stim.PERIOD / 2 + WARMUP_PERIODS * stim.PERIOD
+    codes = schedule()
+    stop = stim.capture_edge(first, len(codes)) + LATENCY + 0.5e-9
+    saved = "i(vammp) i(vammn) v(outp) v(rst_n) v(done) v(cal_ok) i(vinj3) i(vinj5)"
+    text = "\n".join([
+        f"* zonetrim_dac {name} at {corner.name}",
+        bench.includes(corner),
+        logic,
+        ".options klu",
+        stim.supplies(),
+        stim.dut(),
+        stim.loads(),
+        stim.reference(),
+        ERRORS,
+        stim.sample_clock(parked_until=clock_start),
+        stim.cal_clock(stop),
+        stim.reset(RELEASE),
+        stim.data(codes, first),
+        f".save {saved}",
+        f".tran 25p {stop:.6g} 0 200p",
+        ".control",
+        *stim.run_options(),
+        "run",
+        f"wrdata {name}_waves.txt {saved}",
+        ".endc",
+        ".end",
+    ])
+    return text, first, stop
+
+
+def figures(corner, table, first, stop, prefix):
+    time = table["time"]
+    differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")
+    levels = {}
+    for index, code in enumerate(cal.dnl_codes()):
+        window = stim.capture_edge(first, index * cal.HOLD) + (cal.HOLD - 1) * stim.PERIOD + LATENCY
+        levels[code] = measure.mean_between(time, differential, window, window + stim.PERIOD)
+    cal.linearity(prefix, levels)
+    end = stop - 0.5e-9
+    sfdr, spur = measure.sfdr(time, differential, end, stim.PERIOD, tone=7)
+    bench.emit(f"{prefix}_sfdr_db", sfdr)
+    bench.emit(f"{prefix}_sfdr_spur_bin", spur)
+    at = stim.capture_edge(first, 13 * cal.HOLD) + LATENCY  # code 56, U3 and U5 on
+    for cell, probe in ((3, "i(vinj3)"), (5, "i(vinj5)")):
+        injected = measure.mean_between(time, waves.column(table, probe), at, at + stim.PERIOD)
+        bench.emit(f"{prefix}_injected_u{cell}_lsb", injected / measure.LSB_A)
+    return levels
+
+
+def main(corner):
+    # trims held at c = 0 by the bench fixture
+    hold = bench.cosim_model(corner, vvp="build/tb/hold_codes.vvp")
+    text, first, stop = deck(corner, hold, "proof_before", PRECAL_CLOCK_START)
+    bench.run(corner, "proof_before", text, MINUTES)
+    figures(corner, waves.read_table(corner.folder / "proof_before_waves.txt"), first, stop, "before")
+
+    # calibrated by the logic, with the sample clock parked and d[5:0] held until done
+    text, first, stop = deck(corner, bench.cosim_model(corner), "proof_after", CLOCK_START)
+    log = bench.run(corner, "proof_after", text, MINUTES)
+    table = waves.read_table(corner.folder / "proof_after_waves.txt")
+    half = corner.vdd / 2
+    released = measure.first_crossing(table["time"], waves.column(table, "v(rst_n)"), half, 1, 0)
+    done = measure.first_crossing(table["time"], waves.column(table, "v(done)"), half, 1, released)
+    if done > CLOCK_START - 60e-9:
+        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the sample clock at {CLOCK_START * 1e6:.3f} us")
+    _, finals, cal_ok = bench.calrec(log)
+    if cal_ok is None or len(finals) != 7:
+        raise bench.BenchError("the logic printed no complete set of final codes")
+    bench.emit("cal_ok", cal_ok)
+    for cell in range(1, 8):
+        bench.emit(f"code_u{cell}", finals[cell])
+    figures(corner, table, first, stop, "after")
+
+
+if __name__ == "__main__":
+    bench.main(main)
