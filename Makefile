@@ -11,10 +11,13 @@ JOBS ?= $(shell nproc)
 LEAVES := $(basename $(notdir $(wildcard design/xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := design/rtl/cal_ctrl.sv design/rtl/cal_cosim.sv
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+LAYOUT := build/layout/dac_array.gds
 
-.PHONY: all netlists rtl sizing crossing test pytest signoff pending clean
+.PHONY: all netlists rtl sizing crossing late-iref load-mismatch test pytest signoff pending clean
 
-all: netlists rtl
+all: netlists rtl layout
 	signoff sim $(CONFIG) top --corner tt
 
 netlists: $(NETLISTS)
@@ -39,6 +42,20 @@ build/tb/hold_codes.vvp: tb/hold_codes.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s hold_codes $<
 
+# Magic runs in the output folder, so nothing that it writes lands in the source tree
+layout: $(LAYOUT)
+
+$(LAYOUT): design/layout/dac_array.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >dac_array.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/dac_array.log; echo "magic wrote no layout for dac_array"; exit 1; }
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) design/layout/dac_array_png.py $(LAYOUT) doc/dac_array_layout.png
+
+.PHONY: layout layout-png
+
 sizing:
 	$(PYTHON) sizing/array.py
 	$(PYTHON) sizing/cml.py
@@ -48,10 +65,17 @@ sizing:
 crossing:
 	$(PYTHON) sizing/crossing.py
 
+# recorded runs of the design review (DR2 and DR12), each one whole-circuit run at tt
+late-iref: netlists rtl layout
+	$(PYTHON) tb/record.py late_iref doc/late_iref.txt
+
+load-mismatch: netlists rtl layout
+	$(PYTHON) tb/record.py load_mismatch doc/load_mismatch.txt
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
@@ -59,7 +83,7 @@ pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 # every part runs, and the open items are printed, before the verdict
-test: netlists rtl
+test: netlists rtl layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -118,15 +118,49 @@ inside the range that the CML gates allow, so the swing is the smallest that sti
 0.35 V and full steering at ff_hot (0.352 V there, and 0.6% in the off device, from
 ``signoff sim signoff/zonetrim.toml cml_op --corner ff_hot``), which is the load of scale 1.0.
 
-Calibration can add a trim step to a well-matched array
+Each search rounded down
+------------------------
+
+A 4-bit search keeps the largest code at which the cell is not larger than the reference, so
+each order returns the code below the true trim and round((cA + cB) / 2) keeps half a step of
+that bias. In the mismatch-free top run every unary cell ended at c = -1 at every corner (INL
+0.096 LSB and unary DNL 0.11 LSB at tt, schematic), and with mismatch the cal runs gave a
+unary-step DNL of 0.02 LSB to 0.10 LSB after calibration against 0.017 LSB to 0.026 LSB before
+it. The reference now carries a half trim unit (two trim units in series on vbn_trim, about
+1/16 LSB) beside E, switched with E by en_x, so each order returns the nearest code. The
+mismatch-free top run at tt ends with every cell at c = 0 and an INL of 0.0053 LSB, and the
+array_dc bench reads the half unit as 0.059 LSB (``signoff sim signoff/zonetrim.toml top
+--corner tt`` and ``array_dc``, schematic). The logic bench holds a case with an exact tie.
+
+Toggling data reached the flip-flops during calibration
 -------------------------------------------------------
 
-With the unit sources at 0.44% sigma, the mismatch draws of the cal bench give a unary-step
-DNL of 0.017 LSB to 0.026 LSB before calibration and 0.02 LSB to 0.10 LSB after it
-(``signoff sim signoff/zonetrim.toml cal --corner ss_cold`` and ``--corner ff_hot``,
-schematic, two samples each). Each 4-bit search settles on the largest code at which the cell
-is not larger than the reference, so it rounds down, and the final code
-round((cA + cB) / 2) keeps that bias of half a step on average. The mismatch-free top run at tt
-ends with every cell at c = -1 for the same reason. The row is met with a wide margin, so the
-search is left as the plan gives it. A search that rounds to the nearest code would need a
-half-step offset in the reference during the search, which the plan does not have.
+The force MUXes hold the switch lines while cal_busy is high, but the retiming flip-flops
+ahead of them still took every toggle of d[5:0], so the data path was not still during
+calibration and a running sample clock moved the outputs by up to 0.070 LSB in the first
+circuit (top, ff_hot, schematic). The six input buffers are now unit MUXes that select a held 0
+(the complement of the CML cal_busy pair) while cal_busy is high, so the decoder and the
+flip-flops stay still whatever the clock and d do. The tail current is that of the buffers
+they replace. The data path bench shows every flip-flop output held at 0.28 V or more at
+ff_hot while d toggles (``signoff sim signoff/zonetrim.toml datapath --corner ff_hot``), and
+the cal bench judges the held states of U7's order B with the clock running and d toggling.
+
+Failed measures in plain decks passed unnoticed
+-----------------------------------------------
+
+A plain deck whose control script fails a ``let`` or a ``meas`` prints "Error:" in its log and
+an empty or stale value, and the run still counts. This was seen when an undefined ``min2`` in
+array_dc left two margins empty. Every plain deck now has a post script that fails the run on
+an ngspice error line, on a log without "Compatibility modes selected: hs a", or on a model
+warning, and the command benches make the same checks on each of their runs.
+
+Simulator options of the whole-circuit decks
+--------------------------------------------
+
+With the d_cosim logic and the bridges in the circuit, ngspice drops trtol to 1, which forces
+far more time points than the edges need. ``set xtrtol=7`` in the control block restores the
+usual truncation error control. On the cal deck at tt with two mismatch samples
+(``signoff sim signoff/zonetrim.toml cal --corner tt``, schematic) the run took 13.3 CPU-min a
+sample with xtrtol against 20.9 without, with the same 14 search results and final codes in
+both samples, unary DNL of 0.0730 and 0.0664 LSB against 0.0729 and 0.0669 LSB, and predone of
+0.0110 to 0.0117 LSB against 0.0109 to 0.0121 LSB.

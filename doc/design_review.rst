@@ -1,11 +1,13 @@
 Design review of the plan
 =========================
 
-The plan of zonetrim_dac was reviewed before design work by reviewers who had no part in it and
-who worked concrete cases by hand from the specification, the plan, the locked limits and the
-kit's model files. Each finding below is stated in the project's terms with its failing case,
-the fix that the plan now carries, and the test or run that covers it. Where that test is not
-built yet, the entry says so, and the open item stands in ``signoff/pending``.
+The plan of zonetrim_dac was reviewed before design work against the specification, the locked
+limits and the kit's model files. Each case below was calculated from those documents, and no
+circuit was simulated for the review itself. A finding is stated in the project's terms with
+its failing case, the fix that the plan now carries, and the test or run that covers it. Where
+that test is not built yet, the entry says so, and the open item stands in ``signoff/pending``.
+The first circuit was reviewed in the same way from its netlists, decks and logs and one more
+clean-clone run (items L1 to L12), and a second reading of the plan gave items P1 and P2.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +39,8 @@ built yet, the entry says so, and the open item stands in ``signoff/pending``.
        rst_n stated in the datasheet.
      - The cmp_zero bench holds the comparator output at a valid level at the sample instant
        with zero input (row cmp_zero_level). The dead comparator is a case of
-       ``tests/test_cal_ctrl.py``. The recorded make target that runs top at tt with iref
-       stepping on 1 us after reset release is not built yet and is pending.
+       ``tests/test_cal_ctrl.py``. ``make late-iref`` runs top at tt with iref stepping on
+       1 us after reset release and records its figures in ``doc/late_iref.txt``.
    * - DR3
      - The preamp pair loads the outputs with 0.7 pF to 2 pF in normal operation. At ss_cold
        the output time constant grows to 0.29 ns and settling to 1.8 ns, while a step deck
@@ -52,9 +54,9 @@ built yet, the entry says so, and the open item stands in ``signoff/pending``.
      - Nine whole-circuit calibrations of 13 to 15 CPU-min each need two rounds on 8 cores, so
        CI takes 40 to 45 min or more.
      - Serious
-     - The cal bench calibrates with the sample clock parked and clocks only the DNL codes.
-       Each bench sets its minutes from a measured run.
-     - The README records the CPU time of the top run at tt and the wall time of CI.
+     - The sample clock is parked and d[5:0] held through calibration in top, and in cal
+       until order B of U7. Each bench sets its minutes from a measured run.
+     - The README records the CPU and wall time of ``make test`` on a clean clone (see L7).
    * - DR5
      - A planted driver fault (one unit BUF in place of four) slows the switch edge by 70 ps
        to 200 ps and leaves settle_ns under 1.6 ns, so the fault check itself would fail.
@@ -116,5 +118,113 @@ built yet, the entry says so, and the open item stands in ``signoff/pending``.
      - Minor
      - The figure is named cmp_load_offset_mv. The comparator's own offset comes from the
        model bench's run of cal_cmp.
-     - The cal case with one load scaled by 1.01 and a matched comparator is not built yet
-       and is pending.
+     - ``make load-mismatch`` calibrates at tt with the outp load scaled by 1.01 and no
+       mismatch, and records cA, cB, the final codes and cmp_load_offset_mv in
+       ``doc/load_mismatch.txt``.
+   * - L1
+     - Each 4-bit search keeps the largest code at which the cell is not larger than the
+       reference, so each order rounds down and a matched array ends at c = -1 (INL
+       0.096 LSB, unary DNL 0.11 LSB at tt).
+     - Serious
+     - A half trim unit (about 1/16 LSB) sits beside E on the reference side during the
+       searches, so each order returns the nearest code.
+     - The top run at tt ends with every cell at c = 0 and an INL of 0.0053 LSB. The case
+       ``tie`` of ``tests/test_cal_ctrl.py`` holds an exact tie. array_dc prints the half
+       unit (e_ref_excess_lsb).
+   * - L2
+     - cal_ok and the clipped count were printed and never judged, and no run showed that
+       calibration corrects an error, so a trim doing nothing would pass.
+     - Serious
+     - Rows on cal_ok and clipped in cal and cal_ok_pin in top. A bench adds known errors
+       from the bench side to an unchanged design.
+     - Rows cal_ok, cal_clipped, cal_ok_pin. The cal_proof bench at tt adds about +0.6 LSB
+       to U3 and -0.6 LSB to U5 and judges the DNL before (above 0.5 LSB) and after (at
+       most 0.5 LSB) and the codes of U3 and U5 (within one step of -5 and +5).
+   * - L3
+     - The retiming flip-flops took every toggle of d[5:0] while cal_busy was high, and the
+       cal bench, with its clock parked, never saw it.
+     - Serious
+     - The input stage is six unit MUXes that hold 0 while cal_busy is high.
+     - Row held_input on the data path bench at ss_cold and ff_hot, and row predone (at
+       most 0.05 per-side LSB) on the held states of U7's order B in cal with the clock
+       running and d toggling, at every corner and sample, added to dnl_unary.
+   * - L4
+     - The settling figure returned 0 for a flat trace, and a step in which only the binary
+       lines switch settled in 0.94 ns and passed.
+     - Serious
+     - The step is measured and refused outside 7.875 mA +- 5%.
+     - The step bench prints step_ma. ``tests/test_measure.py`` refuses a flat and a
+       partial step.
+   * - L5
+     - 19 of 46 mutations of the measurement code passed its tests.
+     - Serious
+     - Known answers off the sample grid and on uneven grids, unequal positive and negative
+       values in both orders, and the bench arithmetic split into tested functions.
+     - ``tests/test_measure.py`` and ``tests/test_waves.py``. A run of 93 single mutations
+       of measure.py and waves.py was caught in 92 cases. The one miss, Python's
+       round-half-even in the test vector, gives identical codes because no code falls on
+       a half.
+   * - L6
+     - Source and switch margins, the unit sigma and the decoder's code errors were printed
+       and never judged, so a source in triode at 1.71 V or a wrong decoder line would pass.
+     - Serious
+     - Project rows at ss_cold and ff_hot.
+     - Rows source_headroom and switch_headroom (at least 50 mV, at c = 0 and +7),
+       unit_sigma (at most 1.5%, four mismatch samples) and decoder (zero code errors).
+   * - L7
+     - A clean-clone CI run took 115 of its 120 minutes on 8 cores and 405 CPU-min, so any
+       addition or a 2-core machine fails the landing.
+     - Serious
+     - The bench structure of DR4, ``set xtrtol=7`` beside the XSPICE devices, the bias
+       mirrors as multi-finger devices and no idle clocked stretches.
+     - ``time make test`` on a clean clone, recorded in the README. doc/design_notes.rst
+       compares the options on the cal deck.
+   * - L8
+     - The edge-skew figure compared only midpoint crossings, so a B1 edge 40 ps slower from
+       10% to 90% but centred on the same crossing would pass.
+     - Minor
+     - The 10-90% times are measured too, and the larger of the two differences is judged.
+     - Row edge_skew. ``tests/test_measure.py`` tests the edge time.
+   * - L9
+     - The comparator benches drove the inputs from 50 ohm ideal resistors, which halves the
+       load noise.
+     - Minor
+     - cmp_noise and cmp_zero use each side's res_generic_po load and 1 pF capacitor with
+       the cell current that sets the common mode.
+     - Benches cmp_noise and cmp_zero and the noise run inside cal.
+   * - L10
+     - Outside signoff a device with nf > 1 is binned by its total width with only a
+       warning, which moves source nodes by up to 0.45 V at ff_hot.
+     - Minor
+     - Every run fails whose log lacks "Compatibility modes selected: hs a", shows a model
+       warning or holds an ngspice error.
+     - The post script ``tb/log_check.py`` of every plain deck and the same check in the
+       command benches. ``tests/test_bench_log.py``.
+   * - L11
+     - Figures before and after calibration were quoted only for DNL, and the README held
+       placeholders for its results.
+     - Minor
+     - Offset, gain error, INL, DNL and SFDR are printed before and after calibration.
+     - cal prints offset, gain error, INL at the measured codes and DNL both ways at every
+       corner and sample. cal_proof adds the SFDR at 7/64 fs both ways. The README carries
+       the table of results of the clean-clone run.
+   * - L12
+     - The review table said that reviewers worked cases by hand.
+     - Minor
+     - It says what was read and calculated.
+     - This document.
+   * - P1
+     - An ammeter at the pin would carry the capacitor current too, so an output settling in
+       1.80 ns would read 1.55 ns and pass.
+     - Serious
+     - The output current of every figure is the current through the load resistor alone.
+     - Already so: in every bench the ammeter is in series with the res_generic_po load and
+       the 1 pF capacitor sits outside it, from the output to ground.
+   * - P2
+     - With the sample clock running and d[5:0] toggling during calibration, the flip-flops
+       ahead of the force MUXes kept switching, and a predone limit of 0.5 LSB could move
+       the mean of the two orders by 0.25 LSB.
+     - Serious
+     - The flip-flops' inputs are held while cal_busy is high (L3), and predone is judged at
+       0.05 per-side LSB at every corner with the clock running and added to the DNL.
+     - Rows predone and dnl_unary in cal.

@@ -26,6 +26,86 @@ xdut outp outn sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5
 + gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
 + gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vbn_cs 0 dac_array
 
+* replicas for vdsat: one kit device of each kind at the terminal voltages of its array device,
+* fed by copies of those voltages so that it loads nothing, because the devices of an extracted
+* array have no names that a probe can reach
+erd_sw0 rd_sw0 0 outp 0 1
+erg_sw0 rg_sw0 0 sw_p0 0 1
+ers_sw0 rs_sw0 0 xdut.cs0 0 1
+xr_sw0 rd_sw0 rg_sw0 rs_sw0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_sw1 rd_sw1 0 outp 0 1
+erg_sw1 rg_sw1 0 sw_p1 0 1
+ers_sw1 rs_sw1 0 xdut.cs1 0 1
+xr_sw1 rd_sw1 rg_sw1 rs_sw1 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_sw2 rd_sw2 0 outp 0 1
+erg_sw2 rg_sw2 0 sw_p2 0 1
+ers_sw2 rs_sw2 0 xdut.cs2 0 1
+xr_sw2 rd_sw2 rg_sw2 rs_sw2 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_sw3 rd_sw3 0 outp 0 1
+erg_sw3 rg_sw3 0 sw_p3 0 1
+ers_sw3 rs_sw3 0 xdut.cs3 0 1
+xr_sw3 rd_sw3 rg_sw3 rs_sw3 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_sw4 rd_sw4 0 outp 0 1
+erg_sw4 rg_sw4 0 sw_p4 0 1
+ers_sw4 rs_sw4 0 xdut.cs4 0 1
+xr_sw4 rd_sw4 rg_sw4 rs_sw4 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_sw5 rd_sw5 0 outp 0 1
+erg_sw5 rg_sw5 0 sw_p5 0 1
+ers_sw5 rs_sw5 0 xdut.cs5 0 1
+xr_sw5 rd_sw5 rg_sw5 rs_sw5 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_sw6 rd_sw6 0 outp 0 1
+erg_sw6 rg_sw6 0 sw_p6 0 1
+ers_sw6 rs_sw6 0 xdut.cs6 0 1
+xr_sw6 rd_sw6 rg_sw6 rs_sw6 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_sw7 rd_sw7 0 outp 0 1
+erg_sw7 rg_sw7 0 sw_p7 0 1
+ers_sw7 rs_sw7 0 xdut.cs7 0 1
+xr_sw7 rd_sw7 rg_sw7 rs_sw7 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+erd_sw8 rd_sw8 0 outp 0 1
+erg_sw8 rg_sw8 0 sw_p8 0 1
+ers_sw8 rs_sw8 0 xdut.cs8 0 1
+xr_sw8 rd_sw8 rg_sw8 rs_sw8 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+erd_sw9 rd_sw9 0 outp 0 1
+erg_sw9 rg_sw9 0 sw_p9 0 1
+ers_sw9 rs_sw9 0 xdut.cs9 0 1
+xr_sw9 rd_sw9 rg_sw9 rs_sw9 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+erd_src0 rd_src0 0 xdut.cs0 0 1
+erg_src0 rg_src0 0 gu0 0 1
+xr_src0 rd_src0 rg_src0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_src1 rd_src1 0 xdut.cs1 0 1
+erg_src1 rg_src1 0 gu1 0 1
+xr_src1 rd_src1 rg_src1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_src2 rd_src2 0 xdut.cs2 0 1
+erg_src2 rg_src2 0 gu2 0 1
+xr_src2 rd_src2 rg_src2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_src3 rd_src3 0 xdut.cs3 0 1
+erg_src3 rg_src3 0 gu3 0 1
+xr_src3 rd_src3 rg_src3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_src4 rd_src4 0 xdut.cs4 0 1
+erg_src4 rg_src4 0 gu4 0 1
+xr_src4 rd_src4 rg_src4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_src5 rd_src5 0 xdut.cs5 0 1
+erg_src5 rg_src5 0 gu5 0 1
+xr_src5 rd_src5 rg_src5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_src6 rd_src6 0 xdut.cs6 0 1
+erg_src6 rg_src6 0 gu6 0 1
+xr_src6 rd_src6 rg_src6 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_src7 rd_src7 0 xdut.cs7 0 1
+erg_src7 rg_src7 0 vbn_cs 0 1
+xr_src7 rd_src7 rg_src7 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_src8 rd_src8 0 xdut.cs8 0 1
+erg_src8 rg_src8 0 vbn_cs 0 1
+xr_src8 rd_src8 rg_src8 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_src9 rd_src9 0 xdut.cs9 0 1
+erg_src9 rg_src9 0 vbn_cs 0 1
+xr_src9 rd_src9 rg_src9 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_trim0 rd_trim0 0 xdut.cs0 0 1
+erg_trim0 rg_trim0 0 gt3 0 1
+xr_trim0 rd_trim0 rg_trim0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erd_frac0 rd_frac0 0 xdut.cs0 0 1
+erg_frac0 rg_frac0 0 gt0 0 1
+xr_frac0 rd_frac0 rg_frac0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * loads, 100 ohm and 1 pF per side
 vmp vdd loadp 0
 vmn vdd loadn 0
@@ -199,29 +279,29 @@ echo "lsb_ua = $&lsbua"
 echo "vcs_fs_v = $&v(xdut.cs0)"
 echo "outp_fs_v = $&v(outp)"
 
-* headroom at full scale, B4 and B2 sources share the gate and vdsat of B1's
+* headroom at full scale
 let swm = vector(10)
 let srcm = vector(10)
-let swm[0] = @m.xdut.xmsp0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swm[1] = @m.xdut.xmsp1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swm[2] = @m.xdut.xmsp2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swm[3] = @m.xdut.xmsp3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swm[4] = @m.xdut.xmsp4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swm[5] = @m.xdut.xmsp5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swm[6] = @m.xdut.xmsp6.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swm[7] = @m.xdut.xmsp7.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swm[8] = @m.xdut.xmsp8.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swm[9] = @m.xdut.xmsp9.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp9.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let srcm[0] = @m.xdut.xmt0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt0.msky130_fd_pr__nfet_01v8[vdsat]
-let srcm[1] = @m.xdut.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
-let srcm[2] = @m.xdut.xmt2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt2.msky130_fd_pr__nfet_01v8[vdsat]
-let srcm[3] = @m.xdut.xmt3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt3.msky130_fd_pr__nfet_01v8[vdsat]
-let srcm[4] = @m.xdut.xmt4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt4.msky130_fd_pr__nfet_01v8[vdsat]
-let srcm[5] = @m.xdut.xmt5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt5.msky130_fd_pr__nfet_01v8[vdsat]
-let srcm[6] = @m.xdut.xmt6.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt6.msky130_fd_pr__nfet_01v8[vdsat]
-let srcm[9] = @m.xdut.xmu9.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmu9.msky130_fd_pr__nfet_01v8[vdsat]
-let srcm[7] = v(xdut.cs7) - @m.xdut.xmu9.msky130_fd_pr__nfet_01v8[vdsat]
-let srcm[8] = v(xdut.cs8) - @m.xdut.xmu9.msky130_fd_pr__nfet_01v8[vdsat]
+let swm[0] = @m.xr_sw0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swm[1] = @m.xr_sw1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swm[2] = @m.xr_sw2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swm[3] = @m.xr_sw3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swm[4] = @m.xr_sw4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swm[5] = @m.xr_sw5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swm[6] = @m.xr_sw6.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swm[7] = @m.xr_sw7.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swm[8] = @m.xr_sw8.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swm[9] = @m.xr_sw9.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw9.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let srcm[0] = @m.xr_src0.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src0.msky130_fd_pr__nfet_01v8[vdsat]
+let srcm[1] = @m.xr_src1.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src1.msky130_fd_pr__nfet_01v8[vdsat]
+let srcm[2] = @m.xr_src2.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src2.msky130_fd_pr__nfet_01v8[vdsat]
+let srcm[3] = @m.xr_src3.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src3.msky130_fd_pr__nfet_01v8[vdsat]
+let srcm[4] = @m.xr_src4.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src4.msky130_fd_pr__nfet_01v8[vdsat]
+let srcm[5] = @m.xr_src5.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src5.msky130_fd_pr__nfet_01v8[vdsat]
+let srcm[6] = @m.xr_src6.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src6.msky130_fd_pr__nfet_01v8[vdsat]
+let srcm[9] = @m.xr_src9.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src9.msky130_fd_pr__nfet_01v8[vdsat]
+let srcm[7] = @m.xr_src7.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src7.msky130_fd_pr__nfet_01v8[vdsat]
+let srcm[8] = @m.xr_src8.msky130_fd_pr__nfet_01v8[vds] - @m.xr_src8.msky130_fd_pr__nfet_01v8[vdsat]
 let swmin = vecmin(swm) * 1e3
 let srcmin = vecmin(srcm) * 1e3
 echo "sw_margin_fs_mv = $&swmin"
@@ -234,9 +314,9 @@ foreach k 0 1 2 4 5 6 8 9 10 12 13 14 16 17 18 20 21 22 24 25 26
   alter vst$k dc = 1
 end
 op
-let swm0 = (@m.xdut.xmsp0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsp0.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3
-let srcm0 = (@m.xdut.xmt0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt0.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let fracm0 = (@m.xdut.xmte0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmte0.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let swm0 = (@m.xr_sw0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr_sw0.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3
+let srcm0 = (@m.xr_trim0.msky130_fd_pr__nfet_01v8[vds] - @m.xr_trim0.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let fracm0 = (@m.xr_frac0.msky130_fd_pr__nfet_01v8[vds] - @m.xr_frac0.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 echo "sw_margin_fs_trim7_mv = $&swm0"
 echo "src_margin_fs_trim7_mv = $&srcm0"
 echo "trim_src_margin_fs_trim7_mv = $&fracm0"

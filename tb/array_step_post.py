@@ -25,7 +25,8 @@ def step_figures(time, current, crossing):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    table = waves.read_table(folder / "array_step_waves.txt", ["time", "i(vammp)", "i(vammn)", "v(drivep)", "v(driven)"])
+    columns = ["time", "i(vammp)", "i(vammn)", "v(drivep)", "v(driven)"]
+    table = waves.read_table(folder / "array_step_waves.txt", columns)
     time = table["time"]
     differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")
     drive = waves.column(table, "v(drivep)") - waves.column(table, "v(driven)")

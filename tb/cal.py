@@ -53,7 +53,7 @@ def schedule(clock_start, dnl_start, codes):
     return toggling + [code for code in codes for _ in range(HOLD)], first_fall, len(toggling)
 
 
-def deck(corner, logic, codes, name, clock_start, dnl_start, probes=()):
+def deck(corner, logic, codes, name, clock_start, dnl_start, probes=(), loads=None):
     launched, first_fall, _ = schedule(clock_start, dnl_start, codes)
     stop = stim.capture_edge(first_fall, len(launched)) + LATENCY + 0.5e-9
     saved = "i(vammp) i(vammn) v(outp) v(rst_n) v(done) v(cal_ok) v(clk_cal) " + " ".join(probes)
@@ -64,7 +64,7 @@ def deck(corner, logic, codes, name, clock_start, dnl_start, probes=()):
         ".options klu",
         stim.supplies(),
         stim.dut(),
-        stim.loads(),
+        loads or stim.loads(),
         stim.reference(),
         stim.sample_clock(parked_until=clock_start),
         stim.cal_clock(stop),
@@ -133,7 +133,7 @@ def linearity(prefix, levels):
     return lsb, dnl
 
 
-def main(corner):
+def main(corner, loads=None, precal=True):
     sigma, preamp, latch, gain = noise(corner)
     bench.emit("cmp_noise_preamp_uv", preamp * 1e6)
     bench.emit("cmp_noise_latch_uv", latch * 1e6)
@@ -144,7 +144,7 @@ def main(corner):
 
     # calibrated by the logic
     probes = [f"v(xdut.{name})" for name in CONTROL]
-    text = deck(corner, bench.cosim_model(corner), codes, "cal", CLOCK_START, DNL_START, probes)
+    text = deck(corner, bench.cosim_model(corner), codes, "cal", CLOCK_START, DNL_START, probes, loads)
     log = bench.run(corner, "cal", text, MINUTES)
     table = waves.read_table(corner.folder / "cal_waves.txt")
     time = table["time"]
@@ -188,6 +188,9 @@ def main(corner):
         offsets.append(measure.search_offset(code_a, code_b, step_v))
     bench.emit("cmp_load_offset_mv", sum(offsets) / len(offsets) * 1e3)
     bench.emit("clipped", sum(code in (-8, 7) for code in orders.values()))
+
+    if not precal:
+        return
 
     # the same mismatch draw with every trim held at c = 0, a bench fixture in place of the logic
     hold = bench.cosim_model(corner, vvp="build/tb/hold_codes.vvp")

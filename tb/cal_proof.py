@@ -21,7 +21,7 @@ MINUTES = 30
 ERRORS = """* bench-side errors, about +0.6 LSB on U3 and -0.6 LSB on U5
 vinj3 xdut.xarray.cs2 inj3 0
 xinj3 inj3 xdut.gu2 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xinj5 mirror5 xdut.gu4 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xinj5 mirror5 xdut.gu4 0 0 sky130_fd_pr__nfet_01v8 w=2.9 l=2 ad=0.841 as=0.841 pd=6.38 ps=6.38
 xinj5d mirror5 mirror5 vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinj5m inj5 mirror5 vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vinj5 inj5 xdut.xarray.cs4 0"""

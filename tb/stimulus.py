@@ -16,22 +16,24 @@ def supplies():
     ])
 
 
-def loads():
+def loads(outp_scale=1.0):
     # res_generic_po 20 um wide, 41.5 um long is 100 ohm at 48.2 ohm/sq; the mim cap of
     # 22.2 um by 22.2 um is 1 pF and follows the cap corner
     return "\n".join([
         "vammp vdd loadp 0",
         "vammn vdd loadn 0",
-        "xrloadp loadp outp sky130_fd_pr__res_generic_po w=20 l=41.5",
+        f"xrloadp loadp outp sky130_fd_pr__res_generic_po w=20 l={41.5 * outp_scale:.6g}",
         "xrloadn loadn outn sky130_fd_pr__res_generic_po w=20 l=41.5",
         "xcfiltp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2",
         "xcfiltn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2",
     ])
 
 
-def reference():
+def reference(delay=None):
+    """100 uA into the pin from a source at vdd, or stepping on at delay with a 1 ns edge."""
+    source = "iiref vdd iref 100u" if delay is None else f"iiref vdd iref pwl(0 0 {delay:.6g} 0 {delay + 1e-9:.6g} 100u)"
     return "\n".join([
-        "iiref vdd iref 100u",
+        source,
         "riref vdd iref 1meg",
         "ciref vdd iref 0.2p",
     ])

@@ -11,7 +11,6 @@ import waves
 RELEASE = 30.05e-9
 CLOCK_START = 2.741e-6  # first rising edge of clk_p, about 130 ns after done
 WARMUP_PERIODS = 8
-RAMP_START = CLOCK_START + stim.PERIOD / 2 + WARMUP_PERIODS * stim.PERIOD  # on a falling edge
 RAMP_HOLD = 3
 TONE_WARMUP = 16
 TONE_SAMPLES = 64
@@ -19,15 +18,21 @@ LATENCY = 0.1e-9
 MINUTES = 40
 
 
+def first_code(clock_start):
+    """The falling edge that launches the first ramp code, a few periods after the clock starts."""
+    return clock_start + stim.PERIOD / 2 + WARMUP_PERIODS * stim.PERIOD
+
+
 def schedule():
-    """Codes on the launch edges from RAMP_START: the ramp, then the tone. d[5:0] stays at 0 before."""
+    """Codes on the launch edges from the first code: the ramp, then the tone. d[5:0] stays at 0 before."""
     ramp = [code for code in range(64) for _ in range(RAMP_HOLD)]
     vector = measure.test_vector(7)
     tone = [vector[n % 64] for n in range(TONE_WARMUP + TONE_SAMPLES)]
     return ramp, tone
 
 
-def deck(corner, codes, stop):
+def deck(corner, codes, stop, clock_start=CLOCK_START, reference=None):
+    ramp_start = first_code(clock_start)
     return "\n".join([
         f"* zonetrim_dac whole circuit at {corner.name}",
         bench.includes(corner),
@@ -36,11 +41,11 @@ def deck(corner, codes, stop):
         stim.supplies(),
         stim.dut(),
         stim.loads(),
-        stim.reference(),
-        stim.sample_clock(parked_until=CLOCK_START),
+        reference or stim.reference(),
+        stim.sample_clock(parked_until=clock_start),
         stim.cal_clock(stop),
         stim.reset(RELEASE),
-        stim.data(codes, RAMP_START),
+        stim.data(codes, ramp_start),
         ".save i(vammp) i(vammn) i(vdd) v(rst_n) v(done) v(cal_ok)",
         f".tran 25p {stop:.6g} 0 200p",
         ".control",
@@ -52,7 +57,8 @@ def deck(corner, codes, stop):
     ])
 
 
-def figures(corner, table, log):
+def figures(corner, table, log, clock_start=CLOCK_START):
+    ramp_start = first_code(clock_start)
     time = table["time"]
     outp, outn = waves.column(table, "i(vammp)"), waves.column(table, "i(vammn)")
     differential = outp - outn
@@ -71,13 +77,13 @@ def figures(corner, table, log):
     for cell in range(1, 8):
         bench.emit(f"code_u{cell}", finals[cell])
     bench.emit("restarts", max(int(record["attempt"]) for record in searches) - 1)
-    if done > CLOCK_START - 60e-9:
-        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the sample clock at {CLOCK_START * 1e6:.3f} us")
+    if done > clock_start - 60e-9:
+        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the sample clock at {clock_start * 1e6:.3f} us")
 
     # ramp
     levels = {}
     for code in range(64):
-        edge = stim.capture_edge(RAMP_START, code * RAMP_HOLD)
+        edge = stim.capture_edge(ramp_start, code * RAMP_HOLD)
         start = edge + (RAMP_HOLD - 1) * stim.PERIOD + LATENCY
         levels[code] = measure.mean_between(time, differential, start, start + stim.PERIOD)
     inl, _, _ = measure.inl_endpoint(levels)
@@ -86,12 +92,12 @@ def figures(corner, table, log):
     dnl, worst_k, _ = measure.dnl_unary(levels)
     bench.emit("dnl_unary_after_lsb", dnl)
     bench.emit("dnl_unary_worst_k", worst_k)
-    ramp_begin = stim.capture_edge(RAMP_START, 0) + LATENCY
-    ramp_end = stim.capture_edge(RAMP_START, 64 * RAMP_HOLD) + LATENCY
+    ramp_begin = stim.capture_edge(ramp_start, 0) + LATENCY
+    ramp_end = stim.capture_edge(ramp_start, 64 * RAMP_HOLD) + LATENCY
     bench.emit("idd_code_pct", measure.code_dependence(time, supply, ramp_begin, ramp_end))
 
     # tone
-    tone_start = RAMP_START + 64 * RAMP_HOLD * stim.PERIOD
+    tone_start = ramp_start + 64 * RAMP_HOLD * stim.PERIOD
     end = stim.capture_edge(tone_start, TONE_WARMUP + TONE_SAMPLES) + LATENCY
     sfdr, spur = measure.sfdr(time, differential, end, stim.PERIOD, tone=7)
     bench.emit("sfdr_db", sfdr)
@@ -100,13 +106,18 @@ def figures(corner, table, log):
     bench.emit("power_mw", power * 1e3)
 
 
-def main(corner):
+def run(corner, name="top", clock_start=CLOCK_START, reference=None, minutes=MINUTES):
     ramp, tone = schedule()
     codes = ramp + tone
-    stop = stim.capture_edge(RAMP_START, len(codes)) + LATENCY + 0.5e-9
-    log = bench.run(corner, "top", deck(corner, codes, stop), MINUTES)
-    table = waves.read_table(corner.folder / "top_waves.txt")
-    figures(corner, table, log)
+    ramp_start = first_code(clock_start)
+    stop = stim.capture_edge(ramp_start, len(codes)) + LATENCY + 0.5e-9
+    log = bench.run(corner, name, deck(corner, codes, stop, clock_start, reference).replace("top_waves.txt", f"{name}_waves.txt"), minutes)
+    table = waves.read_table(corner.folder / f"{name}_waves.txt")
+    figures(corner, table, log, clock_start)
+
+
+def main(corner):
+    run(corner)
 
 
 if __name__ == "__main__":

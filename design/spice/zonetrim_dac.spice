@@ -6,8 +6,8 @@
 
 * bias
 xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd vss bias_gen
-* wire: vbn_cs and vbn_trim along the array, vbn_cml across the data path, vbn_cmp to the comparator
-cw_vbn_cs vbn_cs vss 60f
+* wire: vbn_trim along the gate switches, vbn_cml across the data path, vbn_cmp to the comparator;
+* vbn_cs inside the array is extracted with the array
 cw_vbn_trim vbn_trim vss 40f
 cw_vbn_cml vbn_cml vss 120f
 cw_vbn_cmp vbn_cmp vss 20f

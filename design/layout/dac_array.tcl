@@ -1,0 +1,548 @@
+# dac_array drawn in Magic from the PDK's own device generators
+# make layout runs this in build/layout, where it writes dac_array.gds
+
+# units of um, snapped to the 5 nm grid
+proc g {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 from a vertical m1 line to a horizontal m2 line, each enclosure stretched along its own line
+proc via1_cross {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    square via1 $x $y 0.13
+}
+
+# via2 from a horizontal m2 line to a vertical m3 line
+proc via2_cross {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    square via2 $x $y 0.14
+}
+
+proc via3_at {x y} {
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    square via3 $x $y 0.16
+}
+
+# p-tap strip with li and m1 on top, long side along x or y
+proc tap {x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    rect psubdiff $x0 $y0 $x1 $y1
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set yc [expr {($y0 + $y1) / 2.0}]
+    if {$x1 - $x0 > $y1 - $y0} {
+        rect psubdiffcont [expr {$x0 + 0.12}] [expr {$yc - 0.085}] [expr {$x1 - 0.12}] [expr {$yc + 0.085}]
+        rect locali [expr {$x0 + 0.04}] [expr {$yc - 0.085}] [expr {$x1 - 0.04}] [expr {$yc + 0.085}]
+        rect mcon [expr {$x0 + 0.12}] [expr {$yc - 0.085}] [expr {$x1 - 0.12}] [expr {$yc + 0.085}]
+    } else {
+        rect psubdiffcont [expr {$xc - 0.085}] [expr {$y0 + 0.12}] [expr {$xc + 0.085}] [expr {$y1 - 0.12}]
+        rect locali [expr {$xc - 0.085}] [expr {$y0 + 0.04}] [expr {$xc + 0.085}] [expr {$y1 - 0.04}]
+        rect mcon [expr {$xc - 0.085}] [expr {$y0 + 0.12}] [expr {$xc + 0.085}] [expr {$y1 - 0.12}]
+    }
+}
+
+proc place {cell x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [g $x]um [g $y]um
+}
+
+proc device {name generator params} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
+}
+
+proc range_list {first count {step 1}} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {lappend values [expr {$first + $i * $step}]}
+    return $values
+}
+
+box values 0 0 0 0
+
+# device cells
+device dac_unit sky130_fd_pr__nfet_01v8 {w 4 l 2 nf 1 guard 0 topc 1 botc 0}
+device dac_trim sky130_fd_pr__nfet_01v8 {w 0.5 l 2 nf 1 guard 0 topc 1 botc 0}
+foreach nf {8 4 2 1} {
+    device dac_switch$nf sky130_fd_pr__nfet_01v8_lvt [list w 1.5 l 0.15 nf $nf guard 0]
+}
+
+cellname create dac_array
+load dac_array
+box values 0 0 0 0
+
+# floorplan
+set column_pitch 3.0
+set track_pitch 0.35
+set gate_trunk_pitch 0.75
+set drain_trunk_pitch 1.5
+set trunk_half 0.22
+set drain_nets {cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cse eh}
+set drain_trunk_x0 57.5
+set switch_x 78.5
+set switch_top 190.0
+
+# main array: 8 x 8 unit sources inside one ring of dummies, rows listed from the top.
+# every cell sits in point-symmetric pairs about the array centre, and B1 and E share
+# the centre pair. t<k> is the 1 LSB trim unit of cell k.
+set main {
+    cell dac_unit x0 27.0 y0 75.5 columns 10 rows 10 pitch 14.85
+    track0 1.70 strap_top 2.10 stripe_bottom -2.155 top 2.30
+    gates {vbn_cs gu0 gu1 gu2 gu3 gu4 gu5 gu6 gt3 gt7 gt11 gt15 gt19 gt23 gt27 ge}
+    drains {cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cse}
+    gate_trunk_x0 23.5
+    map {
+        {u0 u3 u2 u4 b4 u5 u1 u6}
+        {u1 u6 u4 u5 u0 u3 u0 u2}
+        {u5 u2 u6 t3 u1 t0 u4 u3}
+        {b4 t6 t1 b1 b2 t2 t5 t4}
+        {u4 u5 u2 b2 ue u1 u6 b4}
+        {u3 u4 u0 u1 u3 u6 u2 u5}
+        {u2 u0 u3 u0 u5 u4 u6 u1}
+        {u6 u1 u5 b4 u4 u2 u3 u0}
+    }
+}
+
+# trim block: 3 x 17 fractional units inside a ring of dummies. h, q and e are the 1/2,
+# 1/4 and 1/8 LSB groups of cell k, and r1 and r0 the series pair of the reference's
+# half unit.
+set trim {
+    cell dac_trim x0 0.0 y0 0.0 columns 19 rows 5 pitch 15.55
+    track0 0.0 strap_top 0.35 stripe_bottom -0.405 top 0.60
+    gates {gt0 gt1 gt2 gt4 gt5 gt6 gt8 gt9 gt10 gt12 gt13 gt14 gt16 gt17 gt18 gt20 gt21 gt22 gt24 gt25 gt26 geh}
+    drains {cs0 cs1 cs2 cs3 cs4 cs5 cs6 cse eh}
+    gate_trunk_x0 -3.5
+    map {
+        {h3 h6 q4 q1 q3 h2 h6 h3 h4 h0 h5 h1 q2 q0 q6 h1 h0}
+        {h4 h5 h2 q5 r1 e6 e4 e2 e0 e1 e3 e5 r0 q5 h2 h5 h4}
+        {h0 h1 q6 q0 q2 h1 h5 h0 h4 h3 h6 h2 q3 q1 q4 h6 h3}
+    }
+}
+
+# gate, drain and source of each map entry
+proc role {entry} {
+    set k [string range $entry 1 end]
+    switch -glob -- $entry {
+        ue {list ge cse vss}
+        u? {list gu$k cs$k vss}
+        t? {list gt[expr {4 * $k + 3}] cs$k vss}
+        h? {list gt[expr {4 * $k + 2}] cs$k vss}
+        q? {list gt[expr {4 * $k + 1}] cs$k vss}
+        e? {list gt[expr {4 * $k}] cs$k vss}
+        b4 {list vbn_cs cs7 vss}
+        b2 {list vbn_cs cs8 vss}
+        b1 {list vbn_cs cs9 vss}
+        r1 {list geh cse eh}
+        r0 {list geh eh vss}
+        default {error "unknown map entry $entry"}
+    }
+}
+
+# every group of two or more units must have its centroid on the centre of the map
+proc check_centroids {map key} {
+    set rows [llength $map]
+    set columns [llength [lindex $map 0]]
+    foreach line $map {
+        if {[llength $line] != $columns} {error "map rows differ in length"}
+    }
+    set sums [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set net [lindex [role [lindex $map $r $c]] $key]
+            dict lappend sums $net [list $r $c]
+        }
+    }
+    dict for {net places} $sums {
+        if {[llength $places] < 2} continue
+        set sr 0
+        set sc 0
+        foreach place $places {
+            incr sr [lindex $place 0]
+            incr sc [lindex $place 1]
+        }
+        if {2 * $sr != ($rows - 1) * [llength $places] || 2 * $sc != ($columns - 1) * [llength $places]} {
+            error "$net is off the centre of its block"
+        }
+    }
+}
+check_centroids [dict get $main map] 1
+check_centroids [dict get $trim map] 0
+
+set trunk_spans [dict create]
+
+proc drain_trunk_x {net} {
+    global drain_nets drain_trunk_x0 drain_trunk_pitch
+    set index [lsearch -exact $drain_nets $net]
+    if {$index < 0} {error "no drain trunk for $net"}
+    expr {$drain_trunk_x0 + $index * $drain_trunk_pitch}
+}
+
+proc gate_trunk_x {block net} {
+    global gate_trunk_pitch
+    set index [lsearch -exact [dict get $block gates] $net]
+    expr {[dict get $block gate_trunk_x0] - $index * $gate_trunk_pitch}
+}
+
+# tracks from the top: gate lines, a ground shield, then the source nodes with a ground
+# shield between each two, so that no source node couples to another or to a gate line
+proc tracks {block} {
+    set nets [concat [dict get $block gates] vss]
+    foreach net [dict get $block drains] {
+        if {[lindex $nets end] ne "vss"} {lappend nets vss}
+        lappend nets $net
+    }
+    return $nets
+}
+
+proc track_y {block yc net {index -1}} {
+    global track_pitch
+    if {$index < 0} {set index [lsearch -exact [tracks $block] $net]}
+    if {$index < 0} {error "no track for $net"}
+    expr {$yc + [dict get $block track0] - $index * $track_pitch}
+}
+
+# ground bar under the lowest track, over a tap, and the room left to the next row
+proc add_bar {block} {
+    global track_pitch
+    set lowest [expr {[dict get $block track0] - ([llength [tracks $block]] - 1) * $track_pitch - 0.18}]
+    set bar_top [expr {$lowest - 0.15}]
+    set bar_bottom [expr {$bar_top - 0.8}]
+    if {[dict get $block pitch] + $bar_bottom - [dict get $block top] < 0.14} {
+        error "row pitch [dict get $block pitch] leaves no room under the tracks"
+    }
+    dict set block bar [list $bar_bottom $bar_top]
+    dict set block tap [list [expr {$bar_bottom + 0.15}] [expr {$bar_top - 0.15}]]
+    return $block
+}
+
+# one unit with its gate strap and drain and source stripes, wired as {gate drain source};
+# a dummy, with no wiring, ties all three to the bar
+proc tile {block xc yc wiring} {
+    place [dict get $block cell] $xc $yc
+    lassign [dict get $block bar] bar_bottom bar_top
+    set bar_top [expr {$yc + $bar_top}]
+    set stripe_top [expr {$yc + [dict get $block stripe_bottom] + 0.15}]
+    set strap_top [expr {$yc + [dict get $block strap_top]}]
+    if {$wiring eq ""} {
+        rect metal1 [expr {$xc - 0.15}] $strap_top [expr {$xc + 0.15}] $bar_top
+        rect metal1 [expr {$xc - 1.26}] $stripe_top [expr {$xc - 1.03}] $bar_top
+        rect metal1 [expr {$xc + 1.03}] $stripe_top [expr {$xc + 1.26}] $bar_top
+        return
+    }
+    lassign $wiring gate drain source
+    set gates [dict get $block gates]
+    set last_gate [track_y $block $yc [lindex $gates end]]
+    set last_drain [track_y $block $yc [lindex [dict get $block drains] end]]
+    rect metal1 [expr {$xc - 0.15}] $strap_top [expr {$xc + 0.15}] [expr {$last_gate - 0.18}]
+    rect metal1 [expr {$xc - 1.26}] $stripe_top [expr {$xc - 1.03}] [expr {$last_drain - 0.18}]
+    via1_cross $xc [track_y $block $yc $gate]
+    via1_cross [expr {$xc - 1.145}] [track_y $block $yc $drain]
+    if {$source eq "vss"} {
+        rect metal1 [expr {$xc + 1.03}] $stripe_top [expr {$xc + 1.26}] $bar_top
+        via1_cross [expr {$xc + 1.145}] [track_y $block $yc vss]
+    } else {
+        rect metal1 [expr {$xc + 1.03}] $stripe_top [expr {$xc + 1.26}] [expr {$last_drain - 0.18}]
+        via1_cross [expr {$xc + 1.145}] [track_y $block $yc $source]
+    }
+}
+
+proc block {block} {
+    global column_pitch trunk_half trunk_spans
+    set x0 [dict get $block x0]
+    set y0 [dict get $block y0]
+    set columns [dict get $block columns]
+    set rows [dict get $block rows]
+    set pitch [dict get $block pitch]
+    set map [dict get $block map]
+    set x_last [expr {$x0 + ($columns - 1) * $column_pitch}]
+    set y_last [expr {$y0 + ($rows - 1) * $pitch}]
+    lassign [dict get $block bar] bar_bottom bar_top
+    lassign [dict get $block tap] tap_bottom tap_top
+    set bottom [expr {$y0 + $bar_bottom}]
+    set top [expr {$y_last + [dict get $block top]}]
+
+    # units and dummies
+    for {set row 0} {$row < $rows} {incr row} {
+        set yc [expr {$y0 + $row * $pitch}]
+        for {set column 0} {$column < $columns} {incr column} {
+            set xc [expr {$x0 + $column * $column_pitch}]
+            set wiring {}
+            if {$row > 0 && $row < $rows - 1 && $column > 0 && $column < $columns - 1} {
+                set wiring [role [lindex $map [expr {$rows - 2 - $row}] [expr {$column - 1}]]]
+            }
+            tile $block $xc $yc $wiring
+        }
+
+        # ground bar over a tap in every row
+        rect metal1 [expr {$x0 - 2.4}] [expr {$yc + $bar_bottom}] [expr {$x_last + 2.4}] [expr {$yc + $bar_top}]
+        tap [expr {$x0 - 2.3}] [expr {$yc + $tap_bottom}] [expr {$x_last + 2.3}] [expr {$yc + $tap_top}]
+        if {$row == 0 || $row == $rows - 1} continue
+
+        # the same tracks over every row: gates run west, drains east
+        foreach net [dict get $block gates] {
+            set y [track_y $block $yc $net]
+            set x [gate_trunk_x $block $net]
+            rect metal2 $x [expr {$y - 0.07}] [expr {$x_last + 1.3}] [expr {$y + 0.07}]
+            via2_cross $x $y
+            dict lappend trunk_spans $net $y
+        }
+        set index 0
+        foreach net [tracks $block] {
+            if {$net eq "vss"} {
+                set y [track_y $block $yc vss $index]
+                rect metal2 [expr {$x0 - 2.2}] [expr {$y - 0.07}] [expr {$x_last + 2.2}] [expr {$y + 0.07}]
+                via1_cross [expr {$x0 - 2.0}] $y
+                via1_cross [expr {$x_last + 2.0}] $y
+            }
+            incr index
+        }
+        foreach net [dict get $block drains] {
+            set y [track_y $block $yc $net]
+            set x [drain_trunk_x $net]
+            rect metal2 [expr {$x0 - 1.3}] [expr {$y - 0.07}] $x [expr {$y + 0.07}]
+            via2_cross $x $y
+            dict lappend trunk_spans $net $y
+        }
+    }
+
+    # side spines of ground over taps
+    foreach x [list [expr {$x0 - 2.0}] [expr {$x_last + 2.0}]] {
+        rect metal1 [expr {$x - 0.4}] $bottom [expr {$x + 0.4}] $top
+        tap [expr {$x - 0.3}] [expr {$bottom + 0.15}] [expr {$x + 0.3}] [expr {$top - 0.15}]
+    }
+
+    # gate trunks with their port labels
+    foreach net [dict get $block gates] {
+        set x [gate_trunk_x $block $net]
+        set ys [dict get $trunk_spans $net]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.21}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+        rect metal3 [expr {$x - $trunk_half}] $low [expr {$x + $trunk_half}] $high
+        box values [g $x]um [g [expr {$high - 0.3}]]um [g $x]um [g [expr {$high - 0.3}]]um
+        label $net c metal3
+    }
+}
+
+set main [add_bar $main]
+set trim [add_bar $trim]
+block $trim
+block $main
+
+# ground between the blocks and its label
+set main_x0 [dict get $main x0]
+set main_bottom [expr {[dict get $main y0] + [lindex [dict get $main bar] 0]}]
+set trim_top [expr {[dict get $trim y0] + ([dict get $trim rows] - 1) * [dict get $trim pitch] + [dict get $trim top]}]
+set east_spine [expr {[dict get $main x0] + ([dict get $main columns] - 1) * $column_pitch + 2.0}]
+rect metal1 [expr {$east_spine - 0.4}] [expr {$trim_top - 1.0}] [expr {$east_spine + 0.4}] [expr {$main_bottom + 1.0}]
+box values [g [expr {$main_x0 - 2.1}]]um [g [expr {$main_bottom + 2.0}]]um [g [expr {$main_x0 - 1.9}]]um [g [expr {$main_bottom + 2.2}]]um
+label vss c metal1
+
+# switch pairs in one column east of the drain trunks. A pair is drawn in its own frame
+# (u along the fingers' row, v from the source side up to the output buses) and turned a
+# quarter clockwise, so u runs south and v east.
+proc local_rect {layer u0 v0 u1 v1} {
+    global switch_x pair_top
+    rect $layer [expr {$switch_x + $v0}] [expr {$pair_top - $u0}] [expr {$switch_x + $v1}] [expr {$pair_top - $u1}]
+}
+
+proc local_point {u v} {
+    global switch_x pair_top
+    list [expr {$switch_x + $v}] [expr {$pair_top - $u}]
+}
+
+proc half_diffusion {nf} {
+    expr {$nf == 1 ? 0.365 : 0.24 * $nf + 0.145}
+}
+
+proc stripes {nf} {
+    if {$nf == 1} {return {-0.22 0.22}}
+    range_list [expr {-0.24 * $nf}] [expr {$nf + 1}] 0.48
+}
+
+set outn_v {1.8 2.8}
+set outp_v {3.3 4.3}
+
+# devices are {nf role gate}, role p or n to its output, d for a dummy on the source node
+proc pair {devices source} {
+    global pair_top outn_v outp_v trunk_spans
+    set u 0.0
+    set groups {}
+    set previous ""
+    foreach device $devices {
+        lassign $device nf role gate
+        set half [half_diffusion $nf]
+        if {$previous eq ""} {
+            set u [expr {$u + 0.6}]
+        } elseif {$gate eq $previous} {
+            set u [expr {$u + 0.5}]
+        } else {
+            set u [expr {$u + 0.8}]
+        }
+        set centre [expr {$u + $half}]
+        set u [expr {$u + 2 * $half}]
+        lappend groups [list $centre $nf $role $gate]
+        set previous $gate
+    }
+    set length [expr {$u + 0.6}]
+
+    foreach item $groups {
+        lassign $item centre nf role gate
+        lassign [local_point $centre 0] x y
+        place dac_switch$nf $x $y 90
+        set index 0
+        foreach offset [stripes $nf] {
+            set us [expr {$centre + $offset}]
+            if {$index % 2 == 0 && $role ne "d"} {
+                # drain up to its output bus
+                local_rect metal1 [expr {$us - 0.13}] 0.12 [expr {$us + 0.13}] 0.48
+                local_rect metal2 [expr {$us - 0.13}] 0.12 [expr {$us + 0.13}] 0.48
+                local_rect via1 [expr {$us - 0.13}] 0.17 [expr {$us + 0.13}] 0.43
+                set span [expr {$role eq "p" ? $outp_v : $outn_v}]
+                set bus [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+                local_rect metal2 [expr {$us - 0.13}] 0.12 [expr {$us + 0.13}] [expr {$bus + 0.19}]
+                local_rect metal2 [expr {$us - 0.14}] [expr {$bus - 0.19}] [expr {$us + 0.14}] [expr {$bus + 0.19}]
+                local_rect via2 [expr {$us - 0.14}] [expr {$bus - 0.14}] [expr {$us + 0.14}] [expr {$bus + 0.14}]
+            } else {
+                # source down to the bar
+                local_rect metal1 [expr {$us - 0.13}] -0.48 [expr {$us + 0.13}] -0.12
+                local_rect metal2 [expr {$us - 0.13}] -0.48 [expr {$us + 0.13}] -0.12
+                local_rect via1 [expr {$us - 0.13}] -0.43 [expr {$us + 0.13}] -0.17
+                local_rect metal2 [expr {$us - 0.13}] -1.6 [expr {$us + 0.13}] -0.12
+            }
+            incr index
+        }
+    }
+
+    # gate straps above and below the fingers, joined by a connector at each end
+    set first [lindex $groups 0]
+    set last [lindex $groups end]
+    set p_end 0
+    set n_start 0
+    foreach item $groups {
+        lassign $item centre nf role gate
+        set half [half_diffusion $nf]
+        if {$gate eq [lindex $first 3]} {set p_end [expr {$centre + $half}]}
+        if {$gate eq [lindex $last 3] && $n_start == 0} {set n_start [expr {$centre - $half}]}
+    }
+    foreach {from to} [list 0.0 $p_end $n_start $length] {
+        local_rect metal1 $from 0.91 $to 1.14
+        local_rect metal1 $from -1.14 $to -0.91
+    }
+    local_rect metal1 0.0 -1.14 0.4 1.14
+    local_rect metal1 [expr {$length - 0.4}] -1.14 $length 1.14
+    lassign [local_point 0.2 0] x y
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label [lindex $first 3] c metal1
+    lassign [local_point [expr {$length - 0.2}] 0] x y
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label [lindex $last 3] c metal1
+
+    # source bar, taken to its drain trunk on m4
+    local_rect metal2 0.0 -2.0 $length -1.5
+    set middle [expr {$length / 2.0}]
+    local_rect metal3 [expr {$middle - 0.22}] -2.67 [expr {$middle + 0.22}] -1.53
+    lassign [local_point $middle -1.75] x y
+    square via2 $x $y 0.14
+    lassign [local_point $middle -2.45] x y
+    via3_at $x $y
+    set trunk [drain_trunk_x $source]
+    via3_at $trunk $y
+    rect metal4 $trunk [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    dict lappend trunk_spans $source $y
+
+    # m1 rung across the gap to the next pair, joining the column taps
+    local_rect metal1 [expr {$length + 0.45}] -2.9 [expr {$length + 0.75}] 5.3
+    return [expr {$length + 1.2}]
+}
+
+set pair_top $switch_top
+local_rect metal1 -0.75 -2.9 -0.45 5.3
+set cells {}
+for {set k 0} {$k < 7} {incr k} {
+    lappend cells [list [list [list 8 p sw_p$k] [list 8 n sw_n$k]] cs$k]
+}
+lappend cells {{{4 p sw_p7} {4 n sw_n7}} cs7}
+lappend cells {{{2 p sw_p8} {2 n sw_n8}} cs8}
+lappend cells {{{1 d sw_p9} {1 p sw_p9} {1 n sw_n9} {1 d sw_n9}} cs9}
+lappend cells {{{1 p swe_p} {1 n swe_n}} cse}
+foreach item $cells {
+    lassign $item devices source
+    set pair_top [expr {$pair_top - [pair $devices $source]}]
+}
+set column_bottom [expr {$pair_top + 0.3}]
+
+# column taps and output buses
+set column_top [expr {$switch_top + 0.9}]
+foreach v {-2.65 5.05} {
+    set x [expr {$switch_x + $v}]
+    tap [expr {$x - 0.25}] $column_bottom [expr {$x + 0.25}] $column_top
+    rect metal1 [expr {$x - 0.25}] $column_bottom [expr {$x + 0.25}] $column_top
+}
+foreach net {outn outp} span [list $outn_v $outp_v] {
+    lassign $span v0 v1
+    rect metal3 [expr {$switch_x + $v0}] $column_bottom [expr {$switch_x + $v1}] $column_top
+    set x [expr {$switch_x + ($v0 + $v1) / 2.0}]
+    box values [g $x]um [g [expr {$column_top - 0.5}]]um [g $x]um [g [expr {$column_top - 0.5}]]um
+    label $net c metal3
+}
+
+# drain trunks, labelled so that benches can probe the source nodes
+set lows {}
+set highs {}
+foreach net $drain_nets {
+    set x [drain_trunk_x $net]
+    set ys [dict get $trunk_spans $net]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.22}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+    rect metal3 [expr {$x - $trunk_half}] $low [expr {$x + $trunk_half}] $high
+    box values [g $x]um [g [expr {$high - 0.3}]]um [g $x]um [g [expr {$high - 0.3}]]um
+    label $net c metal3
+    lappend lows $low
+    lappend highs $high
+}
+
+# ground shields between the drain trunks, tied to every ground bar that crosses them
+set shields {}
+for {set index 0} {$index < [llength $drain_nets] - 1} {incr index} {
+    set x [expr {$drain_trunk_x0 + ($index + 0.5) * $drain_trunk_pitch}]
+    rect metal3 [expr {$x - 0.21}] [tcl::mathfunc::min {*}$lows] [expr {$x + 0.21}] [tcl::mathfunc::max {*}$highs]
+    lappend shields $x
+}
+set trunks_east [expr {[drain_trunk_x [lindex $drain_nets end]] + 0.7}]
+foreach block [list $trim $main] {
+    lassign [dict get $block bar] bar_bottom bar_top
+    for {set row 0} {$row < [dict get $block rows]} {incr row} {
+        set yc [expr {[dict get $block y0] + $row * [dict get $block pitch]}]
+        set y0 [expr {$yc + $bar_bottom}]
+        set y1 [expr {$yc + $bar_top}]
+        set y [expr {($y0 + $y1) / 2.0}]
+        if {$y < [tcl::mathfunc::min {*}$lows] + 0.3 || $y > [tcl::mathfunc::max {*}$highs] - 0.3} continue
+        set east $trunks_east
+        if {$y0 > $column_bottom && $y1 < $column_top} {set east [expr {$switch_x - 2.65}]}
+        rect metal1 $east_spine $y0 $east $y1
+        foreach x $shields {
+            rect metal2 [expr {$x - 0.19}] [expr {$y - 0.18}] [expr {$x + 0.19}] [expr {$y + 0.18}]
+            square via1 $x $y 0.13
+            square via2 $x $y 0.14
+        }
+    }
+}
+
+select top cell
+gds write dac_array.gds
+quit -noprompt

@@ -1,0 +1,17 @@
+#!/usr/bin/env python3
+"""Whole circuit at tt with iref stepping on 1 us after reset release, the arrival order of design review DR2."""
+
+import bench
+import stimulus as stim
+import top
+
+DELAY = 1e-6
+CLOCK_START = 4.601e-6  # room for three restarts before done
+
+
+def main(corner):
+    top.run(corner, "late_iref", CLOCK_START, stim.reference(delay=top.RELEASE + DELAY), minutes=60)
+
+
+if __name__ == "__main__":
+    bench.main(main)

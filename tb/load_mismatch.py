@@ -1,0 +1,14 @@
+#!/usr/bin/env python3
+"""Calibration at tt with the outp load 1% high and no mismatch, the case of design review DR12."""
+
+import bench
+import cal
+import stimulus as stim
+
+
+def main(corner):
+    cal.main(corner, loads=stim.loads(outp_scale=1.01), precal=False)
+
+
+if __name__ == "__main__":
+    bench.main(main)
