@@ -12,7 +12,7 @@ import waves
 UP_EDGE = 87e-9
 DOWN_EDGE = 93e-9
 HOLD = 6e-9
-EDGE_WINDOW = 1.0e-9  # from the clock crossing, holds the one switch-gate edge of each line
+EDGE_HALF_WINDOW = 0.5e-9  # about each line's own crossing, wide enough for its settled levels
 
 
 def main():
@@ -47,9 +47,10 @@ def main():
     skews = {"rise": abs(measure.edge_skew(time, unary, binary, 0.0, up - 0.2e-9, 1)),
              "fall": abs(measure.edge_skew(time, unary, binary, 0.0, down - 0.2e-9, -1))}
     edges = {}
-    for name, edge in (("rise", up), ("fall", down)):
-        edges[f"unary_{name}"] = measure.transition_time(time, unary, edge, edge + EDGE_WINDOW)
-        edges[f"b1_{name}"] = measure.transition_time(time, binary, edge, edge + EDGE_WINDOW)
+    for name, edge, direction in (("rise", up, 1), ("fall", down, -1)):
+        for line, trace in (("unary", unary), ("b1", binary)):
+            cross = measure.first_crossing(time, trace, 0.0, direction, edge - 0.2e-9)
+            edges[f"{line}_{name}"] = measure.transition_time(time, trace, cross - EDGE_HALF_WINDOW, cross + EDGE_HALF_WINDOW)
         skews[f"{name}_time"] = abs(edges[f"unary_{name}"] - edges[f"b1_{name}"])
     for name, value in edges.items():
         bench.emit(f"edge_{name}_ps", value * 1e12)
