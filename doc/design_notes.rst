@@ -164,3 +164,11 @@ usual truncation error control. On the cal deck at tt with two mismatch samples
 sample with xtrtol against 20.9 without, with the same 14 search results and final codes in
 both samples, unary DNL of 0.0730 and 0.0664 LSB against 0.0729 and 0.0669 LSB, and predone of
 0.0110 to 0.0117 LSB against 0.0109 to 0.0121 LSB.
+
+On the top deck at tt without mismatch (``signoff sim signoff/zonetrim.toml top --corner tt``,
+schematic) the run took 17.9 CPU-min with xtrtol against 23.0 without. Both ended with every
+cell at c = 0 and gave the same power (46.37 mW), LSB (62.867 uA) and done time, an INL of
+0.0053 LSB against 0.0052 LSB and idd_code of 0.117% against 0.120%. The SFDR at 7/64 fs was
+47.18 dB against 47.69 dB, so the looser truncation control costs about 0.5 dB on the spectrum
+of a tone that sits within 0.5 dB of its own quantisation limit (47.7 dB). That is well inside
+the 36 dB row, and the options are kept.
