@@ -18,8 +18,8 @@ HOLD = 3
 LATENCY = 0.1e-9
 MINUTES = 30
 NOISE_MINUTES = 5
-CONTROL = ["en_u0", "en_u1", "en_u2", "en_u3", "en_u4", "en_u5", "en_u6", "en_x", "swap"]
-U7_ORDER_B = (0, 0, 0, 0, 0, 0, 1, 1, 1)
+CONTROL = ["en_u0", "en_u1", "en_u2", "en_u3", "en_u4", "en_u5", "en_u6", "en_x", "swap"] + [f"trim{bit}" for bit in range(24, 28)]
+U7_ORDER_B = (0, 0, 0, 0, 0, 0, 1, 1, 1)  # the enables, E and swap; U7's trim may take any value
 
 
 def dnl_codes():
@@ -103,15 +103,20 @@ def load_resistance(table, corner, at):
 
 
 def predone(table, corner, released, done):
-    """Largest movement of outp - outn in the held states of U7's order B, one cycle past every change."""
+    """Largest movement of outp - outn in the held states of U7's order B.
+
+    A state is held once the cell, E, the order and U7's trim have stayed the same for a whole
+    cycle, so the movement is that of the clocked data path alone. The settling of a trial has its
+    own figure in the trim_step bench.
+    """
     time = table["time"]
     half = corner.vdd / 2
     differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")
     rises = [rise for rise in measure.crossings(time, waves.column(table, "v(clk_cal)"), half, 1) if released < rise and rise + 9.5e-9 < done]
     levels = np.column_stack([waves.column(table, f"v(xdut.{name})") > half for name in CONTROL])
     states = [tuple(int(level) for level in levels[np.searchsorted(time, rise + 2e-9)]) for rise in rises]
-    chosen = [index for index in measure.steady_edges(states) if states[index] == U7_ORDER_B]
-    if len(chosen) < 4:
+    chosen = [index for index in measure.steady_edges(states) if states[index][:len(U7_ORDER_B)] == U7_ORDER_B]
+    if len(chosen) < 2:
         raise bench.BenchError(f"only {len(chosen)} held states of U7's order B were found")
     if rises[chosen[0]] < CLOCK_START + 4 * stim.PERIOD:
         raise bench.BenchError("a held state of U7's order B lies before the sample clock starts")
