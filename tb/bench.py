@@ -79,6 +79,37 @@ def cosim_model(corner, name="cal_logic", vvp="build/rtl/cal_cosim.vvp"):
     return f'.model {name} d_cosim simulation="ivlng" sim_args=["./{link.name}"]'
 
 
+def whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, steps, extra="", loads=None, reference=None):
+    """A whole-circuit deck: the sources and loads of the Ports table, the logic, and codes launched from first.
+
+    steps is the print step and the largest time step of the run.
+    """
+    import stimulus as stim
+    return "\n".join([
+        f"* zonetrim_dac {name} at {corner.name}",
+        includes(corner),
+        logic,
+        ".options klu",
+        stim.supplies(),
+        stim.dut(),
+        loads or stim.loads(),
+        reference or stim.reference(),
+        extra,
+        stim.sample_clock(parked_until=clock_start),
+        stim.cal_clock(stop),
+        stim.reset(stim.RELEASE),
+        stim.data(codes, first),
+        f".save {saved}",
+        f".tran {steps[0]:.3g} {stop:.6g} 0 {steps[1]:.3g}",
+        ".control",
+        *stim.run_options(),
+        "run",
+        f"wrdata {name}_waves.txt {saved}",
+        ".endc",
+        ".end",
+    ])
+
+
 def run(corner, deck_name, text, minutes):
     """Run a deck in the corner's folder; returns the log. Any ngspice error or fallback raises."""
     deck = corner.folder / f"{deck_name}.sp"

@@ -10,7 +10,6 @@ import measure
 import stimulus as stim
 import waves
 
-RELEASE = 30.05e-9
 CLOCK_START = 2.381e-6  # first rising edge of clk_p, 4 ns before order B of U7 begins at 2.385 us
 DNL_START = 2.650e-6  # first DNL code, on a falling edge 45 ns after done
 PRECAL_CLOCK_START = 0.101e-6
@@ -57,28 +56,7 @@ def deck(corner, logic, codes, name, clock_start, dnl_start, probes=(), loads=No
     launched, first_fall, _ = schedule(clock_start, dnl_start, codes)
     stop = stim.capture_edge(first_fall, len(launched)) + LATENCY + 0.5e-9
     saved = "i(vammp) i(vammn) v(outp) v(rst_n) v(done) v(cal_ok) v(clk_cal) " + " ".join(probes)
-    return "\n".join([
-        f"* zonetrim_dac {name} at {corner.name}",
-        bench.includes(corner),
-        logic,
-        ".options klu",
-        stim.supplies(),
-        stim.dut(),
-        loads or stim.loads(),
-        stim.reference(),
-        stim.sample_clock(parked_until=clock_start),
-        stim.cal_clock(stop),
-        stim.reset(RELEASE),
-        stim.data(launched, first_fall),
-        f".save {saved}",
-        f".tran 50p {stop:.6g} 0 2n",
-        ".control",
-        *stim.run_options(),
-        "run",
-        f"wrdata {name}_waves.txt {saved}",
-        ".endc",
-        ".end",
-    ])
+    return bench.whole_circuit(corner, name, logic, clock_start, launched, first_fall, stop, saved, (50e-12, 2e-9), loads=loads)
 
 
 def levels_of(table, codes, clock_start, dnl_start):

@@ -7,7 +7,6 @@ import measure
 import stimulus as stim
 import waves
 
-RELEASE = 30.05e-9
 CLOCK_START = 2.741e-6  # about 130 ns after done, as in top
 PRECAL_CLOCK_START = 0.101e-6
 WARMUP_PERIODS = 8
@@ -39,30 +38,7 @@ def deck(corner, logic, name, clock_start):
     codes = schedule()
     stop = stim.capture_edge(first, len(codes)) + LATENCY + 0.5e-9
     saved = "i(vammp) i(vammn) v(outp) v(rst_n) v(done) v(cal_ok) i(vinj3) i(vinj5)"
-    text = "\n".join([
-        f"* zonetrim_dac {name} at {corner.name}",
-        bench.includes(corner),
-        logic,
-        ".options klu",
-        stim.supplies(),
-        stim.dut(),
-        stim.loads(),
-        stim.reference(),
-        ERRORS,
-        stim.sample_clock(parked_until=clock_start),
-        stim.cal_clock(stop),
-        stim.reset(RELEASE),
-        stim.data(codes, first),
-        f".save {saved}",
-        f".tran 25p {stop:.6g} 0 200p",
-        ".control",
-        *stim.run_options(),
-        "run",
-        f"wrdata {name}_waves.txt {saved}",
-        ".endc",
-        ".end",
-    ])
-    return text, first, stop
+    return bench.whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, (25e-12, 200e-12), extra=ERRORS), first, stop
 
 
 def figures(corner, table, first, stop, prefix):

@@ -10,7 +10,7 @@ CLOCK_START = 4.601e-6  # room for three restarts before done
 
 
 def main(corner):
-    top.run(corner, "late_iref", CLOCK_START, stim.reference(delay=top.RELEASE + DELAY), minutes=60)
+    top.run(corner, "late_iref", CLOCK_START, stim.reference(delay=stim.RELEASE + DELAY), minutes=60)
 
 
 if __name__ == "__main__":

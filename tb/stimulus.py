@@ -1,6 +1,7 @@
 """Sources and loads of the plan's Ports table, shared by the whole-circuit benches."""
 
 PERIOD = 2e-9
+RELEASE = 30.05e-9  # rst_n, between two clk_cal edges
 FIRST_RISE = 1e-9
 CLOCK_EDGE = 60e-12
 CAL_PERIOD = 20e-9

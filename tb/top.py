@@ -8,7 +8,6 @@ import measure
 import stimulus as stim
 import waves
 
-RELEASE = 30.05e-9
 CLOCK_START = 2.741e-6  # first rising edge of clk_p, about 130 ns after done
 WARMUP_PERIODS = 8
 RAMP_HOLD = 3
@@ -31,30 +30,10 @@ def schedule():
     return ramp, tone
 
 
-def deck(corner, codes, stop, clock_start=CLOCK_START, reference=None):
-    ramp_start = first_code(clock_start)
-    return "\n".join([
-        f"* zonetrim_dac whole circuit at {corner.name}",
-        bench.includes(corner),
-        bench.cosim_model(corner),
-        ".options klu",
-        stim.supplies(),
-        stim.dut(),
-        stim.loads(),
-        reference or stim.reference(),
-        stim.sample_clock(parked_until=clock_start),
-        stim.cal_clock(stop),
-        stim.reset(RELEASE),
-        stim.data(codes, ramp_start),
-        ".save i(vammp) i(vammn) i(vdd) v(rst_n) v(done) v(cal_ok)",
-        f".tran 25p {stop:.6g} 0 200p",
-        ".control",
-        *stim.run_options(),
-        "run",
-        "wrdata top_waves.txt i(vammp) i(vammn) i(vdd) v(rst_n) v(done) v(cal_ok)",
-        ".endc",
-        ".end",
-    ])
+def deck(corner, name, codes, stop, clock_start=CLOCK_START, reference=None):
+    saved = "i(vammp) i(vammn) i(vdd) v(rst_n) v(done) v(cal_ok)"
+    return bench.whole_circuit(corner, name, bench.cosim_model(corner), clock_start, codes, first_code(clock_start), stop,
+                               saved, (25e-12, 200e-12), reference=reference)
 
 
 def figures(corner, table, log, clock_start=CLOCK_START):
@@ -111,7 +90,7 @@ def run(corner, name="top", clock_start=CLOCK_START, reference=None, minutes=MIN
     codes = ramp + tone
     ramp_start = first_code(clock_start)
     stop = stim.capture_edge(ramp_start, len(codes)) + LATENCY + 0.5e-9
-    log = bench.run(corner, name, deck(corner, codes, stop, clock_start, reference).replace("top_waves.txt", f"{name}_waves.txt"), minutes)
+    log = bench.run(corner, name, deck(corner, name, codes, stop, clock_start, reference), minutes)
     table = waves.read_table(corner.folder / f"{name}_waves.txt")
     figures(corner, table, log, clock_start)
 
