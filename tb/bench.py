@@ -139,6 +139,31 @@ def calrec(text):
     return searches, finals, (int(done[-1]) if done else None)
 
 
+def calibration(corner, table, log, deadline, what):
+    """Reset release and done from the waves, and the logic's records of the run.
+
+    Raises unless done rose before deadline (the time that what needs) and the last attempt
+    holds all 14 searches and 7 final codes. Returns release, done, the searches of the last
+    attempt by (cell, order), the final codes, cal_ok and the number of restarts.
+    """
+    import measure
+    import waves
+    time = table["time"]
+    half = corner.vdd / 2
+    released = measure.first_crossing(time, waves.column(table, "v(rst_n)"), half, 1, 0)
+    done = measure.first_crossing(time, waves.column(table, "v(done)"), half, 1, released)
+    if done > deadline:
+        raise BenchError(f"done rose at {done * 1e6:.3f} us, too late for {what} at {deadline * 1e6:.3f} us")
+    searches, finals, cal_ok = calrec(log)
+    if cal_ok is None or len(finals) != 7 or not searches:
+        raise BenchError("the logic printed no complete set of final codes")
+    last = max(int(record["attempt"]) for record in searches)
+    orders = {(int(record["cell"]), record["order"]): int(record["code"]) for record in searches if int(record["attempt"]) == last}
+    if len(orders) != 14:
+        raise BenchError(f"the last attempt holds {len(orders)} searches, not 14")
+    return released, done, orders, finals, cal_ok, last - 1
+
+
 def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 

@@ -130,23 +130,10 @@ def main(corner, loads=None, precal=True):
     text = deck(corner, bench.cosim_model(corner), codes, "cal", CLOCK_START, DNL_START, probes, loads)
     log = bench.run(corner, "cal", text, MINUTES)
     table = waves.read_table(corner.folder / "cal_waves.txt")
-    time = table["time"]
-    half = corner.vdd / 2
-    released = measure.first_crossing(time, waves.column(table, "v(rst_n)"), half, 1, 0)
-    done = measure.first_crossing(time, waves.column(table, "v(done)"), half, 1, released)
+    released, done, orders, finals, cal_ok, restarts = bench.calibration(corner, table, log, DNL_START - 40e-9, "the DNL codes")
     bench.emit("done_us", (done - released) * 1e6)
-    if done > DNL_START - 40e-9:
-        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the DNL codes at {DNL_START * 1e6:.3f} us")
-    searches, finals, cal_ok = bench.calrec(log)
-    if cal_ok is None or len(finals) != 7:
-        raise bench.BenchError("the logic printed no complete set of final codes")
     bench.emit("cal_ok", cal_ok)
-    last = max(int(record["attempt"]) for record in searches)
-    final_searches = [record for record in searches if int(record["attempt"]) == last]
-    orders = {(int(record["cell"]), record["order"]): int(record["code"]) for record in final_searches}
-    if len(orders) != 14:
-        raise bench.BenchError(f"the last attempt holds {len(orders)} searches, not 14")
-    bench.emit("restarts", last - 1)
+    bench.emit("restarts", restarts)
 
     movement, windows = predone(table, corner, released, done)
     bench.emit("predone_lsb", movement)

@@ -71,14 +71,7 @@ def main(corner):
     text, first, stop = deck(corner, bench.cosim_model(corner), "proof_after", CLOCK_START)
     log = bench.run(corner, "proof_after", text, MINUTES)
     table = waves.read_table(corner.folder / "proof_after_waves.txt")
-    half = corner.vdd / 2
-    released = measure.first_crossing(table["time"], waves.column(table, "v(rst_n)"), half, 1, 0)
-    done = measure.first_crossing(table["time"], waves.column(table, "v(done)"), half, 1, released)
-    if done > CLOCK_START - 60e-9:
-        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the sample clock at {CLOCK_START * 1e6:.3f} us")
-    _, finals, cal_ok = bench.calrec(log)
-    if cal_ok is None or len(finals) != 7:
-        raise bench.BenchError("the logic printed no complete set of final codes")
+    _, _, _, finals, cal_ok, _ = bench.calibration(corner, table, log, CLOCK_START - 60e-9, "the sample clock")
     bench.emit("cal_ok", cal_ok)
     for cell in range(1, 8):
         bench.emit(f"code_u{cell}", finals[cell])

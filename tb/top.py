@@ -45,19 +45,13 @@ def figures(corner, table, log, clock_start=CLOCK_START):
     half = corner.vdd / 2
 
     # calibration
-    released = measure.first_crossing(time, waves.column(table, "v(rst_n)"), half, 1, 0)
-    done = measure.first_crossing(time, waves.column(table, "v(done)"), half, 1, released)
+    released, done, _, finals, cal_ok, restarts = bench.calibration(corner, table, log, clock_start - 60e-9, "the sample clock")
     bench.emit("done_us", (done - released) * 1e6)
-    searches, finals, cal_ok = bench.calrec(log)
-    if cal_ok is None or len(finals) != 7:
-        raise bench.BenchError("the logic printed no complete set of final codes")
     bench.emit("cal_ok", cal_ok)
     bench.emit("cal_ok_pin", float(waves.column(table, "v(cal_ok)")[-1] > half))
     for cell in range(1, 8):
         bench.emit(f"code_u{cell}", finals[cell])
-    bench.emit("restarts", max(int(record["attempt"]) for record in searches) - 1)
-    if done > clock_start - 60e-9:
-        raise bench.BenchError(f"done rose at {done * 1e6:.3f} us, too late for the sample clock at {clock_start * 1e6:.3f} us")
+    bench.emit("restarts", restarts)
 
     # ramp
     levels = {}
