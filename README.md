@@ -52,8 +52,13 @@ failed is on the list of open items, `signoff/pending`, which `make test` prints
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, compiles the logic and runs the main job, `signoff sim signoff/zonetrim.toml top --corner tt` |
+| `make` | netlists the xschem leaves, compiles the logic, draws the array and runs the main job, `signoff sim signoff/zonetrim.toml top --corner tt` |
 | `make test` | builds everything from source, runs the pytest tests, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
+
+Other targets: `make layout` draws dac_array into `build/layout/dac_array.gds`, `make layout-png`
+renders it into `doc/dac_array_layout.png`, and `make late-iref` and `make load-mismatch` run the
+recorded whole-circuit cases of the design review and write `doc/late_iref.txt` and
+`doc/load_mismatch.txt`.
 
 `.ci/run` installs what is missing and calls `make test`.
 
@@ -63,11 +68,12 @@ RUN_TIMES
 
 | folder | contents |
 |---|---|
-| design/xschem | leaf cells: cml_buf, cml_mux, dac_array, bias_gen, cal_cmp |
+| design/xschem | leaf cells: cml_buf, cml_mux, dac_array, gate_switch, bias_gen, cal_cmp |
+| design/layout | Magic Tcl of the drawn current-cell and trim array, and the script of its picture |
 | design/spice | levels above the leaves: cml_latch, cml_dff, cml_datapath, zonetrim_dac |
 | design/rtl | cal_ctrl and its d_cosim wrapper cal_cosim |
 | sizing | Python sizing of the cells |
 | tb | testbench decks, the whole-circuit benches and the measurement code |
 | tests | pytest tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| signoff | the sign-off configuration, the locked limits and the open items |
-| doc | design review table and design notes |
+| signoff | the sign-off configurations (zonetrim.toml for the whole circuit, dac_array.toml for the drawn array), the locked limits and the open items |
+| doc | design review table, design notes, recorded runs and the layout picture |
