@@ -172,3 +172,21 @@ cell at c = 0 and gave the same power (46.37 mW), LSB (62.867 uA) and done time,
 47.18 dB against 47.69 dB, so the looser truncation control costs about 0.5 dB on the spectrum
 of a tone that sits within 0.5 dB of its own quantisation limit (47.7 dB). That is well inside
 the 36 dB row, and the options are kept.
+
+Gate tracks of the drawn array slowed every trim step
+-----------------------------------------------------
+
+The first drawn array ran every gate track over every row at minimum spacing, so neighbouring
+gate lines coupled by about 40 fF (ge to gt27 44.6 fF, gt3 to gu6 40.7 fF) and each trim
+fraction line carried 40 fF to 60 fF. When U7's 1-LSB trim line fell, E's gate line dipped from
+1.07 V to 0.85 V and took about 8 ns to recover through its small transmission gate, and a trim
+line turning on pulled vbn_trim from 1.14 V to 0.93 V. The output at the strobe was 0.062 LSB,
+0.219 LSB and 0.026 LSB from its settled level at tt, ss_cold and ff_hot (trim_step, the search
+trials of U7, extracted array), against 0.007 LSB to 0.010 LSB on the schematic, and the held
+states of U7's order B moved by up to 0.35 LSB. A replica of vbn_trim eight times stronger was
+tried first and changed nothing (0.062 and 0.219 LSB), so the fault was in the wiring and not in
+the bias. Each row now carries tracks only for the nets of its own units, each track runs only
+as far as its units, and every trim track has a vss shield on each side. The largest coupling
+from a trim line to a bias line is 0.14 fF, ge carries 2.1 fF, the array is 30% smaller, and the
+trial settling is 0.0098 LSB, 0.0135 LSB and 0.0080 LSB at tt, ss_cold and ff_hot
+(``signoff sim signoff/zonetrim.toml trim_step --corner CORNER``, extracted array).

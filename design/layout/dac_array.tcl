@@ -37,6 +37,14 @@ proc via3_at {x y} {
     square via3 $x $y 0.16
 }
 
+# stacked vias from a horizontal m2 line to a vertical m4 line; the m3 between is
+# stretched along the m4 line to reach its minimum area
+proc via2_4 {x y} {
+    via2_cross $x $y
+    via3_at $x $y
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.28}] [expr {$x + 0.22}] [expr {$y + 0.28}]
+}
+
 # p-tap strip with li and m1 on top, long side along x or y
 proc tap {x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
@@ -89,23 +97,21 @@ box values 0 0 0 0
 # floorplan
 set column_pitch 3.0
 set track_pitch 0.35
-set gate_trunk_pitch 0.75
 set drain_trunk_pitch 1.5
 set trunk_half 0.22
 set drain_nets {cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cse eh}
 set drain_trunk_x0 57.5
 set switch_x 78.5
-set switch_top 190.0
+set switch_top 173.5
 
 # main array: 8 x 8 unit sources inside one ring of dummies, rows listed from the top.
 # every cell sits in point-symmetric pairs about the array centre, and B1 and E share
 # the centre pair. t<k> is the 1 LSB trim unit of cell k.
 set main {
-    cell dac_unit x0 27.0 y0 75.5 columns 10 rows 10 pitch 14.85
+    cell dac_unit x0 27.0 y0 73.05 columns 10 rows 10 pitch 11.0
     track0 1.70 strap_top 2.10 stripe_bottom -2.155 top 2.30
-    gates {vbn_cs gu0 gu1 gu2 gu3 gu4 gu5 gu6 gt3 gt7 gt11 gt15 gt19 gt23 gt27 ge}
+    gates {vbn_cs gu0 gu1 gu2 gu3 gu4 gu5 gu6 ge gt3 gt7 gt11 gt15 gt19 gt23 gt27}
     drains {cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cse}
-    gate_trunk_x0 23.5
     map {
         {u0 u3 u2 u4 b4 u5 u1 u6}
         {u1 u6 u4 u5 u0 u3 u0 u2}
@@ -122,11 +128,10 @@ set main {
 # 1/4 and 1/8 LSB groups of cell k, and r1 and r0 the series pair of the reference's
 # half unit.
 set trim {
-    cell dac_trim x0 0.0 y0 0.0 columns 19 rows 5 pitch 15.55
+    cell dac_trim x0 0.0 y0 0.0 columns 19 rows 5 pitch 15.9
     track0 0.0 strap_top 0.35 stripe_bottom -0.405 top 0.60
-    gates {gt0 gt1 gt2 gt4 gt5 gt6 gt8 gt9 gt10 gt12 gt13 gt14 gt16 gt17 gt18 gt20 gt21 gt22 gt24 gt25 gt26 geh}
+    gates {geh gt2 gt6 gt10 gt14 gt18 gt22 gt26 gt1 gt5 gt9 gt13 gt17 gt21 gt25 gt0 gt4 gt8 gt12 gt16 gt20 gt24}
     drains {cs0 cs1 cs2 cs3 cs4 cs5 cs6 cse eh}
-    gate_trunk_x0 -3.5
     map {
         {h3 h6 q4 q1 q3 h2 h6 h3 h4 h0 h5 h1 q2 q0 q6 h1 h0}
         {h4 h5 h2 q5 r1 e6 e4 e2 e0 e1 e3 e5 r0 q5 h2 h5 h4}
@@ -192,34 +197,88 @@ proc drain_trunk_x {net} {
     expr {$drain_trunk_x0 + $index * $drain_trunk_pitch}
 }
 
-proc gate_trunk_x {block net} {
-    global gate_trunk_pitch
-    set index [lsearch -exact [dict get $block gates] $net]
-    expr {[dict get $block gate_trunk_x0] - $index * $gate_trunk_pitch}
+# gate, drain and source of the unit in a row and column of a block, none for a dummy
+proc wiring {block row column} {
+    set rows [dict get $block rows]
+    if {$row == 0 || $row == $rows - 1 || $column == 0 || $column == [dict get $block columns] - 1} {
+        return {}
+    }
+    role [lindex [dict get $block map] [expr {$rows - 2 - $row}] [expr {$column - 1}]]
 }
 
-# tracks from the top: gate lines, a ground shield, then the source nodes with a ground
-# shield between each two, so that no source node couples to another or to a gate line
-proc tracks {block} {
-    set nets [concat [dict get $block gates] vss]
+# a row carries tracks only for the nets of its own units. Gate lines come first, the bias
+# lines together and every trim line between ground shields, so that a switching trim line
+# cannot kick a bias line or another trim line. The source nodes follow with a ground
+# shield between each two, so that no source node couples to another or to a gate line.
+proc tracks {block row} {
+    set here {}
+    for {set column 0} {$column < [dict get $block columns]} {incr column} {
+        lappend here {*}[wiring $block $row $column]
+    }
+    set nets {}
+    foreach net [dict get $block gates] {
+        if {$net ni $here} continue
+        if {$nets ne "" && ([string match gt* $net] || [string match gt* [lindex $nets end]])} {
+            lappend nets vss
+        }
+        lappend nets $net
+    }
+    if {$nets eq ""} {return {}}
+    lappend nets vss
     foreach net [dict get $block drains] {
+        if {$net ni $here} continue
         if {[lindex $nets end] ne "vss"} {lappend nets vss}
         lappend nets $net
     }
     return $nets
 }
 
-proc track_y {block yc net {index -1}} {
+proc track_y {block row net {index -1}} {
     global track_pitch
-    if {$index < 0} {set index [lsearch -exact [tracks $block] $net]}
+    if {$index < 0} {set index [lsearch -exact [tracks $block $row] $net]}
     if {$index < 0} {error "no track for $net"}
-    expr {$yc + [dict get $block track0] - $index * $track_pitch}
+    expr {[dict get $block y0] + $row * [dict get $block pitch] + [dict get $block track0] - $index * $track_pitch}
+}
+
+# units of each gate line as {row x}
+proc units {block} {
+    global column_pitch
+    set units [dict create]
+    for {set row 0} {$row < [dict get $block rows]} {incr row} {
+        for {set column 0} {$column < [dict get $block columns]} {incr column} {
+            set wiring [wiring $block $row $column]
+            if {$wiring eq ""} continue
+            dict lappend units [lindex $wiring 0] [list $row [expr {[dict get $block x0] + $column * $column_pitch}]]
+        }
+    }
+    return $units
+}
+
+# each gate line's port is on its unit in its top row nearest the middle of the line. A
+# line in several rows is joined there by a thin m4 trunk, which couples less to the
+# tracks it crosses than an m3 one would. The trunk runs half a column east of that unit,
+# clear of every gate via. Lines that share a top row get trunks apart, and two trunks in
+# one column are refused.
+proc anchor {places} {
+    set top [tcl::mathfunc::max {*}[lmap place $places {lindex $place 0}]]
+    set xs [lmap place $places {lindex $place 1}]
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set best {}
+    foreach place $places {
+        lassign $place row x
+        if {$row == $top && ($best eq "" || abs($x - $middle) < abs($best - $middle))} {set best $x}
+    }
+    return $best
 }
 
 # ground bar under the lowest track, over a tap, and the room left to the next row
 proc add_bar {block} {
     global track_pitch
-    set lowest [expr {[dict get $block track0] - ([llength [tracks $block]] - 1) * $track_pitch - 0.18}]
+    set most 0
+    for {set row 0} {$row < [dict get $block rows]} {incr row} {
+        set most [expr {max($most, [llength [tracks $block $row]])}]
+    }
+    set lowest [expr {[dict get $block track0] - ($most - 1) * $track_pitch - 0.18}]
     set bar_top [expr {$lowest - 0.15}]
     set bar_bottom [expr {$bar_top - 0.8}]
     if {[dict get $block pitch] + $bar_bottom - [dict get $block top] < 0.14} {
@@ -232,7 +291,10 @@ proc add_bar {block} {
 
 # one unit with its gate strap and drain and source stripes, wired as {gate drain source};
 # a dummy, with no wiring, ties all three to the bar
-proc tile {block xc yc wiring} {
+proc tile {block row column wiring} {
+    global column_pitch
+    set xc [expr {[dict get $block x0] + $column * $column_pitch}]
+    set yc [expr {[dict get $block y0] + $row * [dict get $block pitch]}]
     place [dict get $block cell] $xc $yc
     lassign [dict get $block bar] bar_bottom bar_top
     set bar_top [expr {$yc + $bar_top}]
@@ -245,47 +307,53 @@ proc tile {block xc yc wiring} {
         return
     }
     lassign $wiring gate drain source
-    set gates [dict get $block gates]
-    set last_gate [track_y $block $yc [lindex $gates end]]
-    set last_drain [track_y $block $yc [lindex [dict get $block drains] end]]
-    rect metal1 [expr {$xc - 0.15}] $strap_top [expr {$xc + 0.15}] [expr {$last_gate - 0.18}]
+    set gate_y [track_y $block $row $gate]
+    set last_drain [track_y $block $row [lindex [tracks $block $row] end]]
+    rect metal1 [expr {$xc - 0.15}] $strap_top [expr {$xc + 0.15}] [expr {$gate_y - 0.18}]
     rect metal1 [expr {$xc - 1.26}] $stripe_top [expr {$xc - 1.03}] [expr {$last_drain - 0.18}]
-    via1_cross $xc [track_y $block $yc $gate]
-    via1_cross [expr {$xc - 1.145}] [track_y $block $yc $drain]
+    via1_cross $xc $gate_y
+    via1_cross [expr {$xc - 1.145}] [track_y $block $row $drain]
     if {$source eq "vss"} {
+        # source via on the lowest shield, where no trunk via sits on a track beside it
+        set shields [lsearch -all -exact [tracks $block $row] vss]
         rect metal1 [expr {$xc + 1.03}] $stripe_top [expr {$xc + 1.26}] $bar_top
-        via1_cross [expr {$xc + 1.145}] [track_y $block $yc vss]
+        via1_cross [expr {$xc + 1.145}] [track_y $block $row vss [lindex $shields end]]
     } else {
         rect metal1 [expr {$xc + 1.03}] $stripe_top [expr {$xc + 1.26}] [expr {$last_drain - 0.18}]
-        via1_cross [expr {$xc + 1.145}] [track_y $block $yc $source]
+        via1_cross [expr {$xc + 1.145}] [track_y $block $row $source]
     }
 }
 
 proc block {block} {
-    global column_pitch trunk_half trunk_spans
+    global column_pitch trunk_spans
     set x0 [dict get $block x0]
     set y0 [dict get $block y0]
     set columns [dict get $block columns]
     set rows [dict get $block rows]
     set pitch [dict get $block pitch]
-    set map [dict get $block map]
     set x_last [expr {$x0 + ($columns - 1) * $column_pitch}]
     set y_last [expr {$y0 + ($rows - 1) * $pitch}]
     lassign [dict get $block bar] bar_bottom bar_top
     lassign [dict get $block tap] tap_bottom tap_top
     set bottom [expr {$y0 + $bar_bottom}]
     set top [expr {$y_last + [dict get $block top]}]
+    set units [units $block]
+    set trunks [dict create]
+    dict for {net places} $units {
+        if {[llength [lsort -unique [lmap place $places {lindex $place 0}]]] > 1} {
+            set x [expr {[anchor $places] + $column_pitch / 2.0}]
+            if {$x in [dict values $trunks]} {error "the trunk of $net meets another one"}
+            dict set trunks $net $x
+        }
+    }
 
-    # units and dummies
     for {set row 0} {$row < $rows} {incr row} {
         set yc [expr {$y0 + $row * $pitch}]
+
+        # units and dummies
         for {set column 0} {$column < $columns} {incr column} {
-            set xc [expr {$x0 + $column * $column_pitch}]
-            set wiring {}
-            if {$row > 0 && $row < $rows - 1 && $column > 0 && $column < $columns - 1} {
-                set wiring [role [lindex $map [expr {$rows - 2 - $row}] [expr {$column - 1}]]]
-            }
-            tile $block $xc $yc $wiring
+            set wiring [wiring $block $row $column]
+            tile $block $row $column $wiring
         }
 
         # ground bar over a tap in every row
@@ -293,18 +361,24 @@ proc block {block} {
         tap [expr {$x0 - 2.3}] [expr {$yc + $tap_bottom}] [expr {$x_last + 2.3}] [expr {$yc + $tap_top}]
         if {$row == 0 || $row == $rows - 1} continue
 
-        # the same tracks over every row: gates run west, drains east
-        foreach net [dict get $block gates] {
-            set y [track_y $block $yc $net]
-            set x [gate_trunk_x $block $net]
-            rect metal2 $x [expr {$y - 0.07}] [expr {$x_last + 1.3}] [expr {$y + 0.07}]
-            via2_cross $x $y
-            dict lappend trunk_spans $net $y
+        # each gate line spans only its own units and trunk, drains run east
+        dict for {net places} $units {
+            set xs {}
+            foreach place $places {
+                if {[lindex $place 0] == $row} {lappend xs [lindex $place 1]}
+            }
+            if {$xs eq ""} continue
+            set y [track_y $block $row $net]
+            if {[dict exists $trunks $net]} {
+                lappend xs [dict get $trunks $net]
+                via2_4 [dict get $trunks $net] $y
+            }
+            rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.07}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.07}]
         }
         set index 0
-        foreach net [tracks $block] {
+        foreach net [tracks $block $row] {
             if {$net eq "vss"} {
-                set y [track_y $block $yc vss $index]
+                set y [track_y $block $row vss $index]
                 rect metal2 [expr {$x0 - 2.2}] [expr {$y - 0.07}] [expr {$x_last + 2.2}] [expr {$y + 0.07}]
                 via1_cross [expr {$x0 - 2.0}] $y
                 via1_cross [expr {$x_last + 2.0}] $y
@@ -312,7 +386,8 @@ proc block {block} {
             incr index
         }
         foreach net [dict get $block drains] {
-            set y [track_y $block $yc $net]
+            if {$net ni [tracks $block $row]} continue
+            set y [track_y $block $row $net]
             set x [drain_trunk_x $net]
             rect metal2 [expr {$x0 - 1.3}] [expr {$y - 0.07}] $x [expr {$y + 0.07}]
             via2_cross $x $y
@@ -326,15 +401,16 @@ proc block {block} {
         tap [expr {$x - 0.3}] [expr {$bottom + 0.15}] [expr {$x + 0.3}] [expr {$top - 0.15}]
     }
 
-    # gate trunks with their port labels
-    foreach net [dict get $block gates] {
-        set x [gate_trunk_x $block $net]
-        set ys [dict get $trunk_spans $net]
-        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.21}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
-        rect metal3 [expr {$x - $trunk_half}] $low [expr {$x + $trunk_half}] $high
-        box values [g $x]um [g [expr {$high - 0.3}]]um [g $x]um [g [expr {$high - 0.3}]]um
-        label $net c metal3
+    # gate trunks and port labels
+    dict for {net places} $units {
+        set ys [lsort -real [lmap place $places {track_y $block [lindex $place 0] $net}]]
+        if {[dict exists $trunks $net]} {
+            set x [dict get $trunks $net]
+            rect metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.2}]
+        }
+        set x [anchor $places]
+        box values [g $x]um [g [lindex $ys end]]um [g $x]um [g [lindex $ys end]]um
+        label $net c metal2
     }
 }
 
