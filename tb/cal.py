@@ -83,9 +83,9 @@ def load_resistance(table, corner, at):
 def predone(table, corner, released, done):
     """Largest movement of outp - outn in the held states of U7's order B.
 
-    A state is held once the cell, E, the order and U7's trim have stayed the same for a whole
-    cycle, so the movement is that of the clocked data path alone. The settling of a trial has its
-    own figure in the trim_step bench.
+    A state is held at a rising edge of clk_cal that changes none of the cell enables, E, the order
+    or U7's trim, so the whole cycle up to the strobe is judged and the movement is that of the
+    clocked data path alone. The settling of a trial has its own figure in the trim_step bench.
     """
     time = table["time"]
     half = corner.vdd / 2
@@ -93,12 +93,12 @@ def predone(table, corner, released, done):
     rises = [rise for rise in measure.crossings(time, waves.column(table, "v(clk_cal)"), half, 1) if released < rise and rise + 9.5e-9 < done]
     levels = np.column_stack([waves.column(table, f"v(xdut.{name})") > half for name in CONTROL])
     states = [tuple(int(level) for level in levels[np.searchsorted(time, rise + 2e-9)]) for rise in rises]
-    chosen = [index for index in measure.steady_edges(states) if states[index][:len(U7_ORDER_B)] == U7_ORDER_B]
-    if len(chosen) < 2:
-        raise bench.BenchError(f"only {len(chosen)} held states of U7's order B were found")
+    chosen = [index for index in measure.steady_edges(states, hold=1) if states[index][:len(U7_ORDER_B)] == U7_ORDER_B]
+    if not chosen:
+        raise bench.BenchError("no held state of U7's order B was found")
     if rises[chosen[0]] < CLOCK_START + 4 * stim.PERIOD:
         raise bench.BenchError("a held state of U7's order B lies before the sample clock starts")
-    windows = [(rises[index] + 5e-9, rises[index] + 9.5e-9) for index in chosen]
+    windows = [(rises[index] + 1e-9, rises[index] + 9.5e-9) for index in chosen]
     movement, _ = measure.held_movement(time, differential, windows)
     return measure.held_movement_lsb(movement), len(windows)
 
