@@ -40,7 +40,8 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
      - The cmp_zero bench holds the comparator output at a valid level at the sample instant
        with zero input (row cmp_zero_level). The dead comparator is a case of
        ``tests/test_cal_ctrl.py``. ``make late-iref`` runs top at tt with iref stepping on
-       1 us after reset release and records its figures in ``doc/late_iref.txt``.
+       1 us after reset release and records its figures in ``doc/late_iref.txt``: three
+       restarts, done at 3.54 us, cal_ok high and every code at 0.
    * - DR3
      - The preamp pair loads the outputs with 0.7 pF to 2 pF in normal operation. At ss_cold
        the output time constant grows to 0.29 ns and settling to 1.8 ns, while a step deck
@@ -120,7 +121,8 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
        model bench's run of cal_cmp.
      - ``make load-mismatch`` calibrates at tt with the outp load scaled by 1.01 and no
        mismatch, and records cA, cB, the final codes and cmp_load_offset_mv in
-       ``doc/load_mismatch.txt``.
+       ``doc/load_mismatch.txt``: cA = -1 and cB = +1 for every cell, so each final code
+       is 0, and cmp_load_offset_mv is -0.80 mV, one trim step for the 0.5 mV of the load.
    * - L1
      - Each 4-bit search keeps the largest code at which the cell is not larger than the
        reference, so each order rounds down and a matched array ends at c = -1 (INL

@@ -15,7 +15,7 @@ def main(bench, output):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     logs = sorted((ROOT / "build" / "signoff").glob(f"*.sim.{bench}/spec/{bench}/tt/command.log"))
     figures = waves.figures(logs[-1].read_text(errors="replace")) if logs else {}
-    lines = [f"# {' '.join(command)}", "# schematic, tt, no mismatch"]
+    lines = [f"# {' '.join(command)}", "# tt, no mismatch, extracted dac_array with every other block as schematic"]
     if done.returncode != 0 or not figures:
         lines.append(f"# the run failed (exit code {done.returncode}):")
         lines += [f"# {line}" for line in (done.stdout + done.stderr).strip().split("\n")[-6:]]
