@@ -190,3 +190,10 @@ as far as its units, and every trim track has a vss shield on each side. The lar
 from a trim line to a bias line is 0.14 fF, ge carries 2.1 fF, the array is 30% smaller, and the
 trial settling is 0.0098 LSB, 0.0135 LSB and 0.0080 LSB at tt, ss_cold and ff_hot
 (``signoff sim signoff/zonetrim.toml trim_step --corner CORNER``, extracted array).
+
+The movement of the held states had counted the cycles in which the search changed the trim,
+so it measured the settling of the trial as much as the data path. predone is now judged only
+on the cycles of U7's order B in which no output of the logic changed, from the clk_cal edge to
+the strobe, and the settling of a trial is judged on its own in the trim_step bench (row
+trial_settle). On the drawn array predone is 0.015 LSB to 0.019 LSB at the three corners with
+the sample clock running and d[5:0] toggling (cal, two mismatch samples each).
