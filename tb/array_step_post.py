@@ -2,7 +2,6 @@
 """Settling of the full-scale steps of tb/array_step.sp, the extracted array on its own."""
 
 import os
-import sys
 from pathlib import Path
 
 import bench
@@ -47,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"array_step figures failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.post(main, "array_step figures")

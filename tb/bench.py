@@ -174,3 +174,12 @@ def main(function):
     except Exception as error:  # any failure voids the run, with its reason on stderr
         print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def post(function, what):
+    """Entry of a post script: any failure voids the run, with its reason on stderr."""
+    try:
+        function()
+    except Exception as error:
+        print(f"{what} failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,7 +2,6 @@
 """Post script of the plain decks: the run's log must show the kit's compatibility mode and no model warning."""
 
 import os
-import sys
 from pathlib import Path
 
 import bench
@@ -24,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"log check failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.post(main, "log check")

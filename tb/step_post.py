@@ -2,7 +2,6 @@
 """Settling, edge skew and common-source glitch of the full-scale steps of tb/step.sp."""
 
 import os
-import sys
 from pathlib import Path
 
 import bench
@@ -71,8 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"step figures failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.post(main, "step figures")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole zonetrim_dac: reset and calibration with the sample clock parked and d[5:0] held, then a 64-code ramp and the 7/64 fs tone."""
 
-import numpy as np
 
 import bench
 import measure

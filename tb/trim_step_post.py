@@ -2,7 +2,6 @@
 """Settling of the trim steps of tb/trim_step.sp at the comparator's strobe, 10 ns after each trim edge."""
 
 import os
-import sys
 from pathlib import Path
 
 import bench
@@ -44,8 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"trim step figures failed: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.post(main, "trim step figures")
