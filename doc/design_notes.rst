@@ -141,7 +141,7 @@ calibration and a running sample clock moved the outputs by up to 0.070 LSB in t
 circuit (top, ff_hot, schematic). The six input buffers are now unit MUXes that select a held 0
 (the complement of the CML cal_busy pair) while cal_busy is high, so the decoder and the
 flip-flops stay still whatever the clock and d do. The tail current is that of the buffers
-they replace. The data path bench shows every flip-flop output held at 0.28 V or more at
+they replace. The data path bench shows every flip-flop output held at 0.276 V or more at
 ff_hot while d toggles (``signoff sim signoff/zonetrim.toml datapath --corner ff_hot``), and
 the cal bench judges the held states of U7's order B with the clock running and d toggling.
 
