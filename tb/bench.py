@@ -7,6 +7,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import measure
+import stimulus as stim
+import waves
+
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["cml_latch", "cml_dff", "cml_datapath", "zonetrim_dac"]
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -84,7 +88,6 @@ def whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, s
 
     steps is the print step and the largest time step of the run.
     """
-    import stimulus as stim
     return "\n".join([
         f"* zonetrim_dac {name} at {corner.name}",
         includes(corner),
@@ -146,8 +149,6 @@ def calibration(corner, table, log, deadline, what):
     holds all 14 searches and 7 final codes. Returns release, done, the searches of the last
     attempt by (cell, order), the final codes, cal_ok and the number of restarts.
     """
-    import measure
-    import waves
     time = table["time"]
     half = corner.vdd / 2
     released = measure.first_crossing(time, waves.column(table, "v(rst_n)"), half, 1, 0)

@@ -5,19 +5,16 @@ import bench
 import cal
 import measure
 import stimulus as stim
+import top
 import waves
 
-CLOCK_START = 2.741e-6  # about 130 ns after done, as in top
 PRECAL_CLOCK_START = 0.101e-6
-WARMUP_PERIODS = 8
-TONE_WARMUP = 16
-TONE_SAMPLES = 64
 LATENCY = 0.1e-9
 MINUTES = 30
 
 # the design is unchanged: each error is a kit device beside the array, switched by its cell's
 # gate line, so it is on exactly while the cell's main sources are
-ERRORS = """* bench-side errors, about +0.6 LSB on U3 and -0.6 LSB on U5
+INJECTED = """* bench-side errors, about +0.6 LSB on U3 and -0.6 LSB on U5
 vinj3 xdut.xarray.cs2 inj3 0
 xinj3 inj3 xdut.gu2 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xinj5 mirror5 xdut.gu4 0 0 sky130_fd_pr__nfet_01v8 w=2.9 l=2 ad=0.841 as=0.841 pd=6.38 ps=6.38
@@ -30,15 +27,15 @@ def schedule():
     """DNL codes, each held cal.HOLD periods, then the tone."""
     vector = measure.test_vector(7)
     dnl = [code for code in cal.dnl_codes() for _ in range(cal.HOLD)]
-    return dnl + [vector[n % 64] for n in range(TONE_WARMUP + TONE_SAMPLES)]
+    return dnl + [vector[n % 64] for n in range(top.TONE_WARMUP + top.TONE_SAMPLES)]
 
 
 def deck(corner, logic, name, clock_start):
-    first = clock_start + stim.PERIOD / 2 + WARMUP_PERIODS * stim.PERIOD
+    first = top.first_code(clock_start)
     codes = schedule()
     stop = stim.capture_edge(first, len(codes)) + LATENCY + 0.5e-9
     saved = "i(vammp) i(vammn) v(outp) v(rst_n) v(done) v(cal_ok) i(vinj3) i(vinj5)"
-    return bench.whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, (25e-12, 200e-12), extra=ERRORS), first, stop
+    return bench.whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, (25e-12, 200e-12), extra=INJECTED), first, stop
 
 
 def figures(corner, table, first, stop, prefix):
@@ -68,10 +65,10 @@ def main(corner):
     figures(corner, waves.read_table(corner.folder / "proof_before_waves.txt"), first, stop, "before")
 
     # calibrated by the logic, with the sample clock parked and d[5:0] held until done
-    text, first, stop = deck(corner, bench.cosim_model(corner), "proof_after", CLOCK_START)
+    text, first, stop = deck(corner, bench.cosim_model(corner), "proof_after", top.CLOCK_START)
     log = bench.run(corner, "proof_after", text, MINUTES)
     table = waves.read_table(corner.folder / "proof_after_waves.txt")
-    _, _, _, finals, cal_ok, _ = bench.calibration(corner, table, log, CLOCK_START - 60e-9, "the sample clock")
+    _, _, _, finals, cal_ok, _ = bench.calibration(corner, table, log, top.CLOCK_START - 60e-9, "the sample clock")
     bench.emit("cal_ok", cal_ok)
     for cell in range(1, 8):
         bench.emit(f"code_u{cell}", finals[cell])

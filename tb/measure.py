@@ -207,13 +207,9 @@ def dnl_unary(levels):
 
 
 def inl_endpoint(levels):
-    """Largest |I(c) - I(0) - c LSB| / LSB over the 64 codes, with its code."""
-    codes = list(range(64))
-    _levels(levels, codes)
-    lsb = lsb_from_span(levels)
-    errors = {code: (levels[code] - levels[0]) / lsb - code for code in codes}
-    code = max(errors, key=lambda key: abs(errors[key]))
-    return abs(errors[code]), code, errors
+    """Largest |I(c) - I(0) - c LSB| / LSB over the 64 codes, with its code and every error."""
+    _levels(levels, list(range(64)))
+    return _inl(levels)
 
 
 # spectrum
@@ -392,12 +388,17 @@ def midscale_offset_lsb(differential_levels):
     return (differential_levels[63] + differential_levels[0]) / 2 / lsb
 
 
-def inl_at(levels):
-    """Largest |I(c) - I(0) - c LSB| / LSB over the codes that levels holds, end points from 0 and 63."""
+def _inl(levels):
     lsb = lsb_from_span(levels)
     for code, value in levels.items():
         if not math.isfinite(value):
             raise MeasureError(f"the level of code {code} is not a finite number")
     errors = {code: (levels[code] - levels[0]) / lsb - code for code in levels}
     code = max(errors, key=lambda key: abs(errors[key]))
-    return abs(errors[code]), code
+    return abs(errors[code]), code, errors
+
+
+def inl_at(levels):
+    """Largest |I(c) - I(0) - c LSB| / LSB over the codes that levels holds, end points from 0 and 63."""
+    inl, code, _ = _inl(levels)
+    return inl, code

@@ -16,6 +16,7 @@ EDGE_HALF_WINDOW = 0.5e-9  # about each line's own crossing, wide enough for its
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    bench.check_log((folder / "run.log").read_text(errors="replace"), "step")
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = waves.read_table(folder / "step_waves.txt")
     time = table["time"]
@@ -25,7 +26,6 @@ def main():
     # the crossings of clk_p - clk_n that take 63 and then 0
     up = measure.first_crossing(time, clock, 0.0, 1, UP_EDGE - 0.5e-9)
     down = measure.first_crossing(time, clock, 0.0, 1, DOWN_EDGE - 0.5e-9)
-    bench.check_log((folder / "run.log").read_text(errors="replace"), "step")
 
     # a flat or partial step would settle at once, so the step itself is checked first
     rise, high = measure.settle_time(time, differential, up, up + HOLD)

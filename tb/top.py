@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole zonetrim_dac: reset and calibration with the sample clock parked and d[5:0] held, then a 64-code ramp and the 7/64 fs tone."""
 
-
 import bench
 import measure
 import stimulus as stim
@@ -60,7 +59,7 @@ def figures(corner, table, log, clock_start=CLOCK_START):
         levels[code] = measure.mean_between(time, differential, start, start + stim.PERIOD)
     inl, _, _ = measure.inl_endpoint(levels)
     bench.emit("inl_lsb", inl)
-    bench.emit("lsb_ua", (levels[63] - levels[0]) / 126 * 1e6)
+    bench.emit("lsb_ua", measure.per_side_lsb(levels) * 1e6)
     dnl, worst_k, _ = measure.dnl_unary(levels)
     bench.emit("dnl_unary_after_lsb", dnl)
     bench.emit("dnl_unary_worst_k", worst_k)
