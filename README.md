@@ -78,8 +78,8 @@ corner, measured codes 0, 8k - 1, 8k and 63, per-side LSB, extracted array).
 | cmp_load_offset_mv, (cA - cB) / 2 | -0.46 to 0.74 mV | |
 
 The arrays of these draws are within about 0.05 LSB before calibration, so the trim step of
-1/8 LSB and the rounding of the two orders set the figure after it. The proof-of-calibration
-bench at tt adds about +0.58 LSB to U3 and -0.57 LSB to U5 from the bench side. There the
+1/8 LSB and the rounding of the two orders set the figure after it. In the same run the
+proof-of-calibration bench at tt (extracted array) adds about +0.58 LSB to U3 and -0.57 LSB to U5 from the bench side. There the
 unary-step DNL falls from 0.569 LSB to 0.061 LSB, the INL from 0.570 LSB to 0.041 LSB and the
 SFDR at 7/64 fs rises from 44.7 dB to 47.8 dB, with final codes of -5 on U3 and +4 on U5.
 
