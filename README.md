@@ -123,9 +123,11 @@ recorded whole-circuit cases of the design review and write `doc/late_iref.txt` 
 
 ### Run times
 
-`.ci/run` on a clean clone, timed with `/usr/bin/time`, took 30 min 45 s of wall time on 8 cores
-and 164 CPU-min (9,789 s user and 56 s system), nearly all of it `make test`. The budget of
-`make test` is 200 CPU-min, so a 2-core machine needs about 85 min by that count. The longest
+`.ci/run` on a clean clone, timed with `/usr/bin/time` on 8 cores, took 30 min 45 s of wall time
+and 164 CPU-min (9,789 s user and 56 s system) in the run whose figures are above, and 30 min
+and 146.5 CPU-min and 36 min 36 s and 176.4 CPU-min in two later runs of the same benches,
+nearly all of it `make test`. The budget of `make test` is 200 CPU-min, so a 2-core machine
+needs about 75 to 90 min by that count. The longest
 benches are single ngspice threads, and separate `signoff sim` runs on the extracted array
 measured them at 18.3 to 19.9 CPU-min a run for top, 13.5 to 16.5 a sample for cal, 17.0 to
 20.5 for cal_proof, 3.2 for datapath and 1.3 for step.
