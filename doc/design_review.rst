@@ -25,9 +25,9 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
      - Serious
      - The force MUX sits after the retiming flip-flops, so the held pattern needs no sample
        clock. Each cell and order gets an end-point check.
-     - The cal bench calibrates with the sample clock parked in every CI run. The stuck
-       comparator is a case of ``tests/test_cal_ctrl.py`` in Icarus. The locked logic bench
-       around the model comes with the model and is pending.
+     - The cal bench calibrates with the sample clock parked in every CI run. The logic bench
+       (row logic_bench) runs cal_ctrl around the real-number model in Icarus with the
+       comparator stuck at 0 and at 1.
    * - DR2
      - iref arrives 1 us after reset release. Every bias is at 0 V during order A, the
        comparator answers on its own offset, cA = +7, and six cells end 0.5 LSB high (DNL
@@ -38,8 +38,9 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
        cal_ok low when the last attempt fails, and the arrival order of vdd, iref, clk_cal and
        rst_n stated in the datasheet.
      - The cmp_zero bench holds the comparator output at a valid level at the sample instant
-       with zero input (row cmp_zero_level). The dead comparator is a case of
-       ``tests/test_cal_ctrl.py``. ``make late-iref`` runs top at tt with iref stepping on
+       with zero input (row cmp_zero_level). The logic bench holds a missing bias, in which
+       every current of the model is zero and the comparator answers on its own offset of
+       either sign. ``make late-iref`` runs top at tt with iref stepping on
        1 us after reset release and records its figures in ``doc/late_iref.txt``: three
        restarts, done at 3.54 us, cal_ok high and every code at 0.
    * - DR3
@@ -111,8 +112,8 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
      - Minor
      - cal_ok falls on any search that ends on -8 or +7, and the printed figures count the
        clipped searches.
-     - The clipped search is a case of ``tests/test_cal_ctrl.py``. The model case with the
-       offset forced to 0.9 LSB comes with the model and is pending.
+     - The logic bench runs cal_ctrl around the real-number model with the comparator offset
+       forced to +0.9 LSB and -0.9 LSB, and with an offset of 0.8 LSB that clips one search.
    * - DR12
      - (cA - cB)/2 holds the comparator offset and 50 mV times the load mismatch, 0.59 mV
        sigma with 10 um loads.
@@ -131,7 +132,7 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
      - A half trim unit (about 1/16 LSB) sits beside E on the reference side during the
        searches, so each order returns the nearest code.
      - The top run at tt ends with every cell at c = 0 and an INL of 0.0053 LSB. The case
-       ``tie`` of ``tests/test_cal_ctrl.py`` holds an exact tie. array_dc prints the half
+       ``tie`` of the logic bench holds an exact tie in the model. array_dc prints the half
        unit (e_ref_excess_lsb).
    * - L2
      - cal_ok and the clipped count were printed and never judged, and no run showed that
