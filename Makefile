@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/dac_array.gds
 
-.PHONY: all netlists rtl sizing crossing late-iref load-mismatch test pytest signoff pending clean
+.PHONY: all netlists rtl logic sizing crossing late-iref load-mismatch test pytest signoff pending clean
 
 all: netlists rtl layout
 	signoff sim $(CONFIG) top --corner tt
@@ -41,6 +41,10 @@ build/rtl/cal_cosim.vvp: $(RTL)
 build/tb/hold_codes.vvp: tb/hold_codes.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s hold_codes $<
+
+# the logic bench outside signoff, compiled from source into build/logic
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) tb/logic.py
 
 # Magic runs in the output folder, so nothing that it writes lands in the source tree
 layout: $(LAYOUT)

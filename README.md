@@ -115,7 +115,8 @@ failed is on the list of open items, `signoff/pending`, which `make test` prints
 | `make test` | builds everything from source, runs the pytest tests, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets: `make layout` draws dac_array into `build/layout/dac_array.gds`, `make layout-png`
-renders it into `doc/dac_array_layout.png`, and `make late-iref` and `make load-mismatch` run the
+renders it into `doc/dac_array_layout.png`, `make logic` runs the logic bench outside signoff
+into `build/logic`, and `make late-iref` and `make load-mismatch` run the
 recorded whole-circuit cases of the design review and write `doc/late_iref.txt` and
 `doc/load_mismatch.txt`.
 
