@@ -75,6 +75,12 @@ load-mismatch: netlists rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# stock OpenROAD flow of cal_ctrl and its slack at both corners, in build/flow
+flow:
+	$(PYTHON) flow/cal_ctrl/run.py
+
+.PHONY: flow
+
 signoff: netlists rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
