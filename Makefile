@@ -79,6 +79,14 @@ load-mismatch: netlists rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# curves and table of doc/datasheet.rst from the run folders that `make test` leaves
+SIGNOFF_RUN ?= build/signoff/zonetrim
+datasheet:
+	$(PYTHON) tb/datasheet_plots.py $(SIGNOFF_RUN) doc
+	$(PYTHON) tb/datasheet_table.py $(SIGNOFF_RUN) doc/datasheet_figures.rst
+
+.PHONY: datasheet
+
 # stock OpenROAD flow of cal_ctrl and its slack at both corners, in build/flow
 flow:
 	$(PYTHON) flow/cal_ctrl/run.py

@@ -197,3 +197,70 @@ on the cycles of U7's order B in which no output of the logic changed, from the 
 the strobe, and the settling of a trial is judged on its own in the trim_step bench (row
 trial_settle). On the drawn array predone is 0.015 LSB to 0.019 LSB at the three corners with
 the sample clock running and d[5:0] toggling (cal, two mismatch samples each).
+
+Half codes of the two orders always rounded up
+----------------------------------------------
+
+The first cut of cal_ctrl formed the final code as (tA + tB + 1) / 2 in offset binary, so a
+mean that fell on a half code always went up. With a matched array and a comparator offset near
+half a trim step, the two orders differ by one code, and the model's first 200-draw run (the
+example blocks of the model's tests, seed 7001, unit sigma 0.5%) ended 238 of its 1,400 cells at
+c = +1 and one at c = -1. Calibration made the array worse: the 95th percentile of INL went from
+0.062 LSB before calibration to 0.136 LSB after it, and of unary DNL from 0.054 LSB to 0.124 LSB.
+A half code now goes to the even code, so half codes round both ways. The same run ends 1,397
+cells at c = 0 and gives 0.063 LSB and 0.056 LSB after calibration, and the logic bench's
+expected codes follow the same rule.
+
+A search cannot end cleanly on +7
+---------------------------------
+
+The end-point check applies c = +7 and needs the cell to be larger than the reference there,
+and the search's last trial is the same decision. A search that ends on +7 has therefore also
+failed its check, so a cell that needs c = +7 restarts the sequence three times and is left at
+c = 0 with cal_ok low, while a cell that needs c = -8 ends clipped with its codes averaged. With
+the half trim unit on the reference side, a cell whose error is -0.8125 LSB or lower (no
+offset) takes the first path. The logic bench holds both cases (range_low_end and
+range_high_end). The margin is large in normal use, since the model's draws stay within a few
+codes of c = 0 at every corner.
+
+Many copies of the extracted array in one deck
+----------------------------------------------
+
+The first block run of the model put eight copies of the extracted array (624 devices each,
+most of them dummies) in one deck for the unit sigma. ngspice took 3.7 CPU-min to expand the
+circuit before the first operating point, against 28 s for two copies and 14 s for one. The
+block run is now a nominal run of one copy with mismatch switched off, which gives each cell's
+current from the netlist, and a mismatch run of two copies, whose deviations from the nominal
+currents give the sigmas. Each copy's common gain is divided out first, because the bias sets it
+and it moves no code step. Without that, two samples at tt gave a unit sigma of 0.56% and
+1.65%. With it they give 0.450% and 0.458% (``signoff sim signoff/zonetrim.toml model --corner
+tt``, extracted array).
+
+A whole-circuit step in every model run
+---------------------------------------
+
+The model's first step run was the whole circuit with the logic held after done, as in the
+step bench. The cells are enabled only once the transient starts, because d_cosim gives its
+outputs no value at the operating point, and the bias needs about 25 ns to recover (5.93 mA of
+the 7.875 mA step with the clock parked for 11 ns). Parked for 23 ns, the run took 56 s of the
+model's 2.4 CPU-min. The step run is now the extracted array with its bias generator, gate
+switches, loads and cal_cmp isolated, with the switch gates driven at CML levels through their
+buffers' load resistance, in 5 s. Its time constant is within 2% of the whole-circuit step's
+(0.1105 ns against 0.1088 ns at tt). The data path's own latency is left out of the model's
+delay, because a delay common to every cell moves none of the model's figures.
+
+The model's update cost
+-----------------------
+
+Each code change recomputed every cell from its four trim bits, twice, which was 28 s of a 52 s
+run of 200 draws. The model now weighs the cells again only when a trim, an enable or the
+calibration state changes, and a bench that sets parameters calls refresh. The run takes 30 s
+with the same figures.
+
+Icarus traps met in the model's benches
+---------------------------------------
+
+Icarus 13 returns true from ``$isunknown`` on some concatenations wider than 32 bits when every
+bit is known (a 7-bit and a 28-bit signal together), so the logic bench copies the outputs into
+one variable first. A real array element passed as a task's output argument crashes vvp, so the
+draw bench assigns through a scalar.

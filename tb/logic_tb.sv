@@ -95,6 +95,7 @@ module logic_tb;
       model.extra = 0.0;
       model.extra_half = 0.0;
     end
+    model.refresh();
   endtask
 
   // currents summed in the model's own order, so that an exact tie stays exact
@@ -137,6 +138,13 @@ module logic_tb;
     passed = !answer[0] && answer[15];
   endtask
 
+  // mean of the two orders, a half code rounded to the even code
+  function automatic int mean_code(input int code_a, input int code_b);
+    int sum;
+    sum = code_a + code_b;
+    return (sum % 4 == 3) ? sum / 2 + 1 : sum / 2;
+  endfunction
+
   task automatic expect_result();
     int  code_a, code_b;
     bit  passed_a, passed_b;
@@ -150,7 +158,7 @@ module logic_tb;
       search(u, 1'b1, code_b, passed_b);
       expected_a[4*u +: 4] = 4'(code_a);
       expected_b[4*u +: 4] = 4'(code_b);
-      expected_trim[4*u +: 4] = (passed_a && passed_b) ? 4'((code_a + code_b + 1) / 2) : 4'(NOMINAL);
+      expected_trim[4*u +: 4] = (passed_a && passed_b) ? 4'(mean_code(code_a, code_b)) : 4'(NOMINAL);
       if (code_a == 0 || code_a == 15 || code_b == 0 || code_b == 15) expected_clipped = 1'b1;
       if (!passed_a || !passed_b) expected_ok = 1'b0;
     end

@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 import bench
+import stimulus as stim
 import cal
 import measure
 import waves
@@ -24,8 +25,13 @@ class BlockError(bench.BenchError):
 
 # current-cell array
 
-def _array_circuit():
-    """COPIES arrays on shared switch lines, enables and bias, each into its own pair of kit loads."""
+NOMINAL_COPIES = 1
+MISMATCH_COPIES = 2
+LOAD_COPIES = 32
+
+
+def _array_circuit(copies, nominal):
+    """Arrays on shared switch lines, enables and bias, each into its own pair of kit loads."""
     gate_ports = " ".join([f"gu{u}" for u in range(UNARY)] + [f"gt{bit}" for bit in range(28)])
     trims = " ".join(f"trim{bit}" for bit in range(28))
     lines = [
@@ -41,8 +47,11 @@ def _array_circuit():
         "xgates_half 0 0 0 0 0 0 0 en_half " + " ".join("0" for _ in range(28)) + " vbn_cs vbn_trim "
         + " ".join(f"half_{name}" for name in gate_ports.split()) + " ge_unused geh vdd 0 gate_switch",
     ]
+    if nominal:
+        # each cell's nominal current, so that a draw's error is the model's own
+        lines.insert(0, ".param mc_mm_switch=0")
     switches = " ".join(f"sw_p{line} sw_n{line}" for line in range(LINES))
-    for copy in range(COPIES):
+    for copy in range(copies):
         lines += [
             f"xdut{copy} outp{copy} outn{copy} {switches} swe_p swe_n {gate_ports} ge geh vbn_cs 0 dac_array",
             f"vmp{copy} vdd loadp{copy} 0",
@@ -50,6 +59,8 @@ def _array_circuit():
             f"xrp{copy} loadp{copy} outp{copy} sky130_fd_pr__res_generic_po w=20 l=41.5",
             f"xrn{copy} loadn{copy} outn{copy} sky130_fd_pr__res_generic_po w=20 l=41.5",
         ]
+    for copy in range(LOAD_COPIES):
+        lines += [f"xrl{copy} vdd load{copy} sky130_fd_pr__res_generic_po w=20 l=41.5", f"il{copy} load{copy} 0 0.5m"]
 
     # switch gates at CML levels, a line state of 1 steers the cell to outp
     for line in range(LINES + 1):
@@ -66,43 +77,45 @@ def _steer(line, to_p):
     return [f"alter vstp{line} dc = {0 if to_p else -0.4}", f"alter vstn{line} dc = {-0.4 if to_p else 0}"]
 
 
-def _record(state):
-    """Echo every copy's load currents and output voltages under the state's name."""
+def _record(state, copies):
+    """Echo every copy's load currents under the state's name."""
     lines = ["op"]
-    for copy in range(COPIES):
-        for name, vector in (("p", f"i(vmp{copy})"), ("n", f"i(vmn{copy})"), ("vp", f"v(outp{copy})"), ("vn", f"v(outn{copy})")):
+    for copy in range(copies):
+        for name, vector in (("p", f"i(vmp{copy})"), ("n", f"i(vmn{copy})")):
             lines += [f"let value = {vector}", f'echo "{state}_{name}{copy} = $&value"']
     return lines
 
 
-def array_states():
+def array_states(copies):
     """The control lines of the run: each trim pattern with every cell to outn, then each line flipped alone."""
     control = ["set numdgt = 12"]
     for pattern in ["none", 0, 1, 2, 3]:
         if pattern != "none":
             control += [f"alter vst{4 * cell + pattern} dc = 1" for cell in range(UNARY)]
-        control += _record(f"base_{pattern}")
+        control += _record(f"base_{pattern}", copies)
+        if pattern == "none":
+            for copy in range(LOAD_COPIES):
+                control += [f"let value = (v(vdd) - v(load{copy})) / 0.5m", f'echo "load{copy} = $&value"']
         flipped = range(LINES + 1) if pattern == "none" else range(UNARY)
         for line in flipped:
-            control += _steer(line, True) + _record(f"line{line}_{pattern}") + _steer(line, False)
+            control += _steer(line, True) + _record(f"line{line}_{pattern}", copies) + _steer(line, False)
         if pattern == "none":
-            control += _steer(10, True) + ["alter vsthalf dc = 1"] + _record("half") + ["alter vsthalf dc = 0"] + _steer(10, False)
-            control += [line for index in range(LINES + 1) for line in _steer(index, True)] + _record("all")
-            control += [line for index in range(LINES + 1) for line in _steer(index, False)]
+            control += _steer(10, True) + ["alter vsthalf dc = 1"] + _record("half", copies) + ["alter vsthalf dc = 0"] + _steer(10, False)
         else:
             control += [f"alter vst{4 * cell + pattern} dc = 0" for cell in range(UNARY)]
     return control
 
 
-def array_deck(corner):
-    return "\n".join([f"* model block run of the array at {corner.name}", bench.includes(corner, []), *_array_circuit(),
-                      ".control", *array_states(), ".endc", ".end"])
+def array_deck(corner, copies, nominal):
+    kind = "nominal" if nominal else "mismatch"
+    return "\n".join([f"* model block run of the array at {corner.name}, {kind}", bench.includes(corner, []),
+                      *_array_circuit(copies, nominal), ".control", *array_states(copies), ".endc", ".end"])
 
 
-def _step_currents(printed, state, base):
+def _step_currents(printed, state, base, copies):
     """Each copy's cell current of a flipped state: half the change of outp - outn."""
     values = []
-    for copy in range(COPIES):
+    for copy in range(copies):
         keys = [f"{state}_p{copy}", f"{state}_n{copy}", f"{base}_p{copy}", f"{base}_n{copy}"]
         missing = [key for key in keys if key not in printed]
         if missing:
@@ -111,70 +124,84 @@ def _step_currents(printed, state, base):
     return np.array(values)
 
 
-def _relative_sigma(values):
-    values = np.asarray(values, dtype=float)
-    if values.size < 2 or not np.all(np.isfinite(values)) or np.mean(values) <= 0:
-        raise BlockError("a group of block currents is too small or not positive")
-    return float(np.std(values, ddof=1) / np.mean(values))
+def array_currents(printed, copies):
+    """Every line's cell current at c = -8, every trim bit of every unary cell, the half unit and the loads."""
+    cells = {line: _step_currents(printed, f"line{line}_none", "base_none", copies) for line in range(LINES + 1)}
+    bits = {(line, bit): _step_currents(printed, f"line{line}_{bit}", f"base_{bit}", copies) - cells[line]
+            for line in range(UNARY) for bit in range(4)}
+    half = _step_currents(printed, "half", "base_none", copies) - cells[10]
+    missing = [copy for copy in range(LOAD_COPIES) if f"load{copy}" not in printed]
+    if missing:
+        raise BlockError(f"array block run printed no resistance of load {missing[0]}")
+    loads = np.array([printed[f"load{copy}"] for copy in range(LOAD_COPIES)])
+    return cells, bits, half, loads
 
 
-def array_parameters(printed, vdd):
-    """Cell, trim and load figures of the array from its block run.
+def _rms(values, freedom=None):
+    """Root mean square of deviations, over freedom degrees of freedom (default: their count)."""
+    values = np.asarray(values, dtype=float).ravel()
+    freedom = values.size if freedom is None else freedom
+    if values.size < 2 or freedom < 1 or not np.all(np.isfinite(values)):
+        raise BlockError("too few finite deviations for a sigma")
+    return float(np.sqrt(np.sum(values ** 2) / freedom))
 
-    Each cell's current is its mean over the copies, so a cell built of the wrong number of
-    units shows in its own figure. The unit sigma comes from every cell's deviation from its
-    own mean, scaled by the root of its unit count.
+
+def array_parameters(nominal, mismatch):
+    """Cell, trim and load figures of the array from its nominal and its mismatch run.
+
+    Each cell's current is taken from the nominal run, so a cell built of the wrong number of
+    units shows in its own figure. The unit sigma comes from every cell's deviation in the
+    mismatch run from its nominal current, scaled by the root of its unit count.
     """
-    cells = {line: _step_currents(printed, f"line{line}_none", "base_none") for line in range(LINES + 1)}
-    extra_and_half = _step_currents(printed, "half", "base_none")
-    total = sum(float(np.mean(cells[line])) for line in range(LINES))
-    lsb = total / 63
+    cells, bits, half, loads = nominal
+    drawn_cells, drawn_bits, _, drawn_loads = mismatch
+    unary = [float(cells[line][0]) for line in range(UNARY)]
+    trim = [float(np.mean([bits[line, bit][0] for line in range(UNARY)])) for bit in range(4)]
+    lsb = float(np.mean([unary[line] + bits[line, 3][0] for line in range(UNARY)])) / 8
     if not lsb > 0:
         raise BlockError("the array carries no current")
 
+    # each copy's common gain is taken out first, since the bias sets it and it moves no code step
+    copies = len(drawn_cells[0])
+    gains = sum(drawn_cells[line] for line in range(LINES)) / sum(float(cells[line][0]) for line in range(LINES))
     deviations = []
-    for line, values in cells.items():
-        mean = float(np.mean(values))
-        units = mean / lsb
+    for line in range(LINES + 1):
+        units = float(cells[line][0]) / lsb
         if units < 0.5:
             raise BlockError(f"line {line} carries {units:.3f} LSB, so a cell is missing")
-        deviations += list((values - mean) / (lsb * math.sqrt(units)))
-    # every group loses one degree of freedom to its own mean
-    groups = len(cells)
-    unit_sigma = math.sqrt(sum(value * value for value in deviations) / (len(deviations) - groups))
-
-    trim = [[] for _ in range(4)]
+        deviations += list((drawn_cells[line] / gains - cells[line][0]) / (lsb * math.sqrt(units)))
+    trim_sigma = []
     for bit in range(4):
-        for line in range(UNARY):
-            trim[bit] += list(_step_currents(printed, f"line{line}_{bit}", f"base_{bit}") - cells[line])
-    half = extra_and_half - cells[10]
-
-    loads = []
-    for copy in range(COPIES):
-        for side, state in (("n", "base_none"), ("p", "all")):
-            current = printed[f"{state}_{side}{copy}"]
-            if not current > 0:
-                raise BlockError(f"no current in load {side} of copy {copy}")
-            loads.append((vdd - printed[f"{state}_v{side}{copy}"]) / current)
+        if not trim[bit] > 0:
+            raise BlockError(f"trim bit {bit} carries no current")
+        trim_sigma.append(_rms([(drawn_bits[line, bit] / gains - bits[line, bit][0]) / bits[line, bit][0]
+                                for line in range(UNARY)], copies * UNARY))
+    load = float(np.mean(loads))
 
     return {
         "lsb_a": lsb,
-        "unit_sigma": unit_sigma,
-        "unary_a": [float(np.mean(cells[line])) for line in range(UNARY)],
-        "trim_a": [float(np.mean(values)) for values in trim],
-        "trim_sigma": [_relative_sigma(values) for values in trim],
-        "binary_a": [float(np.mean(cells[line])) for line in sorted(BINARY_LINES, key=BINARY_LINES.get)],
-        "extra_a": float(np.mean(cells[10])),
-        "extra_half_a": float(np.mean(half)),
-        "extra_half_sigma": _relative_sigma(half),
-        "load_ohm": float(np.mean(loads)),
-        "load_sigma": _relative_sigma(loads),
+        "unit_sigma": _rms(deviations, len(deviations) - copies),
+        "unary_a": unary,
+        "trim_a": trim,
+        "trim_sigma": trim_sigma,
+        "binary_a": [float(cells[line][0]) for line in sorted(BINARY_LINES, key=BINARY_LINES.get)],
+        "extra_a": float(cells[10][0]),
+        "extra_half_a": float(half[0]),
+        # two devices of bit 0's size in series, so about the sigma of one of twice its length
+        "extra_half_sigma": trim_sigma[0] / math.sqrt(2),
+        "load_ohm": load,
+        "load_sigma": _rms((drawn_loads - float(np.mean(drawn_loads))) / load, LOAD_COPIES - 1),
     }
 
 
-def array_run(corner):
-    log = bench.run(corner, "model_array", array_deck(corner), MINUTES)
-    return array_parameters(waves.figures(log), corner.vdd)
+def array_run(corner, mismatch=True):
+    """Figures of the array. Without mismatch the sigmas are left out."""
+    log = bench.run(corner, "model_array", array_deck(corner, NOMINAL_COPIES, True), MINUTES)
+    nominal = array_currents(waves.figures(log), NOMINAL_COPIES)
+    if not mismatch:
+        return array_parameters(nominal, nominal)
+    log = bench.run(corner, "model_array_mismatch", array_deck(corner, MISMATCH_COPIES, False), MINUTES)
+    return array_parameters(nominal, array_currents(waves.figures(log), MISMATCH_COPIES))
 
 
 # comparator offset
@@ -238,9 +265,93 @@ def cmp_run(corner):
     return {"cmp_offset_sigma_v": sigma, "cmp_noise_v": noise}
 
 
-def parameters(corner):
-    """Every figure the model takes, from this run's own block simulations."""
-    found = {}
-    found.update(array_run(corner))
-    found.update(cmp_run(corner))
+def parameters(corner, mismatch=True):
+    """Every figure the model takes, from this run's own block simulations.
+
+    Without mismatch the comparator's offset and noise are left at zero, as a nominal draw uses neither.
+    """
+    found = array_run(corner, mismatch)
+    if mismatch:
+        if not found["unit_sigma"] > 0:
+            raise BlockError("the mismatch run of the array shows no mismatch")
+        found.update(cmp_run(corner))
+    else:
+        found.update({"cmp_offset_sigma_v": 0.0, "cmp_noise_v": 0.0})
+    found.update(step_run(corner))
     return found
+
+
+# full-scale step
+
+STEP_EDGE = 1e-9
+STEP_HOLD = 4e-9
+GATE_LOAD = {"unary": 507.5, 7: 1015.0, 8: 2030.0, 9: 2030.0, "e": 2030.0}  # unit buffer loads, 2.03 kohm each
+
+
+def step_deck(corner):
+    """The extracted array with its bias, gate switches and loads, and cal_cmp isolated as after done.
+
+    The switch gates are driven at CML levels through the load resistance of their unit
+    buffers with 60 ps edges, so the data path's own latency is left out of the delay.
+    """
+    gate_ports = " ".join([f"gu{u}" for u in range(UNARY)] + [f"gt{bit}" for bit in range(28)])
+    trims = " ".join("vdd" if bit % 4 == 3 else "0" for bit in range(28))
+    switches = " ".join(f"sw_p{line} sw_n{line}" for line in range(LINES))
+    edge = f"{STEP_EDGE:.6g} {{vdd-0.4}} {STEP_EDGE + 60e-12:.6g} {{vdd}}"
+    lines = [
+        f"* model block run of the full-scale step at {corner.name}",
+        bench.includes(corner, []),
+        ".options klu",
+        "vsup vdd 0 {vdd}",
+        stim.reference(),
+        "xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd 0 bias_gen",
+        ".nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9",
+        "+ v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65",
+        "* every unary cell on at c = 0, E off, as after done",
+        f"xgates vdd vdd vdd vdd vdd vdd vdd 0 {trims} vbn_cs vbn_trim {gate_ports} ge geh vdd 0 gate_switch",
+        f"xarray outp outn {switches} swe_p swe_n {gate_ports} ge geh vbn_cs 0 dac_array",
+        stim.loads(),
+        "xcmp outp outn 0 0 cmp vbn_cmp vdd 0 cal_cmp",
+        f"vdrivep drivep 0 pwl(0 {{vdd-0.4}} {edge})",
+        f"vdriven driven 0 pwl(0 {{vdd}} {STEP_EDGE:.6g} {{vdd}} {STEP_EDGE + 60e-12:.6g} {{vdd-0.4}})",
+        "vehigh ehigh 0 {vdd}",
+        "velow elow 0 {vdd-0.4}",
+        f"rgpe elow swe_p {GATE_LOAD['e']}",
+        f"rgne ehigh swe_n {GATE_LOAD['e']}",
+    ]
+    for line in range(LINES):
+        load = GATE_LOAD.get(line, GATE_LOAD["unary"])
+        lines += [f"rgp{line} drivep sw_p{line} {load}", f"rgn{line} driven sw_n{line} {load}"]
+    stop = STEP_EDGE + STEP_HOLD + 0.3e-9
+    lines += [
+        ".save i(vammp) i(vammn) v(drivep) v(driven)",
+        f".tran 5p {stop:.6g} 0 10p",
+        ".control",
+        *stim.run_options(),
+        "run",
+        "wrdata model_step_waves.txt i(vammp) i(vammn) v(drivep) v(driven)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def step_figures(table):
+    """Delay from the switch-gate crossing to the start of a one-pole step, and its time constant."""
+    time = table["time"]
+    differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")
+    drive = waves.column(table, "v(drivep)") - waves.column(table, "v(driven)")
+    crossing = measure.first_crossing(time, drive, 0.0, 1, STEP_EDGE - 0.5e-9)
+    before = measure.mean_between(time, differential, STEP_EDGE - 0.7e-9, STEP_EDGE - 0.5e-9)
+    settle, final = measure.settle_time(time, differential, crossing, crossing + STEP_HOLD)
+    measure.full_scale_step(before, final)
+    tau = measure.time_constant(time, differential, STEP_EDGE - 0.5e-9, crossing + STEP_HOLD)
+    middle = measure.first_crossing(time, differential, (before + final) / 2, 1, crossing)
+    bench.emit("step_settle_ns", settle * 1e9)
+    # the one-pole fit can put the start a few ps ahead of the gate crossing, where the model starts it
+    return {"delay_s": max(0.0, middle - crossing - tau * math.log(2)), "tau_s": tau}
+
+
+def step_run(corner):
+    bench.run(corner, "model_step", step_deck(corner), MINUTES)
+    return step_figures(waves.read_table(corner.folder / "model_step_waves.txt"))

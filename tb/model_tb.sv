@@ -143,6 +143,7 @@ module model_tb;
     end
     model.delay = delay_s;
     model.tau = tau_s;
+    model.refresh();
   endtask
 
   // static levels

@@ -3,6 +3,8 @@
 
 import bench
 import measure
+import model_blocks
+import model_draws
 import stimulus as stim
 import waves
 
@@ -34,6 +36,23 @@ def deck(corner, name, codes, stop, clock_start=CLOCK_START, reference=None):
                                saved, (25e-12, 200e-12), reference=reference)
 
 
+def ramp_levels(time, differential, clock_start=CLOCK_START):
+    """outp - outn of each ramp code, the mean over the last of its held periods."""
+    ramp_start = first_code(clock_start)
+    levels = {}
+    for code in range(64):
+        edge = stim.capture_edge(ramp_start, code * RAMP_HOLD)
+        start = edge + (RAMP_HOLD - 1) * stim.PERIOD + LATENCY
+        levels[code] = measure.mean_between(time, differential, start, start + stim.PERIOD)
+    return levels
+
+
+def tone_end(clock_start=CLOCK_START):
+    """The end of the last tone sample, where the SFDR record ends."""
+    tone_start = first_code(clock_start) + 64 * RAMP_HOLD * stim.PERIOD
+    return stim.capture_edge(tone_start, TONE_WARMUP + TONE_SAMPLES) + LATENCY
+
+
 def figures(corner, table, log, clock_start=CLOCK_START):
     ramp_start = first_code(clock_start)
     time = table["time"]
@@ -52,11 +71,7 @@ def figures(corner, table, log, clock_start=CLOCK_START):
     bench.emit("restarts", restarts)
 
     # ramp
-    levels = {}
-    for code in range(64):
-        edge = stim.capture_edge(ramp_start, code * RAMP_HOLD)
-        start = edge + (RAMP_HOLD - 1) * stim.PERIOD + LATENCY
-        levels[code] = measure.mean_between(time, differential, start, start + stim.PERIOD)
+    levels = ramp_levels(time, differential, clock_start)
     inl, _, _ = measure.inl_endpoint(levels)
     bench.emit("inl_lsb", inl)
     bench.emit("lsb_ua", measure.per_side_lsb(levels) * 1e6)
@@ -68,13 +83,23 @@ def figures(corner, table, log, clock_start=CLOCK_START):
     bench.emit("idd_code_pct", measure.code_dependence(time, supply, ramp_begin, ramp_end))
 
     # tone
-    tone_start = ramp_start + 64 * RAMP_HOLD * stim.PERIOD
-    end = stim.capture_edge(tone_start, TONE_WARMUP + TONE_SAMPLES) + LATENCY
+    end = tone_end(clock_start)
     sfdr, spur = measure.sfdr(time, differential, end, stim.PERIOD, tone=7)
     bench.emit("sfdr_db", sfdr)
     bench.emit("sfdr_spur_bin", spur)
     power = corner.vdd * measure.mean_between(time, supply, end - TONE_SAMPLES * stim.PERIOD, end)
     bench.emit("power_mw", power * 1e3)
+    return sfdr
+
+
+def agreement(corner, sfdr):
+    """The model without mismatch, from this run's own block runs, against the transistors' SFDR at 7/64 fs."""
+    blocks = model_blocks.parameters(corner, mismatch=False)
+    result = model_draws.run_draws(corner.folder / "draws", blocks, 1, draws=1, mismatch=False)[0]
+    modelled = result["after"]["sfdr_db"][7]
+    bench.emit("model_sfdr_db", modelled)
+    bench.emit("model_inl_lsb", result["after"]["inl_lsb"])
+    bench.emit("agree_db", abs(modelled - sfdr))
 
 
 def run(corner, name="top", clock_start=CLOCK_START, reference=None, minutes=MINUTES):
@@ -84,11 +109,11 @@ def run(corner, name="top", clock_start=CLOCK_START, reference=None, minutes=MIN
     stop = stim.capture_edge(ramp_start, len(codes)) + LATENCY + 0.5e-9
     log = bench.run(corner, name, deck(corner, name, codes, stop, clock_start, reference), minutes)
     table = waves.read_table(corner.folder / f"{name}_waves.txt")
-    figures(corner, table, log, clock_start)
+    return figures(corner, table, log, clock_start)
 
 
 def main(corner):
-    run(corner)
+    agreement(corner, run(corner))
 
 
 if __name__ == "__main__":

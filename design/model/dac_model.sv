@@ -44,7 +44,10 @@ module dac_model (
     tau = 150e-12;
   endtask
 
-  initial nominal(62.5e-6);
+  initial begin
+    nominal(62.5e-6);
+    weigh();
+  end
 
   // cell currents
   function automatic real cell_current(input int u, input logic [27:0] word);
@@ -55,18 +58,25 @@ module dac_model (
     return en_u[u] ? current : 0.0;
   endfunction
 
+  // each unary cell with the present trim and enable, weighed again whenever they change
+  real present [0:6];
+
+  task automatic weigh();
+    for (int u = 0; u < 7; u++) present[u] = cell_current(u, trim);
+  endtask
+
   // current into outp (positive) or outn for a data code or the held calibration pattern
-  function automatic real steered(input logic [5:0] word, input logic [27:0] trims, input bit positive);
+  function automatic real steered(input logic [5:0] word, input bit positive);
     real cells, held, current;
     current = 0.0;
     if (cal_busy) begin
       cells = 0.0;
-      for (int u = 0; u < 7; u++) cells += cell_current(u, trims);
+      for (int u = 0; u < 7; u++) cells += present[u];
       held = binary[0] + binary[1] + binary[2] + (en_x ? extra + extra_half : 0.0);
       current = (swap == positive) ? held : cells;
     end else begin
       for (int u = 0; u < 7; u++)
-        if ((word[5:3] > u) == positive) current += cell_current(u, trims);
+        if ((word[5:3] > u) == positive) current += present[u];
       for (int b = 0; b < 3; b++)
         if (word[b] == positive) current += binary[b];
       if (en_x && !positive) current += extra + extra_half;
@@ -98,7 +108,7 @@ module dac_model (
 
   // settled outp - outn current of a code with the present trims, for static linearity
   function automatic real settled(input logic [5:0] word);
-    return steered(word, trim, 1'b1) - steered(word, trim, 1'b0);
+    return steered(word, 1'b1) - steered(word, 1'b0);
   endfunction
 
   // retiming flip-flops take d on the rising edge, the cells switch delay later
@@ -106,13 +116,23 @@ module dac_model (
 
   always @(posedge clk_p) code <= #(delay * 1.0e9) d;
 
-  always @(code or cal_busy or swap or en_x or en_u or trim) begin
+  task automatic retarget();
     start_p = current_p($realtime);
     start_n = current_n($realtime);
     since = $realtime;
-    target_p = steered(code, trim, 1'b1);
-    target_n = steered(code, trim, 1'b0);
-  end
+    target_p = steered(code, 1'b1);
+    target_n = steered(code, 1'b0);
+  endtask
+
+  // a bench that sets the parameters calls refresh, since no port event follows
+  task automatic refresh();
+    weigh();
+    retarget();
+  endtask
+
+  always @(code) retarget();
+
+  always @(cal_busy or swap or en_x or en_u or trim) refresh();
 
   // comparator strobed on the falling edge of clk_cal; outp current lowers outp
   initial cmp = 1'b0;

@@ -55,8 +55,11 @@ module cal_ctrl (
 
   wire        check_ok = low_ok && high_ok;
   wire [3:0]  order_a  = codes[4*target +: 4];
-  wire [4:0]  pair_sum = {1'b0, order_a} + {1'b0, kept} + 5'd1;
-  wire [3:0]  average  = pair_sum[4:1];
+  wire [4:0]  pair_sum = {1'b0, order_a} + {1'b0, kept};
+
+  // a mean that falls on a half code goes to the even code, so that half codes round both
+  // ways and a matched array is not trimmed high
+  wire [3:0]  average  = pair_sum[4:1] + {3'd0, pair_sum[0] & pair_sum[1]};
 
   // a cell that fails an end-point check in the last attempt is left at its
   // nominal code (c = 0), since its search results mean nothing
