@@ -209,7 +209,9 @@ c = +1 and one at c = -1. Calibration made the array worse: the 95th percentile 
 0.062 LSB before calibration to 0.136 LSB after it, and of unary DNL from 0.054 LSB to 0.124 LSB.
 A half code now goes to the even code, so half codes round both ways. The same run ends 1,397
 cells at c = 0 and gives 0.063 LSB and 0.056 LSB after calibration, and the logic bench's
-expected codes follow the same rule.
+expected codes follow the same rule. A final code of 0 under the earlier rule comes only from
+searches that the new rule also takes to 0, so the recorded runs of the late reference and of the
+load mismatch, made before the change with every final code at 0, still hold.
 
 A search cannot end cleanly on +7
 ---------------------------------

@@ -12,7 +12,6 @@ import waves
 
 CLOCK_START = 2.381e-6  # first rising edge of clk_p, 4 ns before order B of U7 begins at 2.385 us
 DNL_START = 2.650e-6  # first DNL code, on a falling edge 45 ns after done
-PRECAL_CLOCK_START = 0.101e-6
 HOLD = 3
 LATENCY = 0.1e-9
 MINUTES = 30
@@ -116,7 +115,7 @@ def linearity(prefix, levels):
     return lsb, dnl
 
 
-def main(corner, loads=None, precal=True):
+def main(corner, loads=None):
     sigma, preamp, latch, gain = noise(corner)
     bench.emit("cmp_noise_preamp_uv", preamp * 1e6)
     bench.emit("cmp_noise_latch_uv", latch * 1e6)
@@ -158,19 +157,6 @@ def main(corner, loads=None, precal=True):
         offsets.append(measure.search_offset(code_a, code_b, step_v))
     bench.emit("cmp_load_offset_mv", sum(offsets) / len(offsets) * 1e3)
     bench.emit("clipped", sum(code in (-8, 7) for code in orders.values()))
-
-    if not precal:
-        return
-
-    # the same mismatch draw with every trim held at c = 0, a bench fixture in place of the logic
-    hold = bench.cosim_model(corner, vvp="build/tb/hold_codes.vvp")
-    precal_dnl_start = PRECAL_CLOCK_START + stim.PERIOD / 2
-    bench.run(corner, "precal", deck(corner, hold, codes, "precal", PRECAL_CLOCK_START, precal_dnl_start), MINUTES)
-    before, _ = levels_of(waves.read_table(corner.folder / "precal_waves.txt"), codes, PRECAL_CLOCK_START, precal_dnl_start)
-    linearity("before", before)
-    # binary cells carry no trim, so codes 0 to 7 must match between the runs if the draw is the same
-    binary = [(after[7] - after[0]), (before[7] - before[0])]
-    bench.emit("same_draw_pct", abs(binary[0] - binary[1]) / abs(binary[0]) * 100)
 
 
 if __name__ == "__main__":

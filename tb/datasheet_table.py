@@ -21,18 +21,20 @@ MODEL = "model"
 FIGURES = [
     ("Static", "LSB current per side", "top", "lsb_ua", "uA", EXTRACTED),
     ("Static", "Unary-step DNL after calibration, with 3-sigma comparator noise and predone", "cal", "dnl_unary_lsb", "LSB", EXTRACTED),
-    ("Static", "Unary-step DNL of the levels before calibration", "cal", "dnl_unary_before_lsb", "LSB", EXTRACTED),
     ("Static", "Unary-step DNL of the levels after calibration", "cal", "dnl_unary_after_lsb", "LSB", EXTRACTED),
-    ("Static", "INL at the measured codes before calibration", "cal", "before_inl_lsb", "LSB", EXTRACTED),
+    ("Static", "Unary-step DNL with known errors on U3 and U5, before calibration", "cal_proof", "dnl_unary_before_lsb", "LSB", EXTRACTED),
+    ("Static", "Unary-step DNL with the same errors after calibration", "cal_proof", "dnl_unary_after_lsb", "LSB", EXTRACTED),
+    ("Static", "INL at the measured codes with the same errors, before calibration", "cal_proof", "before_inl_lsb", "LSB", EXTRACTED),
+    ("Static", "INL at the measured codes with the same errors, after calibration", "cal_proof", "after_inl_lsb", "LSB", EXTRACTED),
     ("Static", "INL at the measured codes after calibration", "cal", "after_inl_lsb", "LSB", EXTRACTED),
     ("Static", "INL after calibration, 64-code ramp", "top", "inl_lsb", "LSB", EXTRACTED),
-    ("Static", "Midscale offset before calibration", "cal", "before_offset_lsb", "LSB", EXTRACTED),
     ("Static", "Midscale offset after calibration", "cal", "after_offset_lsb", "LSB", EXTRACTED),
-    ("Static", "Gain error before calibration", "cal", "before_gain_error_pct", "%", EXTRACTED),
     ("Static", "Gain error after calibration", "cal", "after_gain_error_pct", "%", EXTRACTED),
     ("Static", "Comparator and load offset, (cA - cB) / 2", "cal", "cmp_load_offset_mv", "mV", EXTRACTED),
     ("Static", "Unit-source mismatch sigma", "array_mc", "unit_dev_rms_pct", "%", ARRAY),
     ("Dynamic", "SFDR at 7/64 fs after calibration", "top", "sfdr_db", "dB", EXTRACTED),
+    ("Dynamic", "SFDR at 7/64 fs with the known errors, before calibration", "cal_proof", "before_sfdr_db", "dB", EXTRACTED),
+    ("Dynamic", "SFDR at 7/64 fs with the known errors, after calibration", "cal_proof", "after_sfdr_db", "dB", EXTRACTED),
     ("Dynamic", "Full-scale settling to 0.5 LSB from the clock crossing", "step", "settle_ns", "ns", EXTRACTED),
     ("Dynamic", "Output time constant", "step", "tau_ns", "ns", EXTRACTED),
     ("Dynamic", "Unary against B1 switch-gate edge", "step", "edge_skew_ps", "ps", EXTRACTED),
@@ -54,9 +56,26 @@ FIGURES = [
     ("Model", "INL, 95th percentile, before calibration", "model", "inl95_before_lsb", "LSB", MODEL),
     ("Model", "Unary-step DNL, 95th percentile, after calibration", "model", "dnl95_lsb", "LSB", MODEL),
     ("Model", "Unary-step DNL, 95th percentile, before calibration", "model", "dnl95_before_lsb", "LSB", MODEL),
+    ("Model", "Midscale offset, 95th percentile of its size, after calibration", "model", "offset95_lsb", "LSB", MODEL),
+    ("Model", "Midscale offset, 95th percentile of its size, before calibration", "model", "offset95_before_lsb", "LSB", MODEL),
+    ("Model", "Gain error, 95th percentile of its size, after calibration", "model", "gain_error95_pct", "%", MODEL),
+    ("Model", "Gain error, 95th percentile of its size, before calibration", "model", "gain_error95_before_pct", "%", MODEL),
     ("Model", "Share of draws with cal_ok high", "model", "cal_ok_share", "", MODEL),
     ("Model", "Model SFDR at 7/64 fs without mismatch", "top", "model_sfdr_db", "dB", MODEL),
     ("Model", "Model against transistors at 7/64 fs", "top", "agree_db", "dB", MODEL),
+]
+
+# benches that run once, with no corner
+SINGLE = [
+    ("Failed checks of the logic bench", "logic", "failures", ""),
+    ("Checks of the logic bench", "logic", "checks", ""),
+    ("Output bits unknown after reset", "logic", "reset_unknowns", ""),
+    ("Violations after detailed routing", "flow", "route_violations", ""),
+    ("Worst setup slack, slow Liberty corner, 5% derate", "flow", "setup_slack_slow_ns", "ns"),
+    ("Worst hold slack, slow Liberty corner, 5% derate", "flow", "hold_slack_slow_ns", "ns"),
+    ("Worst setup slack, fast Liberty corner, 5% derate", "flow", "setup_slack_fast_ns", "ns"),
+    ("Worst hold slack, fast Liberty corner, 5% derate", "flow", "hold_slack_fast_ns", "ns"),
+    ("Cell area", "flow", "cell_area_um2", "um2"),
 ]
 
 RUN = re.compile(r"^(tt|ss_cold|ff_hot)(?:_|$)")
@@ -127,7 +146,24 @@ def table(root):
                   *[f"     - {span(values[corner])}" for corner in CORNERS],
                   f"     - {number(min(every))}", f"     - {'' if typical is None else number(typical)}",
                   f"     - {number(max(every))}", f"     - {unit}"]
+    lines += ["", "Logic and flow", "--------------", "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - figure", "     - run", "     - value", "     - unit"]
+    for label, bench, name, unit in SINGLE:
+        value = single(root, bench, name)
+        lines += [f"   * - {label}", f"     - {bench}.{name}", f"     - {number(value)}", f"     - {unit}"]
     return "\n".join(lines) + "\n"
+
+
+def single(root, bench, name):
+    """The value of a figure that a bench with no corner printed in its one run."""
+    folder = root / "spec" / bench
+    runs = [path for path in folder.iterdir() if path.is_dir()] if folder.is_dir() else []
+    if len(runs) != 1:
+        raise TableError(f"{folder}: {len(runs)} runs, where a bench with no corner has one")
+    figures = printed(runs[0])
+    if name not in figures:
+        raise TableError(f"{bench} printed no {name}")
+    return figures[name]
 
 
 def main():

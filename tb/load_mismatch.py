@@ -7,7 +7,7 @@ import stimulus as stim
 
 
 def main(corner):
-    cal.main(corner, loads=stim.loads(outp_scale=1.01), precal=False)
+    cal.main(corner, loads=stim.loads(outp_scale=1.01))
 
 
 if __name__ == "__main__":

@@ -274,6 +274,8 @@ def measured(record):
             "levels": levels,
             "inl_lsb": measure.inl_endpoint(table)[0],
             "dnl_unary_lsb": measure.dnl_unary(table)[0],
+            "offset_lsb": measure.midscale_offset_lsb(table),
+            "gain_error_pct": measure.gain_error_pct(measure.per_side_lsb(table)),
             "sfdr_db": sfdr,
             "spur_bin": spur,
         }
@@ -315,6 +317,8 @@ def figures(results):
         found[f"sfdr25_p5{suffix}_db"] = percentile(at_tone(phase, 25), 5)
         found[f"inl95{suffix}_lsb"] = percentile(column(phase, "inl_lsb"), 95)
         found[f"dnl95{suffix}_lsb"] = percentile(column(phase, "dnl_unary_lsb"), 95)
+        found[f"offset95{suffix}_lsb"] = percentile(np.abs(column(phase, "offset_lsb")), 95)
+        found[f"gain_error95{suffix}_pct"] = percentile(np.abs(column(phase, "gain_error_pct")), 95)
         found[f"sfdr_p5{suffix}_db"] = [percentile(at_tone(phase, tone), 5) for tone in TONES]
         found[f"sfdr_median{suffix}_db"] = [percentile(at_tone(phase, tone), 50) for tone in TONES]
     found["tones"] = list(TONES)

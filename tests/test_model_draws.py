@@ -151,11 +151,13 @@ def test_mismatch_draws_repeat_with_their_seed(image, tmp_path):
 
 # figures over draws
 
-def synthetic(inl, dnl, worst, tone_of_worst, cal_ok=1):
+def synthetic(inl, dnl, worst, tone_of_worst, cal_ok=1, offset=0.0, gain=0.0):
     sfdr = {tone: 50.0 + tone / 100 for tone in model_draws.TONES}
     sfdr[tone_of_worst] = worst
-    phase = {"levels": None, "inl_lsb": inl, "dnl_unary_lsb": dnl, "sfdr_db": sfdr, "spur_bin": {}}
-    before = dict(phase, inl_lsb=2 * inl, dnl_unary_lsb=2 * dnl, sfdr_db={tone: value - 3 for tone, value in sfdr.items()})
+    phase = {"levels": None, "inl_lsb": inl, "dnl_unary_lsb": dnl, "offset_lsb": offset, "gain_error_pct": gain,
+             "sfdr_db": sfdr, "spur_bin": {}}
+    before = dict(phase, inl_lsb=2 * inl, dnl_unary_lsb=2 * dnl, offset_lsb=-2 * offset, gain_error_pct=3 * gain,
+                  sfdr_db={tone: value - 3 for tone, value in sfdr.items()})
     return {"draw": 0, "codes": [0] * 7, "cal_ok": cal_ok, "done_s": 2.565e-6, "before": before, "after": phase}
 
 
@@ -164,7 +166,8 @@ def synthetic_draws(order):
     draws = []
     for index in order:
         tone = model_draws.TONES[index % 13]
-        draws.append(synthetic(inl=index / 100, dnl=index / 200, worst=30.0 + index, tone_of_worst=tone, cal_ok=int(index != 4)))
+        draws.append(synthetic(inl=index / 100, dnl=index / 200, worst=30.0 + index, tone_of_worst=tone, cal_ok=int(index != 4),
+                               offset=(index - 10) / 100, gain=-index / 10))
     return draws
 
 
@@ -176,6 +179,11 @@ def test_figures_percentiles_in_both_orders(order):
     assert found["inl95_before_lsb"] == pytest.approx(0.38)
     assert found["dnl95_lsb"] == pytest.approx(0.095)
     assert found["dnl95_before_lsb"] == pytest.approx(0.19)
+    # offsets of -0.10 to +0.10 LSB: the 95th percentile of their size is the 20th sorted of 21
+    assert found["offset95_lsb"] == pytest.approx(0.10)
+    assert found["offset95_before_lsb"] == pytest.approx(0.20)
+    assert found["gain_error95_pct"] == pytest.approx(1.9)
+    assert found["gain_error95_before_pct"] == pytest.approx(5.7)
     assert found["sfdr_worst_p5_db"] == pytest.approx(31.0)
     assert found["sfdr_worst_p5_before_db"] == pytest.approx(28.0)
     # worst tones 30 + index dB: index 10 and above pass 40 dB

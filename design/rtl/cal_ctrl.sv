@@ -55,7 +55,9 @@ module cal_ctrl (
 
   wire        check_ok = low_ok && high_ok;
   wire [3:0]  order_a  = codes[4*target +: 4];
-  wire [4:0]  pair_sum = {1'b0, order_a} + {1'b0, kept};
+  // the result is stored one cycle after the last trial, from the registered trial, so that the
+  // comparator's input never runs through the mean
+  wire [4:0]  pair_sum = {1'b0, order_a} + {1'b0, trial};
 
   // a mean that falls on a half code goes to the even code, so that half codes round both
   // ways and a matched array is not trimmed high
@@ -107,8 +109,10 @@ module cal_ctrl (
           4'd5: begin
             trial_d = kept;
             if (!check_ok) failed_d[target] = 1'b1;
-            if (kept == 4'd0 || kept == 4'd15) clipped_d = 1'b1;
-            if (phase == ORDER_A) codes_d[4*target +: 4] = kept;
+          end
+          4'd6: begin
+            if (trial == 4'd0 || trial == 4'd15) clipped_d = 1'b1;
+            if (phase == ORDER_A) codes_d[4*target +: 4] = trial;
             else                  codes_d[4*target +: 4] = final_code;
           end
           4'd7: begin

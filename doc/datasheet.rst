@@ -1,0 +1,195 @@
+zonetrim_dac datasheet
+======================
+
+zonetrim_dac is a 6-bit, 500 MS/s current-steering transmit DAC for SKY130 (sky130A, 1.8 V
+devices). It drives the I or Q reconstruction filter of a short-range radio from one 1.8 V
+supply, as a differential current of 62.5 uA per LSB into on-chip res_generic_po loads of
+100 ohm per side. The converter is segmented 3+3 into seven unary cells of 8 LSB and binary
+cells of 4, 2 and 1 LSB, with one extra LSB cell (E) used only as the calibration reference.
+Every cell is an uncascoded NMOS source under its own lvt switch pair. The retiming latches and
+switch drivers are built only from a unit CML buffer and a unit CML MUX, so the supply current
+does not depend on the code.
+
+At start-up a StrongARM comparator behind a resistive-load preamp compares each unary cell with
+the reference B4 + B2 + B1 + E in both input orders, and a binary search in cal_ctrl sets the
+cell's 4-bit signed trim of 1/8 LSB steps (c from -8 to +7). The final code is the mean of the
+two orders' codes, which cancels the comparator's offset and, to first order, the mismatch of
+the two loads. done rises when every cell is trimmed, and cal_ok tells whether every check
+passed.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.71 V to 1.89 V, one supply
+   * - d[5:0]
+     - input
+     - data word at CMOS levels, launched on the falling edge of clk_p and taken on the rising
+       edge
+   * - clk_p, clk_n
+     - input
+     - 500 MHz differential clock at CML levels, each side from vdd to vdd - 0.4 V
+   * - clk_cal
+     - input
+     - 50 MHz CMOS calibration clock
+   * - rst_n
+     - input
+     - active-low reset at CMOS levels; calibration starts at its release
+   * - iref
+     - input
+     - 100 uA sunk into the pin from a source at vdd
+   * - outp, outn
+     - output
+     - current outputs into the next stage's loads
+   * - done
+     - output
+     - CMOS, rises when calibration has finished
+   * - cal_ok
+     - output
+     - CMOS, high with done when every end-point check passed and no search was clipped
+
+Conditions of use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply
+     - 1.71 V to 1.89 V
+   * - temperature
+     - -40 C to 85 C
+   * - reference current
+     - 100 uA into iref from a source at vdd (1 Mohm and 0.2 pF in parallel were simulated)
+   * - sample clock
+     - 500 MHz, 100 ohm source per side, 60 ps edges
+   * - loads
+     - one res_generic_po of 100 ohm (20 um wide, 41.5 um long) from each output to vdd and
+       1 pF per side for the filter input. Narrower loads add their mismatch to the trim range
+       in each order.
+
+The inputs must arrive in this order:
+
+1. vdd.
+2. iref, settled. The bias generator has no start-up circuit, because iref forces every
+   branch.
+3. clk_cal, running.
+4. rst_n released, between two rising edges of clk_cal.
+
+rst_n may be asserted at any time. Its assertion resets the logic at once, and its release is
+taken through a two-stage synchroniser. The sample clock may be parked or running and d[5:0]
+may toggle during calibration, because the flip-flops' inputs and the force MUX after them are
+held while cal_busy is high. No data code reaches the outputs before done, and the data path
+takes over one clk_cal cycle after done rises.
+
+If iref arrives late, the end-point checks of the first searches fail and the sequence restarts,
+up to three times. With iref stepping on 1 us after reset release, calibration ended after
+three restarts with done at 3.54 us, cal_ok high and every code at 0 (``make late-iref``,
+whole circuit at tt, extracted array, whose table of results is committed beside this
+datasheet). A later iref exhausts
+the restarts and leaves cal_ok low.
+
+Calibration
+-----------
+
+Each cell is searched first in order A, with the unary lines steered to outp and the binary
+lines and E to outn (code 56), and then in order B with every line reversed (code 7). Only the
+cell under test is on. Each search starts with an end-point check, which applies c = -8 and
+then c = +7 and needs opposite decisions, and then sets the four trim bits in turn. A trial
+sets the trim on a rising edge of clk_cal and strobes the comparator on the next falling edge.
+During the searches a half trim unit (1/16 LSB) is added to the reference, so that each search
+returns the nearest code. The final code is the mean of the two orders' codes, and a mean that
+falls on a half code goes to the even code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - clk_cal cycles
+   * - reset synchroniser
+     - 2
+   * - settling
+     - 8
+   * - order A, 7 cells
+     - 56
+   * - swap
+     - 3
+   * - order B, 7 cells
+     - 56
+   * - apply, done rises
+     - 4
+   * - total
+     - 129, or 2.58 us at 50 MHz
+
+A failed end-point check restarts the sequence from U1, up to three times. cal_ok stays low
+if the last attempt also failed or a search ended on -8 or +7. A cell that fails its check in
+the last attempt is left at c = 0. Because the check at c = +7 is the same decision as the last
+trial of the search, a cell that needs c = +7 fails its check and is left at c = 0.
+
+Characteristics
+---------------
+
+The tables hold the figures of ``signoff run signoff/zonetrim.toml``, run by ``make test`` on a
+clean clone, whose run the README records. The column run names the bench and the figure that
+it printed. A source of "whole circuit, extracted array" is an ngspice run of the whole circuit
+with its logic in Icarus through d_cosim, the current-cell and trim array as its extracted
+layout and every other block as its schematic with estimated wire loads. "schematic" is a block
+run of schematics, and "model" is the real-number model, whose parameters come from block runs
+made in the same run at the same corner and mismatch sample. Where a corner holds several runs
+(two mismatch samples, or both ends of the temperature range at the slow corner), the cell
+gives their range. The comparator's noise is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+.. include:: datasheet_figures.rst
+
+Curves
+------
+
+.. figure:: linearity.png
+
+   INL and DNL against code at tt. The bands hold 95% of the model's 200 mismatch draws of
+   sample 1 before and after calibration, and the line is the whole circuit after calibration
+   on its 64-code ramp (top, extracted array).
+
+.. figure:: spectrum_7.png
+
+   Spectrum of the coherent 64-sample tone at 7/64 fs after calibration at each corner, over the
+   last 64 clock periods resampled to 32 points a period (top, whole circuit, extracted array).
+
+.. figure:: step.png
+
+   Full-scale steps from 0 to 63 and from 63 to 0 at the slow corner at -40 C and 85 C, from
+   the clock crossing that takes the new code (step, whole circuit, extracted array). The grey
+   line marks 1.6 ns.
+
+.. figure:: sfdr_tones.png
+
+   SFDR against tone frequency for every odd k to 25, 5th percentile of the model's 200 draws of
+   sample 1 at each corner, before and after calibration, with the share of draws at 40 dB or
+   more at every tone (model).
+
+.. figure:: dac_array_layout.png
+
+   The drawn current-cell and trim array: 64 unit sources in an 8 x 8 common centroid with the
+   trim block, each in a ring of dummies, and the switch pairs in one column
+   (``make layout-png``).
+
+Logic
+-----
+
+cal_ctrl is checked by a self-checking testbench around the real-number model in Icarus, with
+known cell errors of both signs and at both ends of the trim range, comparator offsets that
+clip, a stuck and a dead comparator, reset asserted in the middle of each phase, and the final
+codes, cal_ok and done checked against what the model's errors require. A reset test starts
+every register unknown and counts the output bits still unknown after reset. The stock
+OpenROAD flow takes cal_ctrl to a routed sky130hd layout, whose timing is checked with the slow
+and the fast Liberty files and a 5% derate, as described in the document OpenROAD flow of
+cal_ctrl. Their figures are in the last table of Characteristics.
