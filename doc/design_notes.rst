@@ -266,3 +266,36 @@ Icarus 13 returns true from ``$isunknown`` on some concatenations wider than 32 
 bit is known (a 7-bit and a 28-bit signal together), so the logic bench copies the outputs into
 one variable first. A real array element passed as a task's output argument crashes vvp, so the
 draw bench assigns through a scalar.
+
+The rounding put the mean on the comparator's path
+--------------------------------------------------
+
+With the final code rounded to the even code, the flow's timing at the slow Liberty corner
+gave a setup slack of -1.99 ns (``.ci/run`` on a clean clone), against +0.38 ns before. The
+worst path ran from cmp, which arrives up to 5 ns after the falling edge, through the last
+trial's decision and the five-bit mean into the code registers. The code is now stored one
+clk_cal cycle after the last trial, from the registered trial, in a cycle that the sequence
+left idle, so the comparator's path ends at the trial register. The setup slack at the slow
+corner is +1.02 ns and the calibration takes the same 129 cycles
+(``signoff sim signoff/zonetrim.toml flow --corner tt``).
+
+The second run of the cal bench
+-------------------------------
+
+Each cal run also simulated the same mismatch draw with every trim held at c = 0, to print
+offset, gain error, INL and DNL before calibration. That second run cost 1.7 to 3.3 CPU-min,
+14 CPU-min over the six runs, and the whole of ``make test`` took 199.2 CPU-min with the model,
+logic and flow benches added (``.ci/run`` on a clean clone, 8 cores), against a budget of 200.
+The figures before calibration now come from the model, over 200 draws at every corner and
+sample, and from the proof-of-calibration bench on transistors at tt, and the second run is
+gone.
+
+Detailed routing of cal_ctrl at 40% utilisation
+-----------------------------------------------
+
+With the rounding change the stock flow took 8.3 min, 436 s of it in detailed routing, which
+kept two violations through 21 stubborn-tile iterations before it cleared them. At a core
+utilisation of 30% and a placement density of 0.5 the same design routes in 119 s and the whole
+flow takes 3.5 CPU-min, with no violation and every slack positive (``make flow`` on a copy:
+setup 0.95 ns and hold 0.41 ns at the slow corner, setup 2.96 ns and hold 0.13 ns at the fast
+corner).

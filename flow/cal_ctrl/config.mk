@@ -13,8 +13,8 @@ export SLOW_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.5
 
 # repair
 export SETUP_SLACK_MARGIN = 0.1

@@ -107,7 +107,7 @@ reset release: three restarts, done at 3.54 us, every code at 0) and `doc/load_m
 The project needs these tools on the PATH: `signoff` (the project's sign-off, installed on the
 machine, never edited here), ngspice with d_cosim and Icarus Verilog, xschem, Yosys, OpenROAD
 with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout, GNU make
-and Python 3 with numpy and pytest, and the sky130A PDK under `$PDK_ROOT`. Only a final line of
+and Python 3 with numpy, pytest and matplotlib, and the sky130A PDK under `$PDK_ROOT`. Only a final line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items, `signoff/pending`, which `make test` prints.
 
@@ -118,9 +118,11 @@ failed is on the list of open items, `signoff/pending`, which `make test` prints
 
 Other targets: `make layout` draws dac_array into `build/layout/dac_array.gds`, `make layout-png`
 renders it into `doc/dac_array_layout.png`, `make logic` runs the logic bench outside signoff
-into `build/logic`, and `make late-iref` and `make load-mismatch` run the
-recorded whole-circuit cases of the design review and write `doc/late_iref.txt` and
-`doc/load_mismatch.txt`. `make flow` runs the OpenROAD flow of cal_ctrl into `build/flow`.
+into `build/logic`, `make flow` runs the OpenROAD flow of cal_ctrl into `build/flow`, and
+`make late-iref` and `make load-mismatch` run the recorded whole-circuit cases of the design
+review and write `doc/late_iref.txt` and `doc/load_mismatch.txt`. After `make test`,
+`make datasheet` draws the datasheet's curves (`doc/*.png` other than the layout) and writes its
+table of figures, `doc/datasheet_figures.rst`, from the run folders in `build/signoff/zonetrim`.
 
 `.ci/run` installs what is missing and calls `make test`.
 
@@ -143,9 +145,10 @@ measured them at 18.3 to 19.9 CPU-min a run for top, 13.5 to 16.5 a sample for c
 | design/layout | Magic Tcl of the drawn current-cell and trim array, and the script of its picture |
 | design/spice | levels above the leaves: cml_latch, cml_dff, cml_datapath, zonetrim_dac |
 | design/rtl | cal_ctrl and its d_cosim wrapper cal_cosim |
+| design/model | dac_model, the real-number SystemVerilog model |
 | flow/cal_ctrl | configuration, constraints and run script of the OpenROAD flow of cal_ctrl |
 | sizing | Python sizing of the cells |
 | tb | testbench decks, the whole-circuit benches and the measurement code |
 | tests | pytest tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff | the sign-off configurations (zonetrim.toml for the whole circuit, dac_array.toml for the drawn array), the locked limits and the open items |
-| doc | design review table, design notes, the flow's figures, recorded runs and the layout picture |
+| doc | datasheet with its curves and table of figures, design review table, design notes, the flow's figures, recorded runs and the layout picture |
