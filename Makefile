@@ -98,7 +98,7 @@ signoff: netlists rtl layout
 
 pending:
 	@echo "open items (signoff/pending):"
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "none"
 
 # every part runs, and the open items are printed, before the verdict
 test: netlists rtl layout

@@ -182,6 +182,51 @@ Curves
    trim block, each in a ring of dummies, and the switch pairs in one column
    (``make layout-png``).
 
+Model
+-----
+
+dac_model is a real-number SystemVerilog model of the converter. Each unary cell carries its
+seven units and the trim bits that are set, and B4, B2, B1, E and the half trim unit carry their
+own currents. The cells are steered by the data word or by the held calibration pattern, and the
+current of each side moves to its new value with one time constant, starting a delay after the
+rising edge of the sample clock. The comparator is strobed on the falling edge of clk_cal and
+decides on the sign of R(outp) I(outp) - R(outn) I(outn) plus its offset and a seeded Gaussian
+noise. cal_ctrl runs unchanged around the model in Icarus, so the model calibrates as the circuit
+does.
+
+The model bench takes every parameter from block runs made in the same run, at its corner and
+mismatch sample, and then runs 200 seeded draws. A draw gives each cell its nominal current plus
+the unit sigma times the root of its unit count, each trim bit its own relative sigma, each load
+the load sigma, and the comparator an offset drawn from its sigma. Each draw is calibrated by
+cal_ctrl and plays coherent 64-sample tones at every odd k to 25, before and after calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block run
+   * - cell, trim bit, E and half-unit currents
+     - extracted array with mismatch switched off, one operating point for each line and trim bit
+   * - unit and trim-bit sigma
+     - two copies of the extracted array with mismatch, deviations from the nominal currents
+       with each copy's common gain divided out
+   * - load sigma
+     - 32 res_generic_po loads with mismatch
+   * - comparator offset sigma
+     - 16 copies of cal_cmp with mismatch, the clamped latch's current at two inputs
+   * - comparator noise sigma
+     - .noise of cal_cmp at its calibration bias, an estimate
+   * - delay and time constant
+     - full-scale step of the extracted array with its bias generator, gate switches, loads and
+       cal_cmp isolated, the switch gates driven at CML levels through the load resistance of
+       their unit buffers
+
+The model's midscale offset is zero by construction, because its two sides always carry the
+same total current, so the table quotes the model's gain error and the offsets of the
+transistor runs. The model's delay counts from the switch-gate crossing, so the data path's own
+latency is left out. A delay common to every cell moves none of the model's figures. top runs the same block
+runs without mismatch at its corner and compares the model's SFDR at 7/64 fs with its own.
+
 Logic
 -----
 

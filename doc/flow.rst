@@ -56,10 +56,10 @@ strobe for the trim step, which settles in 4.4 ns in the array.
 Results
 -------
 
-The figures below are from ``signoff sim signoff/zonetrim.toml flow --corner tt``, and two runs
-gave the same values. Measured with ``/usr/bin/time``, they took 264 s and 290 s of CPU time
-(user and system) and 4 min 21 s and 4 min 48 s of wall time, most of it in pin access
-and detailed routing. ``make flow`` runs the same script by hand into ``build/flow``.
+The figures below are from the clean-clone run of ``make test`` whose figures the README holds,
+that is ``signoff run signoff/zonetrim.toml``, with a core utilisation of 30% and a placement
+density of 0.5. The same flow by hand (``make flow`` on a copy) took 210 s of CPU time, 119 s of
+it in detailed routing.
 
 .. list-table::
    :header-rows: 1
@@ -72,24 +72,25 @@ and detailed routing. ``make flow`` runs the same script by hand into ``build/fl
      - 0
    * - flow.setup_slack_slow_ns
      - ≥ 0 ns
-     - 0.3829 ns
+     - 0.9519 ns
    * - flow.hold_slack_slow_ns
      - ≥ 0 ns
-     - 0.1417 ns
+     - 0.4131 ns
    * - flow.setup_slack_fast_ns
      - ≥ 0 ns
-     - 2.9743 ns
+     - 2.9626 ns
    * - flow.hold_slack_fast_ns
      - ≥ 0 ns
-     - 0.0922 ns
+     - 0.1300 ns
    * - flow.cell_area_um2
      -
-     - 5693 um²
+     - 5944 um²
    * - flow.cell_count
      -
-     - 620
+     - 738
 
-The worst setup path at the slow corner runs from cmp to a trim register. The worst hold
-check at the fast corner is the removal check of a register reset by the synchroniser. The
-cell count includes the 140 tap cells and excludes the fill cells. LVS of the flow's layout
-was not run, because the flow's own ``make lvs`` fails as installed.
+The worst setup check at the slow corner is now the recovery check of a register reset by the
+synchroniser (sync[1] to en_u[2]), and the worst hold check at the fast corner is the removal
+check of the same reset tree (sync[1] to phase[0]), according to the reports of that run. The cell count
+includes the tap cells and excludes the fill cells. LVS of the flow's layout was not run,
+because the flow's own ``make lvs`` fails as installed.

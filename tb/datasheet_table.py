@@ -29,7 +29,11 @@ FIGURES = [
     ("Static", "INL at the measured codes after calibration", "cal", "after_inl_lsb", "LSB", EXTRACTED),
     ("Static", "INL after calibration, 64-code ramp", "top", "inl_lsb", "LSB", EXTRACTED),
     ("Static", "Midscale offset after calibration", "cal", "after_offset_lsb", "LSB", EXTRACTED),
+    ("Static", "Midscale offset with the known errors, before calibration", "cal_proof", "before_offset_lsb", "LSB", EXTRACTED),
+    ("Static", "Midscale offset with the known errors, after calibration", "cal_proof", "after_offset_lsb", "LSB", EXTRACTED),
     ("Static", "Gain error after calibration", "cal", "after_gain_error_pct", "%", EXTRACTED),
+    ("Static", "Gain error with the known errors, before calibration", "cal_proof", "before_gain_error_pct", "%", EXTRACTED),
+    ("Static", "Gain error with the known errors, after calibration", "cal_proof", "after_gain_error_pct", "%", EXTRACTED),
     ("Static", "Comparator and load offset, (cA - cB) / 2", "cal", "cmp_load_offset_mv", "mV", EXTRACTED),
     ("Static", "Unit-source mismatch sigma", "array_mc", "unit_dev_rms_pct", "%", ARRAY),
     ("Dynamic", "SFDR at 7/64 fs after calibration", "top", "sfdr_db", "dB", EXTRACTED),
@@ -56,8 +60,6 @@ FIGURES = [
     ("Model", "INL, 95th percentile, before calibration", "model", "inl95_before_lsb", "LSB", MODEL),
     ("Model", "Unary-step DNL, 95th percentile, after calibration", "model", "dnl95_lsb", "LSB", MODEL),
     ("Model", "Unary-step DNL, 95th percentile, before calibration", "model", "dnl95_before_lsb", "LSB", MODEL),
-    ("Model", "Midscale offset, 95th percentile of its size, after calibration", "model", "offset95_lsb", "LSB", MODEL),
-    ("Model", "Midscale offset, 95th percentile of its size, before calibration", "model", "offset95_before_lsb", "LSB", MODEL),
     ("Model", "Gain error, 95th percentile of its size, after calibration", "model", "gain_error95_pct", "%", MODEL),
     ("Model", "Gain error, 95th percentile of its size, before calibration", "model", "gain_error95_before_pct", "%", MODEL),
     ("Model", "Share of draws with cal_ok high", "model", "cal_ok_share", "", MODEL),
@@ -120,6 +122,8 @@ def collect(root, bench, name):
 def number(value):
     if not math.isfinite(value):
         raise TableError(f"{value} is not a finite number")
+    if value == int(value) and abs(value) < 1e7:
+        return str(int(value))
     return f"{value:.4g}"
 
 

@@ -26,37 +26,50 @@ clk_cal, rst_n ──► cal_ctrl ──► cal_busy, swap, en_u[6:0], en_x, tri
 
 ## Results
 
-The table holds the figures of the clean-clone run of `make test` on 8 cores, that is
-`signoff run signoff/zonetrim.toml` and `signoff run signoff/dac_array.toml`. The current-cell
-and trim array is simulated as its extracted layout, and every other block as its schematic
-with estimated wire loads. Where a row has mismatch samples or both ends of the temperature
-range, the cell gives the range. The model and the logic bench are not built yet, so their rows
-are open items in `signoff/pending`. The figures of the OpenROAD flow of cal_ctrl are in
-`doc/flow.rst`.
+The datasheet, `doc/datasheet.rst`, describes the IP and its conditions of use and holds every
+figure at tt, ss_cold and ff_hot with its curves. The table below holds the rows of the
+clean-clone run of `make test` on 8 cores (commit f7cb7a4), that is `signoff run
+signoff/zonetrim.toml` and `signoff run signoff/dac_array.toml`, which gave SIGNOFF PASS for
+both. The current-cell and trim array is simulated as its extracted layout, and every other
+block as its schematic with estimated wire loads. The model rows come from the real-number
+model, whose parameters come from block runs in the same run. Where a row has mismatch samples
+or both ends of the temperature range, the cell gives the range. The stretch rows are printed
+and gate nothing. The figures of the OpenROAD flow of cal_ctrl are described in `doc/flow.rst`.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| dnl_unary | cal.dnl_unary_lsb | ≤ 0.5 LSB | 0.09722 to 0.1626 | 0.09037 to 0.1507 | 0.1283 to 0.1861 |
+| dnl_unary | cal.dnl_unary_lsb | ≤ 0.5 LSB | 0.07267 to 0.09722 | 0.06556 to 0.09037 | 0.0972 to 0.1283 |
 | settle_fs | step.settle_ns | ≤ 1.6 ns |  | 1.008 to 1.131 |  |
 | sfdr_7 | top.sfdr_db | ≥ 36 dB | 47.67 | 46.99 | 47.88 |
 | done_time | top.done_us | ≤ 4 us | 2.576 | 2.577 | 2.576 |
 | power | top.power_mw | ≤ 60 mW | 46.41 |  |  |
 | main_tt | top.inl_lsb | ≤ 0.5 LSB | 0.005593 |  |  |
 | main_lsb | top.lsb_ua | ≥ 59.375 and ≤ 65.625 uA | 63.19 | 63.07 | 62.94 |
+| model_sfdr_yield | model.sfdr_yield | ≥ 0.95 | 1 | 1 | 1 |
+| agree_7 | top.agree_db | ≤ 3 dB | 0.05993 | 0.7149 | 0.1099 |
+| model_inl | model.inl95_lsb | ≤ 0.25 LSB (stretch) | 0.05196 to 0.06259 | 0.07538 to 0.07607 | 0.04605 to 0.05061 |
+| model_sfdr_25 | model.sfdr25_p5_db | ≥ 45 dB (stretch) | 46.77 to 46.81 | 46.64 to 46.67 | 46.92 to 46.93 |
+| logic_bench | logic.failures | ≤ 0 | 0 |  |  |
+| logic_reset | logic.reset_unknowns | ≤ 0 | 0 |  |  |
+| flow_route | flow.route_violations | ≤ 0 | 0 |  |  |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 0.9519 |  |  |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.4131 |  |  |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 2.963 |  |  |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.13 |  |  |
 | proof_before | cal_proof.dnl_unary_before_lsb | ≥ 0.5 LSB | 0.5689 |  |  |
 | proof_after | cal_proof.dnl_unary_after_lsb | ≤ 0.5 LSB | 0.06129 |  |  |
-| proof_code_u3 | cal_proof.code_u3 | ≥ -6 and ≤ -4  | -5 |  |  |
-| proof_code_u5 | cal_proof.code_u5 | ≥ 4 and ≤ 6  | 4 |  |  |
+| proof_code_u3 | cal_proof.code_u3 | ≥ -6 and ≤ -4 | -5 |  |  |
+| proof_code_u5 | cal_proof.code_u5 | ≥ 4 and ≤ 6 | 4 |  |  |
 | predone | cal.predone_lsb | ≤ 0.05 LSB | 0.01513 to 0.01645 | 0.01678 to 0.01883 | 0.01489 to 0.01561 |
-| cal_ok | cal.cal_ok | ≥ 1  | 1 | 1 to 1 | 1 |
-| cal_clipped | cal.clipped | ≤ 0  | 0 | 0 to 0 | 0 |
-| cal_ok_pin | top.cal_ok_pin | ≥ 1  | 1 | 1 | 1 |
+| cal_ok | cal.cal_ok | ≥ 1 | 1 | 1 | 1 |
+| cal_clipped | cal.clipped | ≤ 0 | 0 | 0 | 0 |
+| cal_ok_pin | top.cal_ok_pin | ≥ 1 | 1 | 1 | 1 |
 | idd_code | top.idd_code_pct | ≤ 1 % | 0.1173 | 0.06947 | 0.1498 |
 | edge_skew | step.edge_skew_ps | ≤ 20 ps |  | 8.854 to 10.2 |  |
 | cml_headroom | cml_op.tail_margin_mv | ≥ 50 mV |  | 500.3 | 694 |
 | cml_steer | cml_op.off_share_pct | ≤ 1 % |  | 0.002825 | 0.6491 |
-| decoder | datapath.code_errors | ≤ 0  |  | 0 | 0 |
-| held_input | datapath.held_q_margin_v | ≥ 0.175 V |  | 0.2978 | 0.2762 |
+| decoder | datapath.code_errors | ≤ 0 |  | 0 | 0 |
+| held_input | datapath.held_q_margin_v | ≥ 0.175 V |  | 0.2978 to 0.2978 | 0.2762 to 0.2762 |
 | source_headroom | array_dc.src_margin_mv | ≥ 50 mV |  | 328.6 | 542.8 |
 | switch_headroom | array_dc.sw_margin_mv | ≥ 50 mV |  | 363.4 | 224.2 |
 | unit_sigma | array_mc.unit_dev_rms_pct | ≤ 1.5 % |  | 0.3852 to 0.6047 | 0.2883 to 0.4197 |
@@ -64,25 +77,31 @@ are open items in `signoff/pending`. The figures of the OpenROAD flow of cal_ctr
 | cmp_zero_level | cmp_zero.level_margin_v | ≥ 0.6 V | 0.9 | 0.855 | 0.9449 |
 | cmp_small_input | cmp_zero.small_margin_v | ≥ 0.6 V | 0.9 | 0.855 | 0.9449 |
 | cmp_current | cmp_zero.cmp_current_ma | ≤ 0.5 mA | 0.3242 | 0.3101 | 0.3413 |
-| cmp_preamp_gain | cmp_noise.preamp_gain | ≥ 10  | 43.95 | 66.08 | 28.71 |
+| cmp_preamp_gain | cmp_noise.preamp_gain | ≥ 10 | 43.95 | 66.08 | 28.71 |
 | array_settle | array_step.settle_ns | ≤ 1.6 ns |  | 0.6572 to 0.7426 |  |
 
-Calibration moves the figures of the cal bench as follows (same run, two mismatch samples per
-corner, measured codes 0, 8k - 1, 8k and 63, per-side LSB, extracted array).
+Calibration moves the figures as follows in the same run. The model's figures are percentiles
+of 200 draws for each of two samples at each corner, and the proof-of-calibration bench adds
+about +0.58 LSB to U3 and -0.57 LSB to U5 from the bench side in one whole-circuit run at tt
+(extracted array).
 
-| figure | before | after |
-|---|---|---|
-| midscale offset | -0.007 to 0.018 LSB | -0.021 to 0.003 LSB |
-| gain error | -0.44% to 1.16% | -0.23% to 1.17% |
-| INL at the measured codes | 0.016 to 0.054 LSB | 0.032 to 0.088 LSB |
-| unary-step DNL | 0.017 to 0.051 LSB | 0.039 to 0.111 LSB |
-| cmp_load_offset_mv, (cA - cB) / 2 | -0.46 to 0.74 mV | |
+| figure | source | before | after |
+|---|---|---|---|
+| INL, 95th percentile | model | 0.043 to 0.061 LSB | 0.046 to 0.076 LSB |
+| unary-step DNL, 95th percentile | model | 0.046 to 0.061 LSB | 0.049 to 0.085 LSB |
+| worst-tone SFDR to 25/64 fs, 5th percentile | model | 46.16 to 46.37 dB | 46.15 to 46.35 dB |
+| gain error, 95th percentile of its size | model | 0.99% to 1.18% | 0.98% to 1.18% |
+| unary-step DNL with the known errors | cal_proof | 0.569 LSB | 0.061 LSB |
+| INL at the measured codes with the known errors | cal_proof | 0.570 LSB | 0.041 LSB |
+| SFDR at 7/64 fs with the known errors | cal_proof | 44.72 dB | 47.82 dB |
+| midscale offset with the known errors | cal_proof | -0.006 LSB | -0.006 LSB |
+| gain error with the known errors | cal_proof | 1.10% | 0.90% |
 
-The arrays of these draws are within about 0.05 LSB before calibration, so the trim step of
-1/8 LSB and the rounding of the two orders set the figure after it. In the same run the
-proof-of-calibration bench at tt (extracted array) adds about +0.58 LSB to U3 and -0.57 LSB to U5 from the bench side. There the
-unary-step DNL falls from 0.569 LSB to 0.061 LSB, the INL from 0.570 LSB to 0.041 LSB and the
-SFDR at 7/64 fs rises from 44.7 dB to 47.8 dB, with final codes of -5 on U3 and +4 on U5.
+The model's arrays are matched to within the trim step of 1/8 LSB before calibration (unit
+sigma 0.38% to 0.57% from the block runs), so calibration leaves nearly every cell at c = 0 and
+the quantisation of the test vector (46.5 dB at worst) sets the SFDR. The cal bench prints
+cmp_load_offset_mv, the comparator and load offset (cA - cB) / 2, at -0.46 to 0.74 mV, and the
+model's block run of cal_cmp gives an input-referred offset sigma of 0.42 to 0.71 mV.
 
 The recorded runs of the design review are in `doc/late_iref.txt` (iref arriving 1 us after
 reset release: three restarts, done at 3.54 us, every code at 0) and `doc/load_mismatch.txt`
@@ -128,14 +147,15 @@ table of figures, `doc/datasheet_figures.rst`, from the run folders in `build/si
 
 ### Run times
 
-`.ci/run` on a clean clone, timed with `/usr/bin/time` on 8 cores, took 30 min 45 s of wall time
-and 164 CPU-min (9,789 s user and 56 s system) in the run whose figures are above, and 30 min
-and 146.5 CPU-min and 36 min 36 s and 176.4 CPU-min in two later runs of the same benches,
-nearly all of it `make test`. The budget of `make test` is 200 CPU-min, so a 2-core machine
-needs about 75 to 90 min by that count. The longest
-benches are single ngspice threads, and separate `signoff sim` runs on the extracted array
-measured them at 18.3 to 19.9 CPU-min a run for top, 13.5 to 16.5 a sample for cal, 17.0 to
-20.5 for cal_proof, 3.2 for datapath and 1.3 for step.
+`.ci/run` on a clean clone with an empty HOME, timed with `/usr/bin/time` on 8 cores, took
+38 min 9 s of wall time and 188.0 CPU-min (11,174 s user and 105 s system) in the run whose
+figures are above, nearly all of it `make test`. The budget of `make test` is 200 CPU-min, so a
+2-core machine needs about 95 min by that count. The longest benches are single ngspice threads:
+top took 18 to 20 min a run, cal 11 to 14 min a sample, cal_proof 17 min, the model bench
+1.7 min a run (and as long again for each run under its planted fault), and the OpenROAD flow
+3.5 CPU-min. An earlier clean-clone run of the same benches, with a second run inside each cal
+sample and the flow at 40% utilisation, took 199.2 CPU-min, and the design notes say what was
+changed.
 
 ## Repository
 
