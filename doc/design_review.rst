@@ -208,9 +208,12 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
        placeholders for its results.
      - Minor
      - Offset, gain error, INL, DNL and SFDR are printed before and after calibration.
-     - cal prints offset, gain error, INL at the measured codes and DNL both ways at every
-       corner and sample. cal_proof adds the SFDR at 7/64 fs both ways. The README carries
-       the table of results of the clean-clone run.
+     - The model bench prints INL, unary DNL, gain error and SFDR at every odd tone to
+       25/64 fs both ways over 200 draws at every corner and sample, and cal_proof prints
+       offset, gain error, INL, DNL and the SFDR at 7/64 fs both ways on transistors at tt. cal
+       prints the figures after calibration at every corner and sample; its second run with
+       every trim at c = 0 was removed to keep ``make test`` within its CPU budget. The README
+       and the datasheet carry the tables of the clean-clone run.
    * - L12
      - The review table said that reviewers worked cases by hand.
      - Minor
