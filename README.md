@@ -149,8 +149,9 @@ table of figures, `doc/datasheet_figures.rst`, from the run folders in `build/si
 
 `.ci/run` on a clean clone with an empty HOME, timed with `/usr/bin/time` on 8 cores, took
 38 min 9 s of wall time and 188.0 CPU-min (11,174 s user and 105 s system) in the run whose
-figures are above, nearly all of it `make test`. The budget of `make test` is 200 CPU-min, so a
-2-core machine needs about 95 min by that count. The longest benches are single ngspice threads:
+figures are above, nearly all of it `make test`. A later run on commit a0f8570, whose benches
+are the same, gave the same figures in 34 min 4 s and 164.1 CPU-min. The budget of `make test` is 200 CPU-min, so a
+2-core machine needs about 85 to 95 min by that count. The longest benches are single ngspice threads:
 top took 18 to 20 min a run, cal 11 to 14 min a sample, cal_proof 17 min, the model bench
 1.7 min a run (and as long again for each run under its planted fault), and the OpenROAD flow
 3.5 CPU-min. An earlier clean-clone run of the same benches, with a second run inside each cal
