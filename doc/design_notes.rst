@@ -233,7 +233,8 @@ most of them dummies) in one deck for the unit sigma. ngspice took 3.7 CPU-min t
 circuit before the first operating point, against 28 s for two copies and 14 s for one. The
 block run is now a nominal run of one copy with mismatch switched off, which gives each cell's
 current from the netlist, and a mismatch run of two copies, whose deviations from the nominal
-currents give the sigmas. Each copy's common gain is divided out first, because the bias sets it
+currents give the sigmas (plain ngspice runs of the model's array deck at tt, extracted array).
+Each copy's common gain is divided out first, because the bias sets it
 and it moves no code step. Without that, two samples at tt gave a unit sigma of 0.56% and
 1.65%. With it they give 0.450% and 0.458% (``signoff sim signoff/zonetrim.toml model --corner
 tt``, extracted array).
@@ -245,19 +246,19 @@ The model's first step run was the whole circuit with the logic held after done,
 step bench. The cells are enabled only once the transient starts, because d_cosim gives its
 outputs no value at the operating point, and the bias needs about 25 ns to recover (5.93 mA of
 the 7.875 mA step with the clock parked for 11 ns). Parked for 23 ns, the run took 56 s of the
-model's 2.4 CPU-min. The step run is now the extracted array with its bias generator, gate
+model's 2.4 CPU-min (``signoff sim signoff/zonetrim.toml model --corner tt``, extracted array). The step run is now the extracted array with its bias generator, gate
 switches, loads and cal_cmp isolated, with the switch gates driven at CML levels through their
 buffers' load resistance, in 5 s. Its time constant is within 2% of the whole-circuit step's
-(0.1105 ns against 0.1088 ns at tt). The data path's own latency is left out of the model's
+(0.1105 ns against 0.1088 ns at tt, extracted array in both). The data path's own latency is left out of the model's
 delay, because a delay common to every cell moves none of the model's figures.
 
 The model's update cost
 -----------------------
 
 Each code change recomputed every cell from its four trim bits, twice, which was 28 s of a 52 s
-run of 200 draws. The model now weighs the cells again only when a trim, an enable or the
-calibration state changes, and a bench that sets parameters calls refresh. The run takes 30 s
-with the same figures.
+run of 200 draws (the draw bench alone with the example blocks of the model's tests, model). The
+model now weighs the cells again only when a trim, an enable or the calibration state changes,
+and a bench that sets parameters calls refresh. The same run takes 30 s with the same figures.
 
 Icarus traps met in the model's benches
 ---------------------------------------
@@ -293,7 +294,8 @@ gone.
 Detailed routing of cal_ctrl at 40% utilisation
 -----------------------------------------------
 
-With the rounding change the stock flow took 8.3 min, 436 s of it in detailed routing, which
+With the rounding change the stock flow took 8.3 min (``signoff sim signoff/zonetrim.toml flow
+--corner tt``), 436 s of it in detailed routing, which
 kept two violations through 21 stubborn-tile iterations before it cleared them. At a core
 utilisation of 30% and a placement density of 0.5 the same design routes in 119 s and the whole
 flow takes 3.5 CPU-min, with no violation and every slack positive (``make flow`` on a copy:

@@ -134,12 +134,26 @@ def run(corner, deck_name, text, minutes):
     return text
 
 
+# the records that cal_ctrl prints, for every bench that reads them
+CALREC_SEARCH = re.compile(r"calrec attempt=([1-4]) cell=([1-7]) order=([AB]) check=(pass|fail) code=(-[1-8]|[0-7])")
+CALREC_FINAL = re.compile(r"calrec final cell=([1-7]) code=(-[1-8]|[0-7])")
+CALREC_DONE = re.compile(r"calrec done cal_ok=([01])")
+
+
 def calrec(text):
-    """The calibration logic's records: searches, final codes and the done line."""
-    searches = [dict(re.findall(r"(\w+)=(\S+)", line)) for line in re.findall(r"(?m)^calrec attempt=.*$", text)]
-    finals = {int(cell): int(code) for cell, code in re.findall(r"(?m)^calrec final cell=(\d+) code=(-?\d+)", text)}
-    done = re.findall(r"(?m)^calrec done cal_ok=([01])", text)
-    return searches, finals, (int(done[-1]) if done else None)
+    """The calibration logic's records: searches, final codes and the done line. A garbled record raises."""
+    searches, finals, done = [], {}, []
+    for line in text.split("\n"):
+        line = line.rstrip()
+        if match := CALREC_SEARCH.fullmatch(line):
+            searches.append(dict(zip(("attempt", "cell", "order", "check", "code"), match.groups())))
+        elif match := CALREC_FINAL.fullmatch(line):
+            finals[int(match[1])] = int(match[2])
+        elif match := CALREC_DONE.fullmatch(line):
+            done.append(int(match[1]))
+        elif line.startswith("calrec"):
+            raise BenchError(f"unparsed calibration record: {line[:80]!r}")
+    return searches, finals, (done[-1] if done else None)
 
 
 def calibration(corner, table, log, deadline, what):

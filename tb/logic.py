@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import bench
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "design" / "rtl" / "cal_ctrl.sv"
 MODEL = ROOT / "design" / "model" / "dac_model.sv"
@@ -25,11 +27,7 @@ CASES = [
     "reset_settle", "reset_order_a", "reset_swap", "reset_order_b", "reset_apply", "reset_finished",
 ]
 
-RECORDS = [
-    re.compile(r"calrec attempt=[1-4] cell=[1-7] order=[AB] check=(pass|fail) code=(-[1-8]|[0-7])"),
-    re.compile(r"calrec final cell=[1-7] code=(-[1-8]|[0-7])"),
-    re.compile(r"calrec done cal_ok=[01]"),
-]
+RECORDS = [bench.CALREC_SEARCH, bench.CALREC_FINAL, bench.CALREC_DONE]
 FAIL = re.compile(r"FAIL (\w+): \S.*")
 CASE = re.compile(r"case (\w+) checks=(\d+) failures=(\d+)")
 TOTAL = re.compile(r"(checks|failures) = (\d+)")

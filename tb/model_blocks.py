@@ -5,18 +5,27 @@ import math
 import numpy as np
 
 import bench
-import stimulus as stim
 import cal
 import measure
+import stimulus as stim
 import waves
 
-COPIES = 8
 CMP_COPIES = 16
 UNARY = 7
 LINES = 10  # U1..U7, B4, B2, B1; line 10 is E
 BINARY_LINES = {7: 2, 8: 1, 9: 0}  # line to binary index (B1 = 0, B2 = 1, B4 = 2)
 MINUTES = 5
 CMP_STEP = 1e-3  # differential input of the comparator's second operating point
+
+
+GATE_PORTS = " ".join([f"gu{u}" for u in range(UNARY)] + [f"gt{bit}" for bit in range(28)])
+SWITCHES = " ".join(f"sw_p{line} sw_n{line}" for line in range(LINES))
+BIAS = [
+    stim.reference(),
+    "xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd 0 bias_gen",
+    ".nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9",
+    "+ v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65",
+]
 
 
 class BlockError(bench.BenchError):
@@ -32,28 +41,21 @@ LOAD_COPIES = 32
 
 def _array_circuit(copies, nominal):
     """Arrays on shared switch lines, enables and bias, each into its own pair of kit loads."""
-    gate_ports = " ".join([f"gu{u}" for u in range(UNARY)] + [f"gt{bit}" for bit in range(28)])
     trims = " ".join(f"trim{bit}" for bit in range(28))
     lines = [
         "vsup vdd 0 {vdd}",
-        "iref vdd iref 100u",
-        "rref vdd iref 1meg",
-        "cref vdd iref 0.2p",
-        "xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd 0 bias_gen",
-        ".nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9",
-        "+ v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65",
+        *BIAS,
         "* E and the half trim unit from two gate groups, so that each can be measured alone",
-        f"xgates vdd vdd vdd vdd vdd vdd vdd en_x {trims} vbn_cs vbn_trim {gate_ports} ge geh_unused vdd 0 gate_switch",
+        f"xgates vdd vdd vdd vdd vdd vdd vdd en_x {trims} vbn_cs vbn_trim {GATE_PORTS} ge geh_unused vdd 0 gate_switch",
         "xgates_half 0 0 0 0 0 0 0 en_half " + " ".join("0" for _ in range(28)) + " vbn_cs vbn_trim "
-        + " ".join(f"half_{name}" for name in gate_ports.split()) + " ge_unused geh vdd 0 gate_switch",
+        + " ".join(f"half_{name}" for name in GATE_PORTS.split()) + " ge_unused geh vdd 0 gate_switch",
     ]
     if nominal:
         # each cell's nominal current, so that a draw's error is the model's own
         lines.insert(0, ".param mc_mm_switch=0")
-    switches = " ".join(f"sw_p{line} sw_n{line}" for line in range(LINES))
     for copy in range(copies):
         lines += [
-            f"xdut{copy} outp{copy} outn{copy} {switches} swe_p swe_n {gate_ports} ge geh vbn_cs 0 dac_array",
+            f"xdut{copy} outp{copy} outn{copy} {SWITCHES} swe_p swe_n {GATE_PORTS} ge geh vbn_cs 0 dac_array",
             f"vmp{copy} vdd loadp{copy} 0",
             f"vmn{copy} vdd loadn{copy} 0",
             f"xrp{copy} loadp{copy} outp{copy} sky130_fd_pr__res_generic_po w=20 l=41.5",
@@ -195,7 +197,7 @@ def array_parameters(nominal, mismatch):
 
 
 def array_run(corner, mismatch=True):
-    """Figures of the array. Without mismatch the sigmas are left out."""
+    """Figures of the array. Without mismatch only the nominal run is made, and every sigma is zero."""
     log = bench.run(corner, "model_array", array_deck(corner, NOMINAL_COPIES, True), MINUTES)
     nominal = array_currents(waves.figures(log), NOMINAL_COPIES)
     if not mismatch:
@@ -260,6 +262,7 @@ def cmp_offsets(printed):
 def cmp_run(corner):
     log = bench.run(corner, "model_cmp", cmp_deck(corner), MINUTES)
     offsets = cmp_offsets(waves.figures(log))
+    # root mean square about zero, so that a systematic offset of the copies counts as well
     sigma = float(np.sqrt(np.mean(offsets ** 2)))
     noise, _, _, _ = cal.noise(corner)
     return {"cmp_offset_sigma_v": sigma, "cmp_noise_v": noise}
@@ -294,22 +297,17 @@ def step_deck(corner):
     The switch gates are driven at CML levels through the load resistance of their unit
     buffers with 60 ps edges, so the data path's own latency is left out of the delay.
     """
-    gate_ports = " ".join([f"gu{u}" for u in range(UNARY)] + [f"gt{bit}" for bit in range(28)])
     trims = " ".join("vdd" if bit % 4 == 3 else "0" for bit in range(28))
-    switches = " ".join(f"sw_p{line} sw_n{line}" for line in range(LINES))
     edge = f"{STEP_EDGE:.6g} {{vdd-0.4}} {STEP_EDGE + 60e-12:.6g} {{vdd}}"
     lines = [
         f"* model block run of the full-scale step at {corner.name}",
         bench.includes(corner, []),
         ".options klu",
         "vsup vdd 0 {vdd}",
-        stim.reference(),
-        "xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd 0 bias_gen",
-        ".nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9",
-        "+ v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65",
+        *BIAS,
         "* every unary cell on at c = 0, E off, as after done",
-        f"xgates vdd vdd vdd vdd vdd vdd vdd 0 {trims} vbn_cs vbn_trim {gate_ports} ge geh vdd 0 gate_switch",
-        f"xarray outp outn {switches} swe_p swe_n {gate_ports} ge geh vbn_cs 0 dac_array",
+        f"xgates vdd vdd vdd vdd vdd vdd vdd 0 {trims} vbn_cs vbn_trim {GATE_PORTS} ge geh vdd 0 gate_switch",
+        f"xarray outp outn {SWITCHES} swe_p swe_n {GATE_PORTS} ge geh vbn_cs 0 dac_array",
         stim.loads(),
         "xcmp outp outn 0 0 cmp vbn_cmp vdd 0 cal_cmp",
         f"vdrivep drivep 0 pwl(0 {{vdd-0.4}} {edge})",

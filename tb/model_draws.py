@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+import bench
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,9 +43,7 @@ CAL = re.compile(rf"cal (\d+) ([01]) (\d+)((?: {INTEGER}){{7}})")
 END = re.compile(r"end (\d+)")
 
 # what cal_ctrl and vvp print
-SEARCH = re.compile(r"calrec attempt=\d+ cell=[1-7] order=[AB] check=(pass|fail) code=-?\d+")
-FINAL = re.compile(r"calrec final cell=([1-7]) code=(-?\d+)")
-FINISHED = re.compile(r"calrec done cal_ok=([01])")
+SEARCH, FINAL, FINISHED = bench.CALREC_SEARCH, bench.CALREC_FINAL, bench.CALREC_DONE
 FINISH = re.compile(r"\S+model_tb\.sv:\d+: \$finish called at \d+ \(1fs\)")
 
 

@@ -81,3 +81,10 @@ def test_calibration_record_refuses_a_bad_run(case):
         log = "\n".join(line for line in log.split("\n") if "final" not in line)
     with pytest.raises(bench.BenchError):
         bench.calibration(corner, waves_of(), log, deadline, "the ramp")
+
+
+@pytest.mark.parametrize("garbled", ["calrec final cell=8 code=0", "calrec attempt=1 cell=1 order=A check=pass code=8",
+                                     "calrec done cal_ok=x"])
+def test_garbled_calibration_record_raises(garbled):
+    with pytest.raises(bench.BenchError, match="unparsed calibration record"):
+        bench.calrec(record_log() + "\n" + garbled)

@@ -98,14 +98,18 @@ about +0.58 LSB to U3 and -0.57 LSB to U5 from the bench side in one whole-circu
 | gain error with the known errors | cal_proof | 1.10% | 0.90% |
 
 The model's arrays are matched to within the trim step of 1/8 LSB before calibration (unit
-sigma 0.38% to 0.57% from the block runs), so calibration leaves nearly every cell at c = 0 and
-the quantisation of the test vector (46.5 dB at worst) sets the SFDR. The cal bench prints
-cmp_load_offset_mv, the comparator and load offset (cA - cB) / 2, at -0.46 to 0.74 mV, and the
-model's block run of cal_cmp gives an input-referred offset sigma of 0.42 to 0.71 mV.
+sigma 0.38% to 0.57% from the model bench's block runs of the extracted array), so calibration
+leaves nearly every cell at c = 0 and the quantisation of the test vector sets the SFDR (46.5 dB
+at worst for an ideal converter, as the plan computes it). The cal bench prints
+cmp_load_offset_mv, the comparator and load offset (cA - cB) / 2, at -0.46 to 0.74 mV (whole
+circuit, extracted array), and the model bench's block run of cal_cmp gives an input-referred
+offset sigma of 0.42 to 0.71 mV (schematic).
 
-The recorded runs of the design review are in `doc/late_iref.txt` (iref arriving 1 us after
-reset release: three restarts, done at 3.54 us, every code at 0) and `doc/load_mismatch.txt`
-(outp load 1% high: cA = -1 and cB = +1 on every cell, every final code at 0).
+The recorded runs of the design review, each one whole-circuit run at tt with the extracted
+array, are in `doc/late_iref.txt` (`make late-iref`, iref arriving 1 us after reset release:
+three restarts, done at 3.54 us, every code at 0) and `doc/load_mismatch.txt`
+(`make load-mismatch`, outp load 1% high: cA = -1 and cB = +1 on every cell, every final code
+at 0).
 
 ## Ports
 
