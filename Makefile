@@ -13,7 +13,6 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := design/rtl/cal_ctrl.sv design/rtl/cal_cosim.sv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
-LAYOUT := build/layout/dac_array.gds
 
 .PHONY: all netlists rtl logic sizing crossing late-iref load-mismatch test pytest signoff pending clean
 
@@ -46,17 +45,22 @@ build/tb/hold_codes.vvp: tb/hold_codes.sv
 logic:
 	SIGNOFF_DIR=build/logic $(PYTHON) tb/logic.py
 
-# Magic runs in the output folder, so nothing that it writes lands in the source tree
-layout: $(LAYOUT)
+# every drawn cell has one Magic Tcl script; each runs in a folder of its own under build/layout,
+# so nothing that Magic writes lands in the source tree and parallel runs do not meet
+DRAWN := $(basename $(notdir $(wildcard design/layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-$(LAYOUT): design/layout/dac_array.tcl
-	@mkdir -p $(@D)
-	@rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >dac_array.log 2>&1
-	@test -s $@ || { tail -20 $(@D)/dac_array.log; echo "magic wrote no layout for dac_array"; exit 1; }
+layout: $(LAYOUTS)
 
-layout-png: $(LAYOUT)
-	$(PYTHON_EXE) design/layout/dac_array_png.py $(LAYOUT) doc/dac_array_layout.png
+build/layout/%.gds: design/layout/%.tcl
+	@mkdir -p build/layout/$*
+	@rm -f $@ build/layout/$*/$*.gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+	mv build/layout/$*/$*.gds $@
+
+layout-png: $(LAYOUTS)
+	@for cell in $(DRAWN); do $(PYTHON_EXE) design/layout/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 .PHONY: layout layout-png
 
