@@ -1,30 +1,89 @@
 #!/usr/bin/env python3
-"""Proof of calibration: a known error from the bench side on U3 and U5, the DNL and the 7/64 fs tone before and after."""
 
 import bench
 import cal
 import measure
+import model_blocks
+import model_draws
 import stimulus as stim
 import top
 import waves
 
-PRECAL_CLOCK_START = 0.101e-6
 LATENCY = 0.1e-9
 MINUTES = 30
+DC_MINUTES = 5
 
 # the design is unchanged: each error is a kit device beside the array, switched by its cell's
 # gate line, so it is on exactly while the cell's main sources are
 INJECTED = """* bench-side errors, about +0.6 LSB on U3 and -0.6 LSB on U5
-vinj3 xdut.xarray.cs2 inj3 0
-xinj3 inj3 xdut.gu2 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xinj5 mirror5 xdut.gu4 0 0 sky130_fd_pr__nfet_01v8 w=2.9 l=2 ad=0.841 as=0.841 pd=6.38 ps=6.38
+vinj3 {top}xarray.cs2 inj3 0
+xinj3 inj3 {top}gu2 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xinj5 mirror5 {top}gu4 0 0 sky130_fd_pr__nfet_01v8 w=2.9 l=2 ad=0.841 as=0.841 pd=6.38 ps=6.38
 xinj5d mirror5 mirror5 vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinj5m inj5 mirror5 vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vinj5 inj5 xdut.xarray.cs4 0"""
+vinj5 inj5 {top}xarray.cs4 0"""
+
+
+def line_states(code):
+    """Switch-line states of a code, lines 0 to 6 for U1 to U7, 7 to 9 for B4, B2 and B1."""
+    unary = [int(code >> 3 > line) for line in range(model_blocks.UNARY)]
+    return unary + [(code >> 2) & 1, (code >> 1) & 1, code & 1]
+
+
+def precal_deck(corner):
+    """The array with its bias, gate switches at c = 0, loads and the injected errors, an operating point a code.
+
+    Before calibration every trim is held at c = 0, so the settled levels need no transient of
+    the whole circuit. The switch gates sit at the CML levels of the data path's drivers.
+    """
+    trims = " ".join("vdd" if bit % 4 == 3 else "0" for bit in range(28))
+    lines = [
+        f"* zonetrim_dac proof_before at {corner.name}",
+        bench.includes(corner, []),
+        "vdd vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        *model_blocks.BIAS,
+        f"xgates vdd vdd vdd vdd vdd vdd vdd 0 {trims} vbn_cs vbn_trim {model_blocks.GATE_PORTS} ge geh vdd 0 gate_switch",
+        f"xarray outp outn {model_blocks.SWITCHES} swe_p swe_n {model_blocks.GATE_PORTS} ge geh vbn_cs 0 dac_array",
+        stim.loads(),
+        "xcmp outp outn 0 0 cmp vbn_cmp vdd 0 cal_cmp",
+        INJECTED.format(top=""),
+        "egpe swe_p vdd 0 vdd -0.4",
+        "egne swe_n vdd 0 0 0",
+    ]
+    for line in range(model_blocks.LINES):
+        lines += [f"egp{line} sw_p{line} vdd stp{line} 0 1", f"egn{line} sw_n{line} vdd stn{line} 0 1",
+                  f"vstp{line} stp{line} 0 -0.4", f"vstn{line} stn{line} 0 0"]
+    control = [".control", "set numdgt = 12"]
+    for code in range(64):
+        for line, state in enumerate(line_states(code)):
+            control += [f"alter vstp{line} dc = {0 if state else -0.4}", f"alter vstn{line} dc = {-0.4 if state else 0}"]
+        control += ["op", "let value = i(vammp) - i(vammn)", f'echo "level{code} = $&value"']
+        if code == 63:
+            control += [f'let value = i({probe})' + "\n" + f'echo "{probe} = $&value"' for probe in ("vinj3", "vinj5")]
+    return "\n".join(lines + control + [".endc", ".end"])
+
+
+def precal(corner):
+    """Settled levels of every code with the trims at c = 0, and the injected currents in A."""
+    printed = waves.figures(bench.run(corner, "proof_before", precal_deck(corner), DC_MINUTES))
+    missing = [name for name in [f"level{code}" for code in range(64)] + ["vinj3", "vinj5"] if name not in printed]
+    if missing:
+        raise bench.BenchError(f"proof_before printed no {missing[0]}")
+    return {code: printed[f"level{code}"] for code in range(64)}, printed["vinj3"], printed["vinj5"]
+
+
+def modelled(corner, injected_u3, injected_u5):
+    """The model on this run's own nominal block runs, with the bench-side currents on U3 and U5."""
+    blocks = model_blocks.parameters(corner, mismatch=False)
+    blocks["unary_a"][2] += injected_u3
+    # vinj5 carries the mirrored current into U5's source node, which lowers the cell's current
+    blocks["unary_a"][4] -= injected_u5
+    return model_draws.run_draws(corner.folder / "draws", blocks, 1, draws=1, mismatch=False)[0]
 
 
 def schedule():
-    """DNL codes, each held cal.HOLD periods, then the tone."""
+    """DNL codes, each held cal.HOLD periods, then the 7/64 fs tone."""
     vector = measure.test_vector(7)
     dnl = [code for code in cal.dnl_codes() for _ in range(cal.HOLD)]
     return dnl + [vector[n % 64] for n in range(top.TONE_WARMUP + top.TONE_SAMPLES)]
@@ -35,7 +94,7 @@ def deck(corner, logic, name, clock_start):
     codes = schedule()
     stop = stim.capture_edge(first, len(codes)) + LATENCY + 0.5e-9
     saved = "i(vammp) i(vammn) v(outp) v(rst_n) v(done) v(cal_ok) i(vinj3) i(vinj5)"
-    return bench.whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, (25e-12, 200e-12), extra=INJECTED), first, stop
+    return bench.whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, (25e-12, top.MAX_STEP), extra=INJECTED.format(top="xdut.")), first, stop
 
 
 def figures(corner, table, first, stop, prefix):
@@ -58,11 +117,27 @@ def figures(corner, table, first, stop, prefix):
 
 
 def main(corner):
-    # trims held at c = 0 by the bench fixture
-    hold = bench.cosim_model(corner, vvp="build/tb/hold_codes.vvp")
-    text, first, stop = deck(corner, hold, "proof_before", PRECAL_CLOCK_START)
-    bench.run(corner, "proof_before", text, MINUTES)
-    figures(corner, waves.read_table(corner.folder / "proof_before_waves.txt"), first, stop, "before")
+    # trims held at c = 0
+    levels, injected_u3, injected_u5 = precal(corner)
+    cal.linearity("before", levels)
+    bench.emit("before_inl_all_lsb", measure.inl_endpoint(levels)[0])
+    sfdr, spur = measure.staircase_sfdr(levels, tone=7)
+    bench.emit("before_sfdr_db", sfdr)
+    bench.emit("before_sfdr_spur_bin", spur)
+    bench.emit("before_injected_u3_lsb", injected_u3 / measure.LSB_A)
+    bench.emit("before_injected_u5_lsb", injected_u5 / measure.LSB_A)
+
+    # the model with the same errors, before calibration
+    result = modelled(corner, injected_u3, injected_u5)
+    model_dnl = result["before"]["dnl_unary_lsb"]
+    model_sfdr = result["before"]["sfdr_db"][7]
+    bench.emit("model_dnl_before_lsb", model_dnl)
+    bench.emit("model_sfdr_before_db", model_sfdr)
+    bench.emit("model_dnl_after_lsb", result["after"]["dnl_unary_lsb"])
+    bench.emit("model_sfdr_after_db", result["after"]["sfdr_db"][7])
+    transistor_dnl = measure.dnl_unary(levels)[0]
+    bench.emit("model_dnl_error_lsb", abs(model_dnl - transistor_dnl))
+    bench.emit("model_sfdr_error_db", abs(model_sfdr - sfdr))
 
     # calibrated by the logic, with the sample clock parked and d[5:0] held until done
     text, first, stop = deck(corner, bench.cosim_model(corner), "proof_after", top.CLOCK_START)

@@ -231,7 +231,23 @@ def sfdr(time, current, end, period, cycles=64, points=32, tone=7):
     start = end - cycles * period
     _window(time, current, start, end, "sfdr")
     grid = start + (np.arange(cycles * points) + 0.5) * period / points
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, current)))
+    return _spectrum_sfdr(np.interp(grid, time, current), cycles, tone)
+
+
+def staircase_sfdr(levels, tone=7, cycles=64, points=32):
+    """SFDR in dB of an output that holds the level of each test-vector code for a whole period.
+
+    The same spectrum as sfdr on a settled staircase, so the sinc droop counts here too.
+    """
+    if not 0 < tone < cycles / 2:
+        raise MeasureError(f"sfdr: tone {tone} is not below half of {cycles} samples")
+    codes = test_vector(tone, cycles)
+    _levels(levels, sorted(set(codes)))
+    return _spectrum_sfdr(np.repeat([float(levels[code]) for code in codes], points), cycles, tone)
+
+
+def _spectrum_sfdr(samples, cycles, tone):
+    spectrum = np.abs(np.fft.rfft(samples))
     bins = np.arange(1, cycles // 2 + 1)
     fundamental = spectrum[tone]
     spurs = spectrum[bins[bins != tone]]

@@ -1,5 +1,3 @@
-"""Block runs that give the model its parameters at the run's corner and mismatch sample."""
-
 import math
 
 import numpy as np
@@ -89,22 +87,25 @@ def _record(state, copies):
 
 
 def array_states(copies):
-    """The control lines of the run: each trim pattern with every cell to outn, then each line flipped alone."""
+    """The control lines of the run: every cell to outn with no trim and each line flipped alone,
+    then each trim bit of each unary cell on alone, with that cell flipped.
+
+    The trim bits are set one cell at a time, so a trim source whose gate follows another cell's
+    line shows as a missing unit in its own cell.
+    """
     control = ["set numdgt = 12"]
-    for pattern in ["none", 0, 1, 2, 3]:
-        if pattern != "none":
-            control += [f"alter vst{4 * cell + pattern} dc = 1" for cell in range(UNARY)]
-        control += _record(f"base_{pattern}", copies)
-        if pattern == "none":
-            for copy in range(LOAD_COPIES):
-                control += [f"let value = (v(vdd) - v(load{copy})) / 0.5m", f'echo "load{copy} = $&value"']
-        flipped = range(LINES + 1) if pattern == "none" else range(UNARY)
-        for line in flipped:
-            control += _steer(line, True) + _record(f"line{line}_{pattern}", copies) + _steer(line, False)
-        if pattern == "none":
-            control += _steer(10, True) + ["alter vsthalf dc = 1"] + _record("half", copies) + ["alter vsthalf dc = 0"] + _steer(10, False)
-        else:
-            control += [f"alter vst{4 * cell + pattern} dc = 0" for cell in range(UNARY)]
+    control += _record("base", copies)
+    for copy in range(LOAD_COPIES):
+        control += [f"let value = (v(vdd) - v(load{copy})) / 0.5m", f'echo "load{copy} = $&value"']
+    for line in range(LINES + 1):
+        control += _steer(line, True) + _record(f"line{line}", copies) + _steer(line, False)
+    control += _steer(10, True) + ["alter vsthalf dc = 1"] + _record("half", copies) + ["alter vsthalf dc = 0"] + _steer(10, False)
+    for cell in range(UNARY):
+        for bit in range(4):
+            name = f"{cell}_{bit}"
+            control += [f"alter vst{4 * cell + bit} dc = 1"] + _record(f"base_{name}", copies)
+            control += _steer(cell, True) + _record(f"line_{name}", copies) + _steer(cell, False)
+            control += [f"alter vst{4 * cell + bit} dc = 0"]
     return control
 
 
@@ -127,11 +128,11 @@ def _step_currents(printed, state, base, copies):
 
 
 def array_currents(printed, copies):
-    """Every line's cell current at c = -8, every trim bit of every unary cell, the half unit and the loads."""
-    cells = {line: _step_currents(printed, f"line{line}_none", "base_none", copies) for line in range(LINES + 1)}
-    bits = {(line, bit): _step_currents(printed, f"line{line}_{bit}", f"base_{bit}", copies) - cells[line]
+    """Every line's cell current with no trim, every trim bit of every unary cell, the half unit and the loads."""
+    cells = {line: _step_currents(printed, f"line{line}", "base", copies) for line in range(LINES + 1)}
+    bits = {(line, bit): _step_currents(printed, f"line_{line}_{bit}", f"base_{line}_{bit}", copies) - cells[line]
             for line in range(UNARY) for bit in range(4)}
-    half = _step_currents(printed, "half", "base_none", copies) - cells[10]
+    half = _step_currents(printed, "half", "base", copies) - cells[10]
     missing = [copy for copy in range(LOAD_COPIES) if f"load{copy}" not in printed]
     if missing:
         raise BlockError(f"array block run printed no resistance of load {missing[0]}")
@@ -151,14 +152,16 @@ def _rms(values, freedom=None):
 def array_parameters(nominal, mismatch):
     """Cell, trim and load figures of the array from its nominal and its mismatch run.
 
-    Each cell's current is taken from the nominal run, so a cell built of the wrong number of
-    units shows in its own figure. The unit sigma comes from every cell's deviation in the
-    mismatch run from its nominal current, scaled by the root of its unit count.
+    Each cell's current and each of its trim currents are taken from the nominal run, so a cell
+    built of the wrong number of units, or a trim unit that is missing, shows in its own figure.
+    The unit sigma comes from every cell's deviation in the mismatch run from its nominal
+    current, scaled by the root of its unit count, and each trim bit's sigma from the cells whose
+    unit of that bit is present.
     """
     cells, bits, half, loads = nominal
     drawn_cells, drawn_bits, _, drawn_loads = mismatch
     unary = [float(cells[line][0]) for line in range(UNARY)]
-    trim = [float(np.mean([bits[line, bit][0] for line in range(UNARY)])) for bit in range(4)]
+    trim = [float(bits[line, bit][0]) for line in range(UNARY) for bit in range(4)]
     lsb = float(np.mean([unary[line] + bits[line, 3][0] for line in range(UNARY)])) / 8
     if not lsb > 0:
         raise BlockError("the array carries no current")
@@ -174,17 +177,19 @@ def array_parameters(nominal, mismatch):
         deviations += list((drawn_cells[line] / gains - cells[line][0]) / (lsb * math.sqrt(units)))
     trim_sigma = []
     for bit in range(4):
-        if not trim[bit] > 0:
-            raise BlockError(f"trim bit {bit} carries no current")
+        nominal_bit = lsb * 2 ** bit / 8
+        present = [line for line in range(UNARY) if bits[line, bit][0] > nominal_bit / 2]
+        if len(present) < 2:
+            raise BlockError(f"trim bit {bit} carries current in {len(present)} of the {UNARY} cells")
         trim_sigma.append(_rms([(drawn_bits[line, bit] / gains - bits[line, bit][0]) / bits[line, bit][0]
-                                for line in range(UNARY)], copies * UNARY))
+                                for line in present], copies * len(present)))
     load = float(np.mean(loads))
 
     return {
         "lsb_a": lsb,
         "unit_sigma": _rms(deviations, len(deviations) - copies),
         "unary_a": unary,
-        "trim_a": trim,
+        "trim_a": [max(0.0, current) for current in trim],
         "trim_sigma": trim_sigma,
         "binary_a": [float(cells[line][0]) for line in sorted(BINARY_LINES, key=BINARY_LINES.get)],
         "extra_a": float(cells[10][0]),

@@ -25,11 +25,12 @@ SAMPLE_MHZ = 500.0
 
 # parameter file order, with the length of each list
 BLOCK_KEYS = (
-    ("lsb_a", 1), ("unit_sigma", 1), ("unary_a", 7), ("trim_a", 4), ("trim_sigma", 4), ("binary_a", 3),
+    ("lsb_a", 1), ("unit_sigma", 1), ("unary_a", 7), ("trim_a", 28), ("trim_sigma", 4), ("binary_a", 3),
     ("extra_a", 1), ("extra_half_a", 1), ("extra_half_sigma", 1), ("load_ohm", 1), ("load_sigma", 1),
     ("cmp_offset_sigma_v", 1), ("cmp_noise_v", 1), ("delay_s", 1), ("tau_s", 1),
 )
-POSITIVE = {"lsb_a", "unary_a", "trim_a", "binary_a", "extra_a", "extra_half_a", "load_ohm", "tau_s"}
+# a trim current may be zero, as for a missing trim unit, which the model must show
+POSITIVE = {"lsb_a", "unary_a", "binary_a", "extra_a", "extra_half_a", "load_ohm", "tau_s"}
 
 INTEGER = r"-?\d+"
 ROW = rf"(?:{INTEGER} ){{{POINTS - 1}}}{INTEGER}"

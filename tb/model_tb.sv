@@ -52,7 +52,7 @@ module model_tb;
   // block figures, in the order of the parameter file
   real lsb_a, unit_sigma;
   real unary_a [0:6];
-  real trim_a [0:3];
+  real trim_a [0:27];
   real trim_sigma [0:3];
   real binary_a [0:2];
   real extra_a, extra_half_a, extra_half_sigma;
@@ -78,7 +78,7 @@ module model_tb;
   endtask
 
   // parameter file, one number a line
-  localparam int FIGURES = 29;
+  localparam int FIGURES = 53;
 
   task automatic read_blocks();
     integer file;
@@ -95,18 +95,18 @@ module model_tb;
     lsb_a = figure[0];
     unit_sigma = figure[1];
     for (int u = 0; u < 7; u++) unary_a[u] = figure[2 + u];
-    for (int b = 0; b < 4; b++) trim_a[b] = figure[9 + b];
-    for (int b = 0; b < 4; b++) trim_sigma[b] = figure[13 + b];
-    for (int b = 0; b < 3; b++) binary_a[b] = figure[17 + b];
-    extra_a = figure[20];
-    extra_half_a = figure[21];
-    extra_half_sigma = figure[22];
-    load_ohm = figure[23];
-    load_sigma = figure[24];
-    cmp_offset_sigma_v = figure[25];
-    cmp_noise_v = figure[26];
-    delay_s = figure[27];
-    tau_s = figure[28];
+    for (int k = 0; k < 28; k++) trim_a[k] = figure[9 + k];
+    for (int b = 0; b < 4; b++) trim_sigma[b] = figure[37 + b];
+    for (int b = 0; b < 3; b++) binary_a[b] = figure[41 + b];
+    extra_a = figure[44];
+    extra_half_a = figure[45];
+    extra_half_sigma = figure[46];
+    load_ohm = figure[47];
+    load_sigma = figure[48];
+    cmp_offset_sigma_v = figure[49];
+    cmp_noise_v = figure[50];
+    delay_s = figure[51];
+    tau_s = figure[52];
     $fclose(file);
     if (!(lsb_a > 0.0)) fail("lsb_a must be positive");
     if (!(tau_s > 0.0)) fail("tau_s must be positive");
@@ -128,7 +128,7 @@ module model_tb;
     for (int b = 0; b < 3; b++) model.binary[b] = unit_source(binary_a[b]);
     model.extra = unit_source(extra_a);
     for (int u = 0; u < 7; u++)
-      for (int b = 0; b < 4; b++) model.trim_source[4*u + b] = trim_a[b] * (1.0 + trim_sigma[b] * normal());
+      for (int b = 0; b < 4; b++) model.trim_source[4*u + b] = trim_a[4*u + b] * (1.0 + trim_sigma[b] * normal());
     model.extra_half = extra_half_a * (1.0 + extra_half_sigma * normal());
     model.load_p = load_ohm * (1.0 + load_sigma * normal());
     model.load_n = load_ohm * (1.0 + load_sigma * normal());

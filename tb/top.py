@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Whole zonetrim_dac: reset and calibration with the sample clock parked and d[5:0] held, then a 64-code ramp and the 7/64 fs tone."""
 
 import bench
 import measure
@@ -13,8 +12,10 @@ WARMUP_PERIODS = 8
 RAMP_HOLD = 3
 TONE_WARMUP = 16
 TONE_SAMPLES = 64
+TONES = (7, 25)
 LATENCY = 0.1e-9
 MINUTES = 40
+MAX_STEP = 200e-12
 
 
 def first_code(clock_start):
@@ -23,17 +24,19 @@ def first_code(clock_start):
 
 
 def schedule():
-    """Codes on the launch edges from the first code: the ramp, then the tone. d[5:0] stays at 0 before."""
+    """Codes on the launch edges from the first code: the ramp, then each tone. d[5:0] stays at 0 before."""
     ramp = [code for code in range(64) for _ in range(RAMP_HOLD)]
-    vector = measure.test_vector(7)
-    tone = [vector[n % 64] for n in range(TONE_WARMUP + TONE_SAMPLES)]
-    return ramp, tone
+    tones = []
+    for tone in TONES:
+        vector = measure.test_vector(tone)
+        tones += [vector[n % 64] for n in range(TONE_WARMUP + TONE_SAMPLES)]
+    return ramp, tones
 
 
 def deck(corner, name, codes, stop, clock_start=CLOCK_START, reference=None):
     saved = "i(vammp) i(vammn) i(vdd) v(rst_n) v(done) v(cal_ok)"
     return bench.whole_circuit(corner, name, bench.cosim_model(corner), clock_start, codes, first_code(clock_start), stop,
-                               saved, (25e-12, 200e-12), reference=reference)
+                               saved, (25e-12, MAX_STEP), reference=reference)
 
 
 def ramp_levels(time, differential, clock_start=CLOCK_START):
@@ -47,10 +50,11 @@ def ramp_levels(time, differential, clock_start=CLOCK_START):
     return levels
 
 
-def tone_end(clock_start=CLOCK_START):
-    """The end of the last tone sample, where the SFDR record ends."""
+def tone_end(clock_start=CLOCK_START, tone=TONES[0]):
+    """The end of the last sample of a tone, where its SFDR record ends."""
     tone_start = first_code(clock_start) + 64 * RAMP_HOLD * stim.PERIOD
-    return stim.capture_edge(tone_start, TONE_WARMUP + TONE_SAMPLES) + LATENCY
+    played = (TONES.index(tone) + 1) * (TONE_WARMUP + TONE_SAMPLES)
+    return stim.capture_edge(tone_start, played) + LATENCY
 
 
 def figures(corner, table, log, clock_start=CLOCK_START):
@@ -82,24 +86,29 @@ def figures(corner, table, log, clock_start=CLOCK_START):
     ramp_end = stim.capture_edge(ramp_start, 64 * RAMP_HOLD) + LATENCY
     bench.emit("idd_code_pct", measure.code_dependence(time, supply, ramp_begin, ramp_end))
 
-    # tone
+    # tones
+    found = {}
+    for tone in TONES:
+        end = tone_end(clock_start, tone)
+        found[tone], spur = measure.sfdr(time, differential, end, stim.PERIOD, tone=tone)
+        suffix = "" if tone == TONES[0] else str(tone)
+        bench.emit(f"sfdr{suffix}_db", found[tone])
+        bench.emit(f"sfdr{suffix}_spur_bin", spur)
     end = tone_end(clock_start)
-    sfdr, spur = measure.sfdr(time, differential, end, stim.PERIOD, tone=7)
-    bench.emit("sfdr_db", sfdr)
-    bench.emit("sfdr_spur_bin", spur)
     power = corner.vdd * measure.mean_between(time, supply, end - TONE_SAMPLES * stim.PERIOD, end)
     bench.emit("power_mw", power * 1e3)
-    return sfdr
+    return found
 
 
 def agreement(corner, sfdr):
-    """The model without mismatch, from this run's own block runs, against the transistors' SFDR at 7/64 fs."""
+    """The model without mismatch, from this run's own block runs, against the transistors' SFDR at each tone."""
     blocks = model_blocks.parameters(corner, mismatch=False)
     result = model_draws.run_draws(corner.folder / "draws", blocks, 1, draws=1, mismatch=False)[0]
-    modelled = result["after"]["sfdr_db"][7]
-    bench.emit("model_sfdr_db", modelled)
+    for tone in TONES:
+        suffix = "" if tone == TONES[0] else str(tone)
+        bench.emit(f"model_sfdr{suffix}_db", result["after"]["sfdr_db"][tone])
     bench.emit("model_inl_lsb", result["after"]["inl_lsb"])
-    bench.emit("agree_db", abs(modelled - sfdr))
+    bench.emit("agree_db", abs(result["after"]["sfdr_db"][TONES[0]] - sfdr[TONES[0]]))
 
 
 def run(corner, name="top", clock_start=CLOCK_START, reference=None, minutes=MINUTES):

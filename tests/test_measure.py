@@ -523,6 +523,41 @@ def test_sfdr_of_a_tone_on_another_bin():
         measure.sfdr(time, current, end, 2e-9, tone=32)
 
 
+def test_staircase_sfdr_of_the_test_vector():
+    levels = {code: code * 125e-6 for code in range(64)}
+    value, _ = measure.staircase_sfdr(levels)
+    assert value == pytest.approx(47.7, abs=0.05)
+    time, current, end = staircase(measure.test_vector(25))
+    expected, _ = measure.sfdr(time, current, end, 2e-9, tone=25)
+    assert measure.staircase_sfdr(levels, tone=25)[0] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("error, below", [(0.6, 44.5), (1.2, 38.5)])
+def test_staircase_sfdr_matches_the_trace_with_cell_errors(error, below):
+    # U3 high and U5 low by the same amount, whose spur doubles with the error
+    levels = {code: (code + error * (code >= 24) - error * (code >= 40)) * 125e-6 for code in range(64)}
+    codes = [levels[code] / 125e-6 for code in measure.test_vector(7)]
+    time, current, end = staircase(codes)
+    expected, expected_bin = measure.sfdr(time, current, end, 2e-9)
+    value, spur_bin = measure.staircase_sfdr(levels)
+    assert spur_bin == expected_bin == 14
+    assert value == pytest.approx(expected, abs=1e-6)
+    assert below - 1 < value < below
+
+
+def test_staircase_sfdr_missing_or_garbled_level_fails():
+    levels = {code: code * 125e-6 for code in range(64)}
+    del levels[63]
+    with pytest.raises(MeasureError):
+        measure.staircase_sfdr(levels)
+    levels = {code: code * 125e-6 for code in range(64)}
+    levels[33] = math.nan
+    with pytest.raises(MeasureError):
+        measure.staircase_sfdr(levels)
+    with pytest.raises(MeasureError):
+        measure.staircase_sfdr({code: code * 125e-6 for code in range(64)}, tone=32)
+
+
 def test_test_vector_codes():
     vector = measure.test_vector(7)
     assert len(vector) == 64 and min(vector) == 0 and max(vector) == 63

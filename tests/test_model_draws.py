@@ -135,6 +135,24 @@ def test_unary_cell_half_lsb_high_is_trimmed(image, tmp_path, cell):
     assert result["after"]["inl_lsb"] < result["before"]["inl_lsb"] / 2
 
 
+@pytest.mark.parametrize("cell", [1, 3])
+def test_a_missing_trim_unit_stays_in_its_own_cell(image, tmp_path, cell):
+    # the 1 LSB trim unit of one cell missing: that cell is 7 LSB at c = 0 and the rest are 8
+    blocks = nominal_blocks()
+    blocks["trim_a"][4 * cell + 3] = 0.0
+    result = run_one(image, tmp_path, blocks)[0]
+    levels = {code: float(level) for code, level in enumerate(result["before"]["levels"])}
+    dnl, worst, steps = measure.dnl_unary(levels)
+    assert worst == cell + 1
+    assert dnl == pytest.approx(1.0, abs=2e-3)
+    assert [abs(steps[k]) < 0.05 for k in range(1, 8) if k != cell + 1] == [True] * 6
+    # no code reaches the reference, so the cell's end-point check fails on every attempt, the
+    # codes stay at c = 0 and cal_ok stays low
+    assert result["codes"] == [0] * 7
+    assert result["cal_ok"] == 0
+    assert result["after"]["dnl_unary_lsb"] == pytest.approx(1.0, abs=2e-3)
+
+
 def test_mismatch_draws_repeat_with_their_seed(image, tmp_path):
     blocks = nominal_blocks()
     blocks["unit_sigma"] = 0.015
@@ -257,10 +275,21 @@ def test_garbled_blocks_fail(change):
 
 def test_parameter_file_order():
     numbers = [float(line) for line in model_draws.parameter_text(nominal_blocks()).split()]
-    assert len(numbers) == 29
+    assert len(numbers) == 53
     assert numbers[:3] == [LSB, 0.005, 7 * LSB]
-    assert numbers[17:20] == [LSB, 2 * LSB, 4 * LSB]
+    assert numbers[9:13] == [LSB / 8, LSB / 4, LSB / 2, LSB]
+    assert numbers[33:37] == [LSB / 8, LSB / 4, LSB / 2, LSB]
+    assert numbers[41:44] == [LSB, 2 * LSB, 4 * LSB]
     assert numbers[-2:] == [0.3e-9, 0.15e-9]
+
+
+def test_a_zero_trim_current_is_accepted_and_a_negative_one_is_not():
+    blocks = nominal_blocks()
+    blocks["trim_a"][15] = 0.0
+    model_draws.parameter_text(blocks)
+    blocks["trim_a"][15] = -1e-9
+    with pytest.raises(DrawError):
+        model_draws.parameter_text(blocks)
 
 
 @pytest.mark.parametrize("change", ["short", "long", "word"])
