@@ -134,6 +134,9 @@ def run(corner, deck_name, text, minutes):
     return text
 
 
+# cal_cosim's outputs follow the rising edge of clk_cal by this much
+LOGIC_DELAY = 4e-9
+
 # the records that cal_ctrl prints, for every bench that reads them
 CALREC_SEARCH = re.compile(r"calrec attempt=([1-4]) cell=([1-7]) order=([AB]) check=(pass|fail) code=(-[1-8]|[0-7])")
 CALREC_FINAL = re.compile(r"calrec final cell=([1-7]) code=(-[1-8]|[0-7])")

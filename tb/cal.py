@@ -91,7 +91,7 @@ def predone(table, corner, released, done):
     differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")
     rises = [rise for rise in measure.crossings(time, waves.column(table, "v(clk_cal)"), half, 1) if released < rise and rise + 9.5e-9 < done]
     levels = np.column_stack([waves.column(table, f"v(xdut.{name})") > half for name in CONTROL])
-    states = [tuple(int(level) for level in levels[np.searchsorted(time, rise + 2e-9)]) for rise in rises]
+    states = [tuple(int(level) for level in levels[np.searchsorted(time, rise + bench.LOGIC_DELAY + 2e-9)]) for rise in rises]
     chosen = [index for index in measure.steady_edges(states, hold=1) if states[index][:len(U7_ORDER_B)] == U7_ORDER_B]
     if not chosen:
         raise bench.BenchError("no held state of U7's order B was found")

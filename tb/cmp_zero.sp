@@ -80,7 +80,8 @@ while edge < 10
     let wanted = expected[edge - 2]
     let signed = (level_small - half) * (2 * wanted - 1)
     let small = 1 - small
-    if small = 1
+    * the small cases set the margin, and a wrong decision on a large input enters it too
+    if small = 1 | signed < 0
       if signed < small_worst
         let small_worst = signed
       end

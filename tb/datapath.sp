@@ -19,16 +19,17 @@ Vclk_n clk_src_n 0 PULSE({vdd} {vdd-0.4} 0.9625n 75p 75p 925p 2n)
 Rclk_p clk_src_p clk_p 100
 Rclk_n clk_src_n clk_n 100
 
-* data words launched on the falling clock edges: 0 63 0 63 9 54 36 27 1 62 56 7 63 0 63 0 21 42 63 0 63 0 63 42 21 0
-Vdata0 data0 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 9.95n {vdd} 10.05n 0 13.95n 0 14.05n {vdd} 17.95n {vdd} 18.05n 0 21.95n 0 22.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 35.95n 0 36.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 49.95n {vdd} 50.05n 0)
-Vdata1 data1 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 11.95n {vdd} 12.05n 0 13.95n 0 14.05n {vdd} 15.95n {vdd} 16.05n 0 17.95n 0 18.05n {vdd} 19.95n {vdd} 20.05n 0 21.95n 0 22.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 33.95n 0 34.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 47.95n {vdd} 48.05n 0)
-Vdata2 data2 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 13.95n {vdd} 14.05n 0 17.95n 0 18.05n {vdd} 19.95n {vdd} 20.05n 0 21.95n 0 22.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 35.95n 0 36.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 49.95n {vdd} 50.05n 0)
-Vdata3 data3 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 9.95n {vdd} 10.05n 0 13.95n 0 14.05n {vdd} 15.95n {vdd} 16.05n 0 17.95n 0 18.05n {vdd} 21.95n {vdd} 22.05n 0 23.95n 0 24.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 33.95n 0 34.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 47.95n {vdd} 48.05n 0)
-Vdata4 data4 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 11.95n {vdd} 12.05n 0 13.95n 0 14.05n {vdd} 15.95n {vdd} 16.05n 0 17.95n 0 18.05n {vdd} 21.95n {vdd} 22.05n 0 23.95n 0 24.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 35.95n 0 36.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 49.95n {vdd} 50.05n 0)
-Vdata5 data5 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 13.95n {vdd} 14.05n 0 17.95n 0 18.05n {vdd} 21.95n {vdd} 22.05n 0 23.95n 0 24.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 33.95n 0 34.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 47.95n {vdd} 48.05n 0)
-* cal_busy rises at 25.2 ns, swap at 39.2 ns
-Vcal cal_src 0 PWL(0 0 25.15n 0 25.25n {vdd})
-Vswap swap_src 0 PWL(0 0 39.15n 0 39.25n {vdd})
+* data words launched on the falling clock edges, every count of unary cells before cal_busy rises:
+* 0 63 0 63 9 54 36 27 1 62 56 7 21 42 63 0 63 0 21 42 63 0 63 0 63 42 21 0
+Vdata0 data0 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 9.95n {vdd} 10.05n 0 13.95n 0 14.05n {vdd} 17.95n {vdd} 18.05n 0 21.95n 0 22.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 35.95n 0 36.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 49.95n {vdd} 50.05n 0 51.95n 0 52.05n {vdd} 53.95n {vdd} 54.05n 0)
+Vdata1 data1 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 11.95n {vdd} 12.05n 0 13.95n 0 14.05n {vdd} 15.95n {vdd} 16.05n 0 17.95n 0 18.05n {vdd} 19.95n {vdd} 20.05n 0 21.95n 0 22.05n {vdd} 23.95n {vdd} 24.05n 0 25.95n 0 26.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 37.95n 0 38.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 51.95n {vdd} 52.05n 0)
+Vdata2 data2 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 13.95n {vdd} 14.05n 0 17.95n 0 18.05n {vdd} 19.95n {vdd} 20.05n 0 21.95n 0 22.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 35.95n 0 36.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 49.95n {vdd} 50.05n 0 51.95n 0 52.05n {vdd} 53.95n {vdd} 54.05n 0)
+Vdata3 data3 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 9.95n {vdd} 10.05n 0 13.95n 0 14.05n {vdd} 15.95n {vdd} 16.05n 0 17.95n 0 18.05n {vdd} 21.95n {vdd} 22.05n 0 25.95n 0 26.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 37.95n 0 38.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 51.95n {vdd} 52.05n 0)
+Vdata4 data4 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 11.95n {vdd} 12.05n 0 13.95n 0 14.05n {vdd} 15.95n {vdd} 16.05n 0 17.95n 0 18.05n {vdd} 21.95n {vdd} 22.05n 0 23.95n 0 24.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 35.95n 0 36.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 49.95n {vdd} 50.05n 0 51.95n 0 52.05n {vdd} 53.95n {vdd} 54.05n 0)
+Vdata5 data5 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 13.95n {vdd} 14.05n 0 17.95n 0 18.05n {vdd} 21.95n {vdd} 22.05n 0 25.95n 0 26.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 37.95n 0 38.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 51.95n {vdd} 52.05n 0)
+* cal_busy rises at 29.2 ns, swap at 43.2 ns
+Vcal cal_src 0 PWL(0 0 29.15n 0 29.25n {vdd})
+Vswap swap_src 0 PWL(0 0 43.15n 0 43.25n {vdd})
 
 * logic reaches the data path through the kit buffer
 xbuf_d0 data0 vss vss aux aux d0 sky130_fd_sc_hd__buf_1
@@ -109,7 +110,7 @@ define max2(a, b) (a + b + abs(a - b)) / 2
 define min2(a, b) (a + b - abs(a - b)) / 2
 save v(clk_p) v(clk_n) i(Vvdd) v(swe_p) v(swe_n) v(cs0) v(cs9) v(sw_p0) v(sw_n0) v(sw_p1) v(sw_n1) v(sw_p2) v(sw_n2) v(sw_p3) v(sw_n3) v(sw_p4) v(sw_n4) v(sw_p5) v(sw_n5) v(sw_p6) v(sw_n6) v(sw_p7) v(sw_n7) v(sw_p8) v(sw_n8) v(sw_p9) v(sw_n9)
 save v(xdut.q0_p) v(xdut.q0_n) v(xdut.q1_p) v(xdut.q1_n) v(xdut.q2_p) v(xdut.q2_n) v(xdut.q3_p) v(xdut.q3_n) v(xdut.q4_p) v(xdut.q4_n) v(xdut.q5_p) v(xdut.q5_n) v(xdut.q6_p) v(xdut.q6_n) v(xdut.q7_p) v(xdut.q7_n) v(xdut.q8_p) v(xdut.q8_n) v(xdut.q9_p) v(xdut.q9_n)
-tran 5p 53n
+tran 5p 57n
 
 * while cal_busy is high the input stage holds 0, so every flip-flop output must hold low whatever d does
 let held_q = v(xdut.q0_n) - v(xdut.q0_p)
@@ -122,7 +123,7 @@ let held_q = min2(held_q, v(xdut.q6_n) - v(xdut.q6_p))
 let held_q = min2(held_q, v(xdut.q7_n) - v(xdut.q7_p))
 let held_q = min2(held_q, v(xdut.q8_n) - v(xdut.q8_p))
 let held_q = min2(held_q, v(xdut.q9_n) - v(xdut.q9_p))
-meas tran held_q_margin_v min held_q from=29n to=53n
+meas tran held_q_margin_v min held_q from=33n to=57n
 echo "held_q_margin_v = $&held_q_margin_v"
 
 * clock to switch gate, the rising edge at 3 ns takes code 63 and the one at 5 ns takes code 0
@@ -175,7 +176,7 @@ let source_glitch_unary_mv = 1000 * unary_glitch
 let source_glitch_b1_mv = 1000 * b1_glitch
 
 * supply current of the data path while data runs
-meas tran idd avg i(Vvdd) from=1n to=25n
+meas tran idd avg i(Vvdd) from=1n to=29n
 let idd_ma = -1e3 * idd
 
 echo "delay_unary_ps = $&delay_unary_ps"
@@ -202,10 +203,10 @@ let code = code + 8 * (v(sw_p3) gt v(sw_n3))
 let code = code + 8 * (v(sw_p4) gt v(sw_n4))
 let code = code + 8 * (v(sw_p5) gt v(sw_n5))
 let code = code + 8 * (v(sw_p6) gt v(sw_n6))
-compose expected values 0 63 0 63 9 54 36 27 1 62 56 7 56 56 56 56 56 56 56 7 7 7 7 7 7 7
+compose expected values 0 63 0 63 9 54 36 27 1 62 56 7 21 42 56 56 56 56 56 56 56 7 7 7 7 7 7 7
 let code_errors = 0
 let k = 0
-while k < 26
+while k < 28
   let n = 400 * k + 580
   if abs(code[n] - expected[k]) > 0.5
     let code_errors = code_errors + 1
@@ -236,8 +237,8 @@ let order_b = min2(order_b, -(v(sw_p6) - v(sw_n6)))
 let order_b = min2(order_b, (v(sw_p7) - v(sw_n7)))
 let order_b = min2(order_b, (v(sw_p8) - v(sw_n8)))
 let order_b = min2(order_b, (v(sw_p9) - v(sw_n9)))
-meas tran hold_a min order_a from=27n to=39n
-meas tran hold_b min order_b from=41n to=53n
+meas tran hold_a min order_a from=31n to=43n
+meas tran hold_b min order_b from=45n to=57n
 let forced_min_v = min2(hold_a, hold_b)
 echo "code_errors = $&code_errors"
 echo "forced_min_v = $&forced_min_v"

@@ -1,5 +1,5 @@
 trim_step: trim steps of U7 as a search makes them, bias generator, gate switches and array
-* every trial is held for two clk_cal cycles, so the level at the strobe 10 ns after the trim edge
+* every trial is held for two clk_cal cycles, so the level at the strobe 6 ns after the trim edge
 * can be compared with the settled level at the end of the hold; trims come through kit buffers
 
 vdd vdd 0 {vdd}

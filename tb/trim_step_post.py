@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Settling of the trim steps of tb/trim_step.sp at the comparator's strobe, 10 ns after each trim edge."""
 
 import os
 from pathlib import Path
@@ -10,7 +9,7 @@ import waves
 
 START = 20e-9
 HOLD = 40e-9
-STROBE = 10e-9
+STROBE = 6e-9  # the logic's outputs may arrive 4 ns after the rising edge, 10 ns before the strobe
 TRIALS = [0, 15, 8, 4, 6, 7, 8, 12, 10, 9]  # offset binary, c = code - 8
 
 

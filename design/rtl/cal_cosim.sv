@@ -12,7 +12,9 @@ module cal_cosim (
 
   wire [39:0] out;
 
-  assign {out_high, out_low} = out;
+  // the outputs reach the blocks 4 ns after the rising edge of clk_cal, the latest that the
+  // flow's output constraints allow, so a trial settles in the 6 ns left before the strobe
+  assign #4.0 {out_high, out_low} = out;
 
   // adc_bridge passes through x while its input crosses the band between its
   // thresholds, and 0 -> x -> 1 would give two rising edges, so x is taken as 0

@@ -22,9 +22,9 @@ set_input_delay -clock clk_cal -clock_fall -min 0.0 [get_ports cmp]
 # flops. their release is retimed on clk_cal, so rst_n is a false path
 set_false_path -from [get_ports rst_n]
 
-# the outputs are judged at the comparator strobe on the falling edge. a trim
-# step takes about 4.4 ns to settle in the array, so the logic gets 4 ns after
-# the rising edge and the analog part the remaining 6 ns
+# the outputs are judged at the comparator strobe on the falling edge. the logic
+# gets 4 ns after the rising edge and the array the remaining 6 ns to settle a
+# trial, which the trim_step bench judges
 set_output_delay -clock clk_cal -clock_fall -max [expr {$half - 4.0}] [all_outputs]
 set_output_delay -clock clk_cal -clock_fall -min 0.0 [all_outputs]
 
