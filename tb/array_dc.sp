@@ -228,7 +228,8 @@ op
 let dnow = i(vmp) - i(vmn)
 set dzero = "$&dnow"
 let offpct = i(vmp) / (i(vmp) + i(vmn)) * 100
-echo "sw_off_pct = $&offpct"
+set offzero = "$&offpct"
+echo "sw_off0_pct = $&offpct"
 let ibias = i(vmbias) * 1e6
 let igates = i(vmgates) * 1e6
 echo "idd_bias_ua = $&ibias"
@@ -276,6 +277,12 @@ let lsbnow = (dnow - $dzero) / 126
 set lsb = "$&lsbnow"
 let lsbua = lsbnow * 1e6
 echo "lsb_ua = $&lsbua"
+let offpct = i(vmn) / (i(vmp) + i(vmn)) * 100
+echo "sw_off63_pct = $&offpct"
+if $offzero > offpct
+  let offpct = $offzero
+end
+echo "sw_off_pct = $&offpct"
 echo "vcs_fs_v = $&v(xdut.cs0)"
 echo "outp_fs_v = $&v(outp)"
 
