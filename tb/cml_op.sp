@@ -2,11 +2,18 @@ cml_op: operating points of the unit mux and latch
 
 .include design/spice/cml_latch.spice
 
-* supplies and the vbn_cml fixture
+* supplies
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
-Ibias vdd vbn 50u
-XMbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias generator and the CML bias, iref from a source at vdd
+iref vdd iref 100u
+rref vdd iref 1meg
+cref vdd iref 0.2p
+xbias iref vbn_cs vbn_trim vbn vbn_cmp vdd vss bias_gen
+xcmlbias vbn_cmp cml_rep cml_rep vbn vdd vss cml_bias
+.nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn)=0.95 v(vbn_cmp)=0.9
++ v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 
 * cmos stimuli of the drivers, four 10 ns phases
 * the mux passes a, b, a, b and the latch tracks, holds, tracks, holds while d moves
@@ -83,6 +90,8 @@ while k < 4
   let out_mux = (v(mux_p)[n] - v(mux_n)[n]) * (2 * mux_high[k] - 1)
   let out_lat = (v(lat_p)[n] - v(lat_n)[n]) * (2 * lat_high[k] - 1)
   let swing = min2(swing, min2(out_mux, out_lat))
+  echo "swing_v = $&out_mux"
+  echo "swing_v = $&out_lat"
   if out_mux < 0.2
     let errors = errors + 1
   end
@@ -102,7 +111,7 @@ echo "off_share_pct = $&off_share_pct"
 echo "buf_tail_margin_mv = $&buf_tail_margin_mv"
 echo "select_vds_mv = $&select_vds_mv"
 echo "tail_ua = $&tail_ua"
-echo "swing_v = $&swing"
+echo "swing_min_v = $&swing"
 echo "level_errors = $&errors"
 .endc
 .end

@@ -9,9 +9,14 @@ Vvdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
 Vvss vss 0 0
 
-* vbn_cml fixture
-Ibias aux vbn 50u
-XMbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias generator and the CML bias, iref from a source at vdd
+iref vdd iref 100u
+rref vdd iref 1meg
+cref vdd iref 0.2p
+xbias iref vbn_cs vbn_trim vbn vbn_cmp aux vss bias_gen
+xcmlbias vbn_cmp cml_rep cml_rep vbn aux vss cml_bias
+.nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn)=0.95 v(vbn_cmp)=0.9
++ v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 
 * clock from 100 ohm sources, 60 ps 10-90% edges, rising at 1 ns + 2k ns
 Vclk_p clk_src_p 0 PULSE({vdd-0.4} {vdd} 0.9625n 75p 75p 925p 2n)

@@ -6,6 +6,7 @@
 
 * bias
 xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd vss bias_gen
+xcmlbias vbn_cmp cml_rep cml_rep vbn_cml vdd vss cml_bias
 * wire: vbn_trim along the gate switches, vbn_cml across the data path, vbn_cmp to the comparator;
 * vbn_cs inside the array is extracted with the array
 cw_vbn_trim vbn_trim vss 40f

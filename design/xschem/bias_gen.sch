@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 320 220 0 1 {name=l28 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 320 280 0 1 {name=l29 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 300 250 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {pmos outputs: 20 fingers for the 4-unit replica, 5 for the trim replica,
-4 each for the 50 uA tail references (512 uA from vdd)} 560 -220 0 0 0.2 0.2 {}
+4 for the 50 uA comparator reference (462 uA from vdd)} 560 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MPCS W=320 L=3 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l32 sig_type=std_logic lab=pbias}
@@ -78,16 +78,6 @@ C {devices/lab_pin.sym} 920 20 0 1 {name=l43 sig_type=std_logic lab=ptr}
 C {devices/lab_pin.sym} 880 50 0 0 {name=l44 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 920 80 0 1 {name=l45 sig_type=std_logic lab=vbn_trim}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MPCML W=64 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 -100 0 0 {name=l48 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l49 sig_type=std_logic lab=pcml}
-C {devices/lab_pin.sym} 1220 -100 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 50 0 0 {name=MPCMLC W=64 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 20 0 1 {name=l51 sig_type=std_logic lab=pcml}
-C {devices/lab_pin.sym} 1180 50 0 0 {name=l52 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 1220 80 0 1 {name=l53 sig_type=std_logic lab=vbn_cml}
-C {devices/lab_pin.sym} 1220 50 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MPCMP W=64 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l56 sig_type=std_logic lab=pbias}
@@ -103,8 +93,9 @@ so the units' drain sits at the array's source node. At ff_hot the switch
 enters triode and the drain sits 0.11 V low.} 560 200 0 0 0.2 0.2 {}
 T {vbn_trim replica: 8 trim units
 at 62.5 uA under a 1 LSB switch} 860 560 0 0 0.2 0.2 {}
-T {unit tail references,
-2/0.5 at 50 uA each} 1160 560 0 0 0.2 0.2 {}
+T {unit tail references, 2/0.5 at 50 uA each.
+vbn_cml is fed by cml_bias, whose current
+follows the CML load resistor} 1160 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MRSW W=6 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l63 sig_type=std_logic lab=vbn_cs}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l64 sig_type=std_logic lab=vdd}
