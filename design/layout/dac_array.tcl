@@ -110,6 +110,7 @@ set switch_top 173.5
 set main {
     cell dac_unit x0 27.0 y0 73.05 columns 10 rows 10 pitch 11.0
     track0 1.70 strap_top 2.10 stripe_bottom -2.155 top 2.30
+    straps {west east}
     gates {vbn_cs gu0 gu1 gu2 gu3 gu4 gu5 gu6 ge gt3 gt7 gt11 gt15 gt19 gt23 gt27}
     drains {cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cse}
     map {
@@ -130,6 +131,7 @@ set main {
 set trim {
     cell dac_trim x0 0.0 y0 0.0 columns 19 rows 5 pitch 15.9
     track0 0.0 strap_top 0.35 stripe_bottom -0.405 top 0.60
+    straps {east}
     gates {geh gt2 gt6 gt10 gt14 gt18 gt22 gt26 gt1 gt5 gt9 gt13 gt17 gt21 gt25 gt0 gt4 gt8 gt12 gt16 gt20 gt24}
     drains {cs0 cs1 cs2 cs3 cs4 cs5 cs6 cse eh}
     map {
@@ -206,30 +208,71 @@ proc wiring {block row column} {
     role [lindex [dict get $block map] [expr {$rows - 2 - $row}] [expr {$column - 1}]]
 }
 
-# a row carries tracks only for the nets of its own units. Gate lines come first, the bias
-# lines together and every trim line between ground shields, so that a switching trim line
-# cannot kick a bias line or another trim line. The source nodes follow with a ground
-# shield between each two, so that no source node couples to another or to a gate line.
-proc tracks {block row} {
+# nets of the units in a row, gates or drains, in the block's order
+proc row_nets {block row kind} {
     set here {}
     for {set column 0} {$column < [dict get $block columns]} {incr column} {
         lappend here {*}[wiring $block $row $column]
     }
-    set nets {}
-    foreach net [dict get $block gates] {
+    lmap net [dict get $block $kind] {
         if {$net ni $here} continue
-        if {$nets ne "" && ([string match gt* $net] || [string match gt* [lindex $nets end]])} {
-            lappend nets vss
-        }
-        lappend nets $net
+        set net
     }
-    if {$nets eq ""} {return {}}
-    lappend nets vss
-    foreach net [dict get $block drains] {
-        if {$net ni $here} continue
+}
+
+proc leaving {block row} {
+    set exits [dict get $block exits]
+    if {[dict exists $exits $row]} {return [dict get $exits $row]}
+    return {}
+}
+
+# gate lines of a row from the top. The bias, E and trim lines, and every line that leaves
+# the block in this row, have a ground shield on each side, so that a switching trim line
+# cannot kick a bias line or another trim line. The enables of the unary cells run together
+# below them.
+proc gate_slots {block row} {
+    set out [leaving $block $row]
+    set lone {}
+    set outgoing {}
+    set together {}
+    foreach net [row_nets $block $row gates] {
+        if {$net in $out} {
+            lappend outgoing $net
+        } elseif {[string match gt* $net] || $net in {vbn_cs ge geh}} {
+            lappend lone $net
+        } else {
+            lappend together $net
+        }
+    }
+    set slots {}
+    foreach net [concat $lone $outgoing] {
+        if {$slots eq "" && $net in $outgoing} {lappend slots vss}
+        lappend slots $net vss
+    }
+    lappend slots {*}$together
+    if {[lindex $slots end] eq "vss"} {set slots [lrange $slots 0 end-1]}
+    return $slots
+}
+
+# the gate lines come first and the source nodes follow, with a ground shield between each
+# two so that no source node couples to another or to a gate line
+proc row_tracks {block row} {
+    set gates [gate_slots $block $row]
+    if {$gates eq ""} {return {}}
+    set nets [concat $gates vss]
+    foreach net [row_nets $block $row drains] {
         if {[lindex $nets end] ne "vss"} {lappend nets vss}
         lappend nets $net
     }
+    return $nets
+}
+
+# every row of a block has the same slots, those it does not use being ground, so that
+# each unit has the same metal over its channel
+proc tracks {block row} {
+    set nets [row_tracks $block $row]
+    if {$nets eq "" || ![dict exists $block slots]} {return $nets}
+    while {[llength $nets] < [dict get $block slots]} {lappend nets vss}
     return $nets
 }
 
@@ -254,11 +297,50 @@ proc units {block} {
     return $units
 }
 
-# each gate line's port is on its unit in its top row nearest the middle of the line. A
-# line in several rows is joined there by a thin m4 trunk, which couples less to the
-# tracks it crosses than an m3 one would. The trunk runs half a column east of that unit,
-# clear of every gate via. Lines that share a top row get trunks apart, and two trunks in
-# one column are refused.
+# each gate line leaves the block at its west edge in one of its rows, on its own slot
+# between two shields. Lines found in the fewest rows choose first, each taking the row
+# where its units reach furthest west that stays within the slots of the fullest row.
+proc plan {block} {
+    dict set block exits [dict create]
+    set most 0
+    for {set row 1} {$row < [dict get $block rows] - 1} {incr row} {
+        set most [expr {max($most, [llength [row_tracks $block $row]])}]
+    }
+    set units [units $block]
+    set lines {}
+    foreach net [dict get $block gates] {
+        if {![dict exists $units $net]} continue
+        set rows [lsort -unique [lmap place [dict get $units $net] {lindex $place 0}]]
+        lappend lines [list [llength $rows] $net]
+    }
+    foreach line [lsort -integer -index 0 $lines] {
+        set net [lindex $line 1]
+        set west [dict create]
+        foreach place [dict get $units $net] {
+            lassign $place row x
+            if {![dict exists $west $row] || $x < [dict get $west $row]} {dict set west $row $x}
+        }
+        set placed 0
+        foreach choice [lsort -real -index 1 [lmap row [dict keys $west] {list $row [dict get $west $row]}]] {
+            set row [lindex $choice 0]
+            set trial $block
+            dict set trial exits $row [concat [leaving $block $row] $net]
+            if {[llength [row_tracks $trial $row]] <= $most} {
+                set block $trial
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {error "no row has room for $net to leave the block"}
+    }
+    dict set block slots $most
+    return $block
+}
+
+# a line in several rows is joined by a thin m4 trunk, which couples less to the tracks
+# it crosses than an m3 one would. The trunk runs half a column east of the line's unit
+# in its top row nearest the middle of the line, clear of every gate via. Lines that share
+# a top row get trunks apart, and two trunks in one column are refused.
 proc anchor {places} {
     set top [tcl::mathfunc::max {*}[lmap place $places {lindex $place 0}]]
     set xs [lmap place $places {lindex $place 1}]
@@ -274,10 +356,7 @@ proc anchor {places} {
 # ground bar under the lowest track, over a tap, and the room left to the next row
 proc add_bar {block} {
     global track_pitch
-    set most 0
-    for {set row 0} {$row < [dict get $block rows]} {incr row} {
-        set most [expr {max($most, [llength [tracks $block $row]])}]
-    }
+    set most [dict get $block slots]
     set lowest [expr {[dict get $block track0] - ($most - 1) * $track_pitch - 0.18}]
     set bar_top [expr {$lowest - 0.15}]
     set bar_bottom [expr {$bar_top - 0.8}]
@@ -307,15 +386,20 @@ proc tile {block row column wiring} {
         return
     }
     lassign $wiring gate drain source
+    set slots [tracks $block $row]
     set gate_y [track_y $block $row $gate]
-    set last_drain [track_y $block $row [lindex [tracks $block $row] end]]
-    rect metal1 [expr {$xc - 0.15}] $strap_top [expr {$xc + 0.15}] [expr {$gate_y - 0.18}]
+    set last_drain [track_y $block $row [lindex $slots end] [expr {[llength $slots] - 1}]]
+
+    # the gate strap runs past the end of the channel even where its via is higher, so that
+    # it covers the same part of every channel
+    set strap_bottom [expr {min($gate_y - 0.18, $yc + [dict get $block stripe_bottom] - 0.1)}]
+    rect metal1 [expr {$xc - 0.15}] $strap_top [expr {$xc + 0.15}] $strap_bottom
     rect metal1 [expr {$xc - 1.26}] $stripe_top [expr {$xc - 1.03}] [expr {$last_drain - 0.18}]
     via1_cross $xc $gate_y
     via1_cross [expr {$xc - 1.145}] [track_y $block $row $drain]
     if {$source eq "vss"} {
         # source via on the lowest shield, where no trunk via sits on a track beside it
-        set shields [lsearch -all -exact [tracks $block $row] vss]
+        set shields [lsearch -all -exact $slots vss]
         rect metal1 [expr {$xc + 1.03}] $stripe_top [expr {$xc + 1.26}] $bar_top
         via1_cross [expr {$xc + 1.145}] [track_y $block $row vss [lindex $shields end]]
     } else {
@@ -324,13 +408,40 @@ proc tile {block row column wiring} {
     }
 }
 
+# ground slots of a row tied down to a side spine. Neighbouring slots share one m2 piece,
+# since their via pads would sit closer than the m2 spacing, and every other one also
+# carries a via2 up to the spine's ground strap where it has one.
+proc ground_ties {block row x indices strap} {
+    set runs {}
+    foreach index [lsort -integer $indices] {
+        if {$runs ne "" && $index == [lindex $runs end end] + 1} {
+            lset runs end end+1 $index
+        } else {
+            lappend runs [list $index]
+        }
+    }
+    foreach run $runs {
+        set top [track_y $block $row vss [lindex $run 0]]
+        set low [track_y $block $row vss [lindex $run end]]
+        rect metal2 [expr {$x - 0.19}] [expr {$low - 0.14}] [expr {$x + 0.19}] [expr {$top + 0.14}]
+        set count 0
+        foreach index $run {
+            set y [track_y $block $row vss $index]
+            square via1 $x $y 0.13
+            if {$strap && $count % 2 == 0} {square via2 $x $y 0.14}
+            incr count
+        }
+    }
+}
+
 proc block {block} {
-    global column_pitch trunk_spans
+    global column_pitch trunk_spans west_edge
     set x0 [dict get $block x0]
     set y0 [dict get $block y0]
     set columns [dict get $block columns]
     set rows [dict get $block rows]
     set pitch [dict get $block pitch]
+    set gates [dict get $block gates]
     set x_last [expr {$x0 + ($columns - 1) * $column_pitch}]
     set y_last [expr {$y0 + ($rows - 1) * $pitch}]
     lassign [dict get $block bar] bar_bottom bar_top
@@ -340,6 +451,7 @@ proc block {block} {
     set units [units $block]
     set trunks [dict create]
     dict for {net places} $units {
+        if {$net ni $gates} continue
         if {[llength [lsort -unique [lmap place $places {lindex $place 0}]]] > 1} {
             set x [expr {[anchor $places] + $column_pitch / 2.0}]
             if {$x in [dict values $trunks]} {error "the trunk of $net meets another one"}
@@ -361,38 +473,63 @@ proc block {block} {
         tap [expr {$x0 - 2.3}] [expr {$yc + $tap_bottom}] [expr {$x_last + 2.3}] [expr {$yc + $tap_top}]
         if {$row == 0 || $row == $rows - 1} continue
 
-        # each gate line spans only its own units and trunk, drains run east
-        dict for {net places} $units {
-            set xs {}
-            foreach place $places {
-                if {[lindex $place 0] == $row} {lappend xs [lindex $place 1]}
-            }
-            if {$xs eq ""} continue
-            set y [track_y $block $row $net]
-            if {[dict exists $trunks $net]} {
-                lappend xs [dict get $trunks $net]
-                via2_4 [dict get $trunks $net] $y
-            }
-            rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.07}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.07}]
-        }
+        # every slot spans the row. A gate line covers its own units and trunk and the rest
+        # of its slot is ground, and a line that leaves the block here runs on to the west
+        # edge between its two shields. Drains run east.
+        set slots [tracks $block $row]
+        set out [leaving $block $row]
+        set shields_out {}
         set index 0
-        foreach net [tracks $block $row] {
+        foreach net $slots {
+            if {$net in $out} {lappend shields_out [expr {$index - 1}] [expr {$index + 1}]}
+            incr index
+        }
+        set ground_west {}
+        set ground_east {}
+        set index 0
+        foreach net $slots {
+            set y [track_y $block $row $net $index]
             if {$net eq "vss"} {
-                set y [track_y $block $row vss $index]
-                rect metal2 [expr {$x0 - 2.2}] [expr {$y - 0.07}] [expr {$x_last + 2.2}] [expr {$y + 0.07}]
-                via1_cross [expr {$x0 - 2.0}] $y
-                via1_cross [expr {$x_last + 2.0}] $y
+                set west [expr {$index in $shields_out ? $west_edge : $x0 - 2.2}]
+                rect metal2 $west [expr {$y - 0.07}] [expr {$x_last + 2.2}] [expr {$y + 0.07}]
+                lappend ground_west $index
+                lappend ground_east $index
+            } elseif {$net in $gates} {
+                set ends {}
+                foreach place [dict get $units $net] {
+                    lassign $place unit_row x
+                    if {$unit_row == $row} {lappend ends [expr {$x - 1.35}] [expr {$x + 1.35}]}
+                }
+                if {[dict exists $trunks $net]} {
+                    set x [dict get $trunks $net]
+                    lappend ends [expr {$x - 0.2}] [expr {$x + 0.2}]
+                    via2_4 $x $y
+                }
+                set west [tcl::mathfunc::min {*}$ends]
+                set east [tcl::mathfunc::max {*}$ends]
+                if {$net in $out} {
+                    set west $west_edge
+                } else {
+                    rect metal2 [expr {$x0 - 2.2}] [expr {$y - 0.07}] [expr {$west - 0.15}] [expr {$y + 0.07}]
+                    lappend ground_west $index
+                }
+                rect metal2 $west [expr {$y - 0.07}] $east [expr {$y + 0.07}]
+                rect metal2 [expr {$east + 0.15}] [expr {$y - 0.07}] [expr {$x_last + 2.2}] [expr {$y + 0.07}]
+                lappend ground_east $index
+                if {$net in $out} {
+                    box values [g [expr {$west_edge + 0.1}]]um [g $y]um [g [expr {$west_edge + 0.1}]]um [g $y]um
+                    label $net c metal2
+                }
+            } else {
+                set x [drain_trunk_x $net]
+                rect metal2 [expr {$x0 - 1.3}] [expr {$y - 0.07}] $x [expr {$y + 0.07}]
+                via2_cross $x $y
+                dict lappend trunk_spans $net $y
             }
             incr index
         }
-        foreach net [dict get $block drains] {
-            if {$net ni [tracks $block $row]} continue
-            set y [track_y $block $row $net]
-            set x [drain_trunk_x $net]
-            rect metal2 [expr {$x0 - 1.3}] [expr {$y - 0.07}] $x [expr {$y + 0.07}]
-            via2_cross $x $y
-            dict lappend trunk_spans $net $y
-        }
+        ground_ties $block $row [expr {$x0 - 2.0}] $ground_west [expr {"west" in [dict get $block straps]}]
+        ground_ties $block $row [expr {$x_last + 2.0}] $ground_east [expr {"east" in [dict get $block straps]}]
     }
 
     # side spines of ground over taps
@@ -401,32 +538,45 @@ proc block {block} {
         tap [expr {$x - 0.3}] [expr {$bottom + 0.15}] [expr {$x + 0.3}] [expr {$top - 0.15}]
     }
 
-    # gate trunks and port labels
-    dict for {net places} $units {
-        set ys [lsort -real [lmap place $places {track_y $block [lindex $place 0] $net}]]
-        if {[dict exists $trunks $net]} {
-            set x [dict get $trunks $net]
-            rect metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.2}]
-        }
-        set x [anchor $places]
-        box values [g $x]um [g [lindex $ys end]]um [g $x]um [g [lindex $ys end]]um
-        label $net c metal2
+    # gate trunks
+    dict for {net x} $trunks {
+        set ys [lsort -real [lmap place [dict get $units $net] {track_y $block [lindex $place 0] $net}]]
+        rect metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.2}]
     }
 }
 
-set main [add_bar $main]
-set trim [add_bar $trim]
+set main [add_bar [plan $main]]
+set trim [add_bar [plan $trim]]
+set west_edge [expr {min([dict get $main x0], [dict get $trim x0]) - 2.4}]
 block $trim
 block $main
 
-# ground between the blocks and its label
+# ground strap between the blocks on m1 to m3, tied to every side spine, with the ground pin
+# at its west end. m3 straps over the side spines, tied to the shields there, carry the
+# main array's current to it. The trim array's west spine has none, since the gate pins
+# lie over it.
 set main_x0 [dict get $main x0]
-set main_bottom [expr {[dict get $main y0] + [lindex [dict get $main bar] 0]}]
+lassign [dict get $main bar] bar_bottom bar_top
+set main_bottom [expr {[dict get $main y0] + $bar_bottom}]
+set main_bar_top [expr {[dict get $main y0] + $bar_top}]
+set main_top [expr {[dict get $main y0] + ([dict get $main rows] - 1) * [dict get $main pitch] + [dict get $main top]}]
+set trim_bottom [expr {[dict get $trim y0] + [lindex [dict get $trim bar] 0]}]
 set trim_top [expr {[dict get $trim y0] + ([dict get $trim rows] - 1) * [dict get $trim pitch] + [dict get $trim top]}]
+set west_spine [expr {$main_x0 - 2.0}]
 set east_spine [expr {[dict get $main x0] + ([dict get $main columns] - 1) * $column_pitch + 2.0}]
+set strap_top [expr {$main_bottom + 1.2}]
 rect metal1 [expr {$east_spine - 0.4}] [expr {$trim_top - 1.0}] [expr {$east_spine + 0.4}] [expr {$main_bottom + 1.0}]
-box values [g [expr {$main_x0 - 2.1}]]um [g [expr {$main_bottom + 2.0}]]um [g [expr {$main_x0 - 1.9}]]um [g [expr {$main_bottom + 2.2}]]um
-label vss c metal1
+rect metal1 [expr {[dict get $trim x0] - 2.4}] [expr {$trim_top - 1.0}] [expr {[dict get $trim x0] - 1.6}] $main_bar_top
+rect metal1 $west_edge $main_bottom [expr {$east_spine + 0.4}] $main_bar_top
+rect metal2 $west_edge $main_bottom [expr {$east_spine + 0.4}] $strap_top
+rect metal3 $west_edge $main_bottom [expr {$east_spine + 0.4}] $strap_top
+rect via1 [expr {$west_edge + 0.1}] [expr {$main_bottom + 0.1}] [expr {$east_spine + 0.3}] [expr {$main_bar_top - 0.1}]
+rect via2 [expr {$west_edge + 0.1}] [expr {$main_bottom + 0.1}] [expr {$east_spine + 0.3}] [expr {$strap_top - 0.1}]
+rect metal3 [expr {$west_spine - 0.4}] $main_bottom [expr {$west_spine + 0.4}] $main_top
+rect metal3 [expr {$east_spine - 0.4}] $trim_bottom [expr {$east_spine + 0.4}] $main_top
+set y [expr {($main_bottom + $strap_top) / 2.0}]
+box values [g [expr {$west_edge + 0.4}]]um [g $y]um [g [expr {$west_edge + 0.4}]]um [g $y]um
+label vss c metal3
 
 # switch pairs in one column east of the drain trunks. A pair is drawn in its own frame
 # (u along the fingers' row, v from the source side up to the output buses) and turned a
@@ -484,20 +634,20 @@ proc pair {devices source} {
         foreach offset [stripes $nf] {
             set us [expr {$centre + $offset}]
             if {$index % 2 == 0 && $role ne "d"} {
-                # drain up to its output bus
-                local_rect metal1 [expr {$us - 0.13}] 0.12 [expr {$us + 0.13}] 0.48
-                local_rect metal2 [expr {$us - 0.13}] 0.12 [expr {$us + 0.13}] 0.48
-                local_rect via1 [expr {$us - 0.13}] 0.17 [expr {$us + 0.13}] 0.43
+                # drain up to its output bus, two cuts of via1 and via2 on each stripe
+                local_rect metal1 [expr {$us - 0.13}] -0.22 [expr {$us + 0.13}] 0.48
+                local_rect metal2 [expr {$us - 0.13}] -0.22 [expr {$us + 0.13}] 0.48
+                local_rect via1 [expr {$us - 0.13}] -0.17 [expr {$us + 0.13}] 0.43
                 set span [expr {$role eq "p" ? $outp_v : $outn_v}]
                 set bus [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
-                local_rect metal2 [expr {$us - 0.13}] 0.12 [expr {$us + 0.13}] [expr {$bus + 0.19}]
-                local_rect metal2 [expr {$us - 0.14}] [expr {$bus - 0.19}] [expr {$us + 0.14}] [expr {$bus + 0.19}]
-                local_rect via2 [expr {$us - 0.14}] [expr {$bus - 0.14}] [expr {$us + 0.14}] [expr {$bus + 0.14}]
+                local_rect metal2 [expr {$us - 0.13}] 0.12 [expr {$us + 0.13}] [expr {$bus + 0.41}]
+                local_rect metal2 [expr {$us - 0.14}] [expr {$bus - 0.41}] [expr {$us + 0.14}] [expr {$bus + 0.41}]
+                local_rect via2 [expr {$us - 0.14}] [expr {$bus - 0.36}] [expr {$us + 0.14}] [expr {$bus + 0.36}]
             } else {
-                # source down to the bar
-                local_rect metal1 [expr {$us - 0.13}] -0.48 [expr {$us + 0.13}] -0.12
-                local_rect metal2 [expr {$us - 0.13}] -0.48 [expr {$us + 0.13}] -0.12
-                local_rect via1 [expr {$us - 0.13}] -0.43 [expr {$us + 0.13}] -0.17
+                # source down to the bar, two cuts of via1 on each stripe
+                local_rect metal1 [expr {$us - 0.13}] -0.48 [expr {$us + 0.13}] 0.22
+                local_rect metal2 [expr {$us - 0.13}] -0.48 [expr {$us + 0.13}] 0.22
+                local_rect via1 [expr {$us - 0.13}] -0.43 [expr {$us + 0.13}] 0.17
                 local_rect metal2 [expr {$us - 0.13}] -1.6 [expr {$us + 0.13}] -0.12
             }
             incr index
@@ -528,18 +678,20 @@ proc pair {devices source} {
     box values [g $x]um [g $y]um [g $x]um [g $y]um
     label [lindex $last 3] c metal1
 
-    # source bar, taken to its drain trunk on m4
+    # source bar, taken to its drain trunk on m4. Each via on the way has four cuts, since
+    # one cut is rated below the current of a unary cell.
     local_rect metal2 0.0 -2.0 $length -1.5
     set middle [expr {$length / 2.0}]
-    local_rect metal3 [expr {$middle - 0.22}] -2.67 [expr {$middle + 0.22}] -1.53
-    lassign [local_point $middle -1.75] x y
-    square via2 $x $y 0.14
-    lassign [local_point $middle -2.45] x y
-    via3_at $x $y
+    local_rect metal3 [expr {$middle - 0.8}] -2.8 [expr {$middle + 0.8}] -1.5
+    local_rect via2 [expr {$middle - 0.75}] -1.94 [expr {$middle + 0.75}] -1.56
+    local_rect metal4 [expr {$middle - 0.42}] -2.8 [expr {$middle + 0.42}] -1.96
+    local_rect via3 [expr {$middle - 0.36}] -2.74 [expr {$middle + 0.36}] -2.02
+    lassign [local_point $middle -2.38] x y
     set trunk [drain_trunk_x $source]
-    via3_at $trunk $y
-    rect metal4 $trunk [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    dict lappend trunk_spans $source $y
+    rect metal4 [expr {$trunk - 0.22}] [expr {$y - 0.82}] [expr {$trunk + 0.22}] [expr {$y + 0.82}]
+    rect via3 [expr {$trunk - 0.16}] [expr {$y - 0.76}] [expr {$trunk + 0.16}] [expr {$y + 0.76}]
+    rect metal4 $trunk [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+    dict lappend trunk_spans $source [expr {$y - 0.82}] [expr {$y + 0.82}]
 
     # m1 rung across the gap to the next pair, joining the column taps
     local_rect metal1 [expr {$length + 0.45}] -2.9 [expr {$length + 0.75}] 5.3
