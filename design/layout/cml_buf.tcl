@@ -1,0 +1,200 @@
+# cml_buf drawn in Magic from the PDK's own device generators
+# make layout runs this in build/layout/cml_buf, where it writes cml_buf.gds
+
+# units of um, snapped to the 5 nm grid
+proc g {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 from a vertical m1 line to a horizontal m2 line
+proc via1_cross {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    square via1 $x $y 0.13
+}
+
+# via1 on a gate pad, whose m1 is stretched along the pad and clear of the stripes below
+proc via1_pad {x y} {
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    square via1 $x $y 0.13
+}
+
+# via2 from a horizontal m2 line to a vertical m3 line
+proc via2_cross {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    square via2 $x $y 0.14
+}
+
+# p-tap strip along x with li and m1 on top
+proc tap {x0 y0 x1 y1} {
+    rect psubdiff $x0 $y0 $x1 $y1
+    set yc [expr {($y0 + $y1) / 2.0}]
+    rect psubdiffcont [expr {$x0 + 0.12}] [expr {$yc - 0.085}] [expr {$x1 - 0.12}] [expr {$yc + 0.085}]
+    rect locali [expr {$x0 + 0.04}] [expr {$yc - 0.085}] [expr {$x1 - 0.04}] [expr {$yc + 0.085}]
+    rect mcon [expr {$x0 + 0.12}] [expr {$yc - 0.085}] [expr {$x1 - 0.12}] [expr {$yc + 0.085}]
+}
+
+proc place {cell x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [g $x]um [g $y]um
+}
+
+proc device {name generator params} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
+}
+
+# fingers and source/drain stripes of a generator device, from its centre
+proc finger_x {nf i {pitch 0.48}} {
+    expr {($i - ($nf - 1) / 2.0) * $pitch}
+}
+
+proc stripe_x {nf j {pitch 0.48}} {
+    expr {($j - $nf / 2.0) * $pitch}
+}
+
+# a row of two-finger letters between two dummies, l = 0.15. The generator contacts such
+# fingers at the top and bottom in turn, so a poly bar over the top heads joins the two
+# fingers of each letter, and the lower pad, left on its own, is widened to the m1 area. Every stripe between letters is a source, so the dummies have
+# the source on both sides and are tied to it, which leaves them shorted.
+proc row {name model width letters} {
+    set nf [expr {2 * $letters + 2}]
+    device $name $model [list w $width l 0.15 nf $nf guard 0]
+    set top [expr {$width / 2.0}]
+    for {set k 1} {$k <= $letters} {incr k} {
+        set first [finger_x $nf [expr {2 * $k - 1}]]
+        set second [finger_x $nf [expr {2 * $k}]]
+        rect poly [expr {$first - 0.165}] [expr {$top + 0.11}] [expr {$second + 0.075}] [expr {$top + 0.44}]
+        rect metal1 [expr {$second - 0.2}] [expr {-$top - 0.39}] [expr {$second + 0.2}] [expr {-$top - 0.16}]
+    }
+    set x [finger_x $nf 0]
+    rect metal1 [expr {$x - 0.355}] [expr {-$top - 0.39}] $x [expr {-$top - 0.16}]
+    rect metal1 [expr {$x - 0.355}] [expr {-$top - 0.39}] [expr {$x - 0.125}] [expr {-$top + 0.1}]
+    set x [finger_x $nf [expr {$nf - 1}]]
+    rect metal1 $x [expr {$top + 0.16}] [expr {$x + 0.355}] [expr {$top + 0.39}]
+    rect metal1 [expr {$x + 0.125}] [expr {$top - 0.1}] [expr {$x + 0.355}] [expr {$top + 0.39}]
+}
+
+# m2 line along x with via1 onto the listed stripes of a row
+proc bus {x_row nf stripes y x0 x1 {pitch 0.48}} {
+    rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+    foreach j $stripes {
+        via1_cross [expr {$x_row + [stripe_x $nf $j $pitch]}] $y
+    }
+}
+
+box values 0 0 0 0
+
+# device cells. M1 and M2 (W = 7) are four 1.75 um fingers each, laid out A B B A with M1
+# outer; the tail keeps its four 2 um fingers and the loads get a dummy on each side.
+row cml_buf_pair sky130_fd_pr__nfet_01v8_lvt 1.75 4
+device cml_buf_tail sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 4 guard 0}
+device cml_buf_load sky130_fd_pr__res_high_po_0p35 {l 1.07 nx 4 guard 0}
+
+cellname create cml_buf
+load cml_buf
+box values 0 0 0 0
+
+# frame shared with cml_mux: rails, rows and tracks sit at the same heights in both cells
+set width 6.0
+set height 13.5
+set xc 3.0
+set tail_y 2.15
+set pair_y 5.55
+set load_y 10.185
+set vss_track 1.9
+set tail_track 2.4
+set source_track 5.05
+set outp_track 5.55
+set outn_track 6.05
+set gate_track 6.70
+set gate_pitch 0.5
+
+place cml_buf_tail $xc $tail_y
+place cml_buf_pair $xc $pair_y
+place cml_buf_load $xc $load_y
+
+# rails: vss over a tap, vbn on the tail's lower gate heads, vdd over the loads
+rect metal1 0 0 $width 0.6
+tap 0.2 0.15 [expr {$width - 0.2}] 0.45
+rect metal1 0 0.76 $width 0.99
+rect metal1 0 [expr {$height - 0.6}] $width $height
+
+# tail: sources to vss through the outer stripes, drains up to the pair's sources
+bus $xc 4 {0 2 4} $vss_track [expr {$xc - 1.71}] [expr {$xc + 1.71}] 0.79
+foreach side {-1 1} {
+    set x [expr {$xc + $side * 1.58}]
+    rect metal2 [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] $vss_track
+    via1_cross $x 0.3
+}
+bus $xc 4 {1 3} $tail_track [expr {$xc - 0.97}] [expr {$xc + 0.97}] 0.79
+rect metal2 [expr {$xc - 0.13}] $tail_track [expr {$xc + 0.13}] $source_track
+
+# pair: sources, drains of M1 (outer letters) on outn and of M2 (inner letters) on outp
+bus $xc 10 {0 1 3 5 7 9 10} $source_track [expr {$xc - 2.58}] [expr {$xc + 2.58}]
+bus $xc 10 {4 6} $outp_track [expr {$xc - 1.62}] $width
+bus $xc 10 {2 8} $outn_track [expr {$xc - 1.62}] $width
+
+# gates: M1's pads straight onto the lower track, M2's up to the next one
+set inn_track [expr {$gate_track + $gate_pitch}]
+foreach finger {1 7} {
+    via1_pad [expr {$xc + [finger_x 10 $finger]}] $gate_track
+}
+rect metal2 0 [expr {$gate_track - 0.13}] [expr {$xc + [finger_x 10 7] + 0.18}] [expr {$gate_track + 0.13}]
+foreach finger {3 5} {
+    set x [expr {$xc + [finger_x 10 $finger]}]
+    rect metal1 [expr {$x - 0.13}] $gate_track [expr {$x + 0.13}] $inn_track
+    via1_cross $x $inn_track
+}
+rect metal2 0 [expr {$inn_track - 0.13}] [expr {$xc + [finger_x 10 5] + 0.18}] [expr {$inn_track + 0.13}]
+
+# loads: every top head into the vdd rail, the dummies shorted along their length, the
+# active bottom heads down on m3 to their output lines
+foreach offset {-1.245 -0.415 0.415 1.245} {
+    set x [expr {$xc + $offset}]
+    rect metal1 [expr {$x - 0.125}] [expr {$load_y + 2.4}] [expr {$x + 0.125}] [expr {$height - 0.3}]
+}
+foreach offset {-1.245 1.245} {
+    set x [expr {$xc + $offset}]
+    rect metal1 [expr {$x - 0.125}] [expr {$load_y - 2.585}] [expr {$x + 0.125}] [expr {$load_y + 2.585}]
+}
+set stack_y [expr {$load_y - 1.2}]
+foreach offset {-0.415 0.415} track [list $outn_track $outp_track] {
+    set x [expr {$xc + $offset}]
+    via1_cross $x $stack_y
+    via2_cross $x $stack_y
+    rect metal3 [expr {$x - 0.15}] $track [expr {$x + 0.15}] $stack_y
+    via2_cross $x $track
+}
+
+# ports on the cell's edges
+proc pin {name layer x0 y0 x1 y1} {
+    box values [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    label $name c $layer
+}
+pin vss metal1 0 0 0.2 0.6
+pin vbn metal1 0 0.76 0.2 0.99
+pin vdd metal1 0 [expr {$height - 0.6}] 0.2 $height
+pin inp metal2 0 [expr {$gate_track - 0.13}] 0.2 [expr {$gate_track + 0.13}]
+pin inn metal2 0 [expr {$inn_track - 0.13}] 0.2 [expr {$inn_track + 0.13}]
+pin outp metal2 [expr {$width - 0.2}] [expr {$outp_track - 0.13}] $width [expr {$outp_track + 0.13}]
+pin outn metal2 [expr {$width - 0.2}] [expr {$outn_track - 0.13}] $width [expr {$outn_track + 0.13}]
+
+select top cell
+gds write cml_buf.gds
+quit -noprompt

@@ -1,0 +1,271 @@
+# cml_mux drawn in Magic from the PDK's own device generators
+# make layout runs this in build/layout/cml_mux, where it writes cml_mux.gds
+
+# units of um, snapped to the 5 nm grid
+proc g {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 from a vertical m1 line to a horizontal m2 line
+proc via1_cross {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    square via1 $x $y 0.13
+}
+
+# via1 on a gate pad, whose m1 is stretched along the pad and clear of the stripes below
+proc via1_pad {x y} {
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    square via1 $x $y 0.13
+}
+
+# via2 from a horizontal m2 line to a vertical m3 line
+proc via2_cross {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    square via2 $x $y 0.14
+}
+
+# p-tap strip along x with li and m1 on top
+proc tap {x0 y0 x1 y1} {
+    rect psubdiff $x0 $y0 $x1 $y1
+    set yc [expr {($y0 + $y1) / 2.0}]
+    rect psubdiffcont [expr {$x0 + 0.12}] [expr {$yc - 0.085}] [expr {$x1 - 0.12}] [expr {$yc + 0.085}]
+    rect locali [expr {$x0 + 0.04}] [expr {$yc - 0.085}] [expr {$x1 - 0.04}] [expr {$yc + 0.085}]
+    rect mcon [expr {$x0 + 0.12}] [expr {$yc - 0.085}] [expr {$x1 - 0.12}] [expr {$yc + 0.085}]
+}
+
+proc place {cell x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [g $x]um [g $y]um
+}
+
+proc device {name generator params} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
+}
+
+# fingers and source/drain stripes of a generator device, from its centre
+proc finger_x {nf i {pitch 0.48}} {
+    expr {($i - ($nf - 1) / 2.0) * $pitch}
+}
+
+proc stripe_x {nf j {pitch 0.48}} {
+    expr {($j - $nf / 2.0) * $pitch}
+}
+
+# a row of two-finger letters between two dummies, l = 0.15. The generator contacts such
+# fingers at the top and bottom in turn, so a poly bar over the top heads joins the two
+# fingers of each letter, and the lower pad, left on its own, is widened to the m1 area. Every stripe between letters is a source, so the dummies have
+# the source on both sides and are tied to it, which leaves them shorted.
+proc row {name model width letters} {
+    set nf [expr {2 * $letters + 2}]
+    device $name $model [list w $width l 0.15 nf $nf guard 0]
+    set top [expr {$width / 2.0}]
+    for {set k 1} {$k <= $letters} {incr k} {
+        set first [finger_x $nf [expr {2 * $k - 1}]]
+        set second [finger_x $nf [expr {2 * $k}]]
+        rect poly [expr {$first - 0.165}] [expr {$top + 0.11}] [expr {$second + 0.075}] [expr {$top + 0.44}]
+        rect metal1 [expr {$second - 0.2}] [expr {-$top - 0.39}] [expr {$second + 0.2}] [expr {-$top - 0.16}]
+    }
+    set x [finger_x $nf 0]
+    rect metal1 [expr {$x - 0.355}] [expr {-$top - 0.39}] $x [expr {-$top - 0.16}]
+    rect metal1 [expr {$x - 0.355}] [expr {-$top - 0.39}] [expr {$x - 0.125}] [expr {-$top + 0.1}]
+    set x [finger_x $nf [expr {$nf - 1}]]
+    rect metal1 $x [expr {$top + 0.16}] [expr {$x + 0.355}] [expr {$top + 0.39}]
+    rect metal1 [expr {$x + 0.125}] [expr {$top - 0.1}] [expr {$x + 0.355}] [expr {$top + 0.39}]
+}
+
+# m2 line along x with via1 onto the listed stripes of a row
+proc bus {x_row nf stripes y x0 x1 {pitch 0.48}} {
+    rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+    foreach j $stripes {
+        via1_cross [expr {$x_row + [stripe_x $nf $j $pitch]}] $y
+    }
+}
+
+box values 0 0 0 0
+
+# device cells. Each data device (W = 7) is four 1.75 um fingers, laid out A B B A as in
+# cml_buf. MS1 and MS2 (W = 12) are eight 1.5 um fingers each in A B B A A B B A, which keeps
+# their row as low as the tail's. The tail's four 2 um fingers are split into two halves on
+# either side of the select pair, and the loads get a dummy on each side.
+row cml_mux_pair sky130_fd_pr__nfet_01v8_lvt 1.75 4
+row cml_mux_select sky130_fd_pr__nfet_01v8 1.5 8
+device cml_mux_tail sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 2 guard 0}
+device cml_mux_load sky130_fd_pr__res_high_po_0p35 {l 1.07 nx 4 guard 0}
+
+cellname create cml_mux
+load cml_mux
+box values 0 0 0 0
+
+# frame shared with cml_buf: rails, rows and tracks sit at the same heights in both cells
+set width 14.6
+set height 13.5
+set xc 7.3
+set tail_y 2.15
+set select_y 2.4
+set pair_y 5.55
+set load_y 10.185
+set low_track 1.9
+set tail_track 2.4
+set high_track 2.9
+set source_track 5.05
+set outp_track 5.55
+set outn_track 6.05
+set gate_track 6.70
+set gate_pitch 0.5
+set select_track 3.425
+set half_x 5.9
+set pair_x 3.195
+
+place cml_mux_select $xc $select_y
+foreach side {-1 1} {
+    place cml_mux_tail [expr {$xc + $side * $half_x}] $tail_y
+    place cml_mux_pair [expr {$xc + $side * $pair_x}] $pair_y
+}
+place cml_mux_load $xc $load_y
+
+# rails: vss over a tap, vbn on the tail's lower gate heads, vdd over the loads
+rect metal1 0 0 $width 0.6
+tap 0.2 0.15 [expr {$width - 0.2}] 0.45
+rect metal1 0 0.76 $width 0.99
+rect metal1 0 [expr {$height - 0.6}] $width $height
+
+# tail halves: sources to vss through the outer stripes, drains on the select pair's sources
+foreach side {-1 1} {
+    set x [expr {$xc + $side * $half_x}]
+    bus $x 2 {0 2} $low_track [expr {$x - 0.92}] [expr {$x + 0.92}] 0.79
+    set outer [expr {$x + $side * 0.79}]
+    rect metal2 [expr {$outer - 0.13}] 0.3 [expr {$outer + 0.13}] $low_track
+    via1_cross $outer 0.3
+    via1_cross $x $tail_track
+}
+set sources {0 1 3 5 7 9 11 13 15 17 18}
+bus $xc 18 $sources $tail_track [expr {$xc - $half_x - 0.18}] [expr {$xc + $half_x + 0.18}]
+
+# select pair: MS1 (A letters) drains on src_a, MS2 (B letters) on src_b, each taken up on
+# m3 to the sources of its data pair
+bus $xc 18 {2 8 10 16} $high_track [expr {$xc - 3.54}] [expr {$xc + 3.54}]
+bus $xc 18 {4 6 12 14} $low_track [expr {$xc - 3.54}] [expr {$xc + 3.54}]
+foreach side {-1 1} track [list $high_track $low_track] {
+    set x [expr {$xc + $side * 2.4}]
+    via2_cross $x $track
+    rect metal3 [expr {$x - 0.15}] $track [expr {$x + 0.15}] $source_track
+    via2_cross $x $source_track
+}
+
+# select gates: MS1's pads straight onto the lower track, MS2's up to the next one
+set s_n_track [expr {$select_track + $gate_pitch}]
+foreach finger {1 7 9 15} {
+    via1_pad [expr {$xc + [finger_x 18 $finger]}] $select_track
+}
+rect metal2 0 [expr {$select_track - 0.13}] [expr {$xc + [finger_x 18 15] + 0.18}] [expr {$select_track + 0.13}]
+foreach finger {3 5 11 13} {
+    set x [expr {$xc + [finger_x 18 $finger]}]
+    rect metal1 [expr {$x - 0.13}] $select_track [expr {$x + 0.13}] $s_n_track
+    via1_cross $x $s_n_track
+}
+rect metal2 0 [expr {$s_n_track - 0.13}] [expr {$xc + [finger_x 18 13] + 0.18}] [expr {$s_n_track + 0.13}]
+
+# data pairs: sources, drains of MA1 and MB1 (outer letters) on outn and of MA2 and MB2
+# (inner letters) on outp
+foreach side {-1 1} {
+    set x [expr {$xc + $side * $pair_x}]
+    bus $x 10 {0 1 3 5 7 9 10} $source_track [expr {$x - 2.58}] [expr {$x + 2.58}]
+}
+set first_drain [expr {$xc - $pair_x - 1.62}]
+bus [expr {$xc - $pair_x}] 10 {4 6} $outp_track $first_drain $width
+bus [expr {$xc + $pair_x}] 10 {4 6} $outp_track $first_drain $width
+bus [expr {$xc - $pair_x}] 10 {2 8} $outn_track $first_drain $width
+bus [expr {$xc + $pair_x}] 10 {2 8} $outn_track $first_drain $width
+
+# data gates: on each pair the outer letters' pads go straight onto the lower track and the
+# inner letters' up to the next one. Pair b's two lines step up between the pairs to the
+# third and fourth tracks, which pass over pair a to the west edge. The steps run up
+# between the loads' active and dummy heads, which reach down to the third track.
+set tracks {}
+for {set k 0} {$k < 4} {incr k} {lappend tracks [expr {$gate_track + $k * $gate_pitch}]}
+lassign $tracks track_p track_n track_b_p track_b_n
+set steps [list [expr {$xc + 0.83}] [expr {$xc - 0.83}]]
+foreach side {-1 1} {
+    set x [expr {$xc + $side * $pair_x}]
+    foreach finger {1 7} {
+        via1_pad [expr {$x + [finger_x 10 $finger]}] $track_p
+    }
+    foreach finger {3 5} {
+        set pad [expr {$x + [finger_x 10 $finger]}]
+        rect metal1 [expr {$pad - 0.13}] $track_p [expr {$pad + 0.13}] $track_n
+        via1_cross $pad $track_n
+    }
+    if {$side < 0} {
+        set starts {0 0}
+    } else {
+        set starts [lmap step $steps {expr {$step - 0.18}}]
+    }
+    rect metal2 [lindex $starts 0] [expr {$track_p - 0.13}] [expr {$x + [finger_x 10 7] + 0.18}] [expr {$track_p + 0.13}]
+    rect metal2 [lindex $starts 1] [expr {$track_n - 0.13}] [expr {$x + [finger_x 10 5] + 0.18}] [expr {$track_n + 0.13}]
+}
+foreach step $steps from [list $track_p $track_n] to [list $track_b_p $track_b_n] {
+    via1_pad $step $from
+    rect metal1 [expr {$step - 0.13}] $from [expr {$step + 0.13}] $to
+    via1_cross $step $to
+    rect metal2 0 [expr {$to - 0.13}] [expr {$step + 0.18}] [expr {$to + 0.13}]
+}
+
+# loads: every top head into the vdd rail, the dummies shorted along their length, the
+# active bottom heads down on m3 to their output lines between the data pairs
+foreach offset {-1.245 -0.415 0.415 1.245} {
+    set x [expr {$xc + $offset}]
+    rect metal1 [expr {$x - 0.125}] [expr {$load_y + 2.4}] [expr {$x + 0.125}] [expr {$height - 0.3}]
+}
+foreach offset {-1.245 1.245} {
+    set x [expr {$xc + $offset}]
+    rect metal1 [expr {$x - 0.125}] [expr {$load_y - 2.585}] [expr {$x + 0.125}] [expr {$load_y + 2.585}]
+}
+set stack_y [expr {$load_y - 1.2}]
+foreach offset {-0.415 0.415} track [list $outn_track $outp_track] {
+    set x [expr {$xc + $offset}]
+    via1_cross $x $stack_y
+    via2_cross $x $stack_y
+    rect metal3 [expr {$x - 0.15}] $track [expr {$x + 0.15}] $stack_y
+    via2_cross $x $track
+}
+
+# ports on the cell's edges
+proc pin {name layer x0 y0 x1 y1} {
+    box values [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    label $name c $layer
+}
+proc track_pin {name x y} {
+    pin $name metal2 $x [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
+}
+pin vss metal1 0 0 0.2 0.6
+pin vbn metal1 0 0.76 0.2 0.99
+pin vdd metal1 0 [expr {$height - 0.6}] 0.2 $height
+track_pin s_p 0 $select_track
+track_pin s_n 0 $s_n_track
+track_pin a_p 0 $track_p
+track_pin a_n 0 $track_n
+track_pin b_p 0 $track_b_p
+track_pin b_n 0 $track_b_n
+track_pin outp [expr {$width - 0.2}] $outp_track
+track_pin outn [expr {$width - 0.2}] $outn_track
+
+select top cell
+gds write cml_mux.gds
+quit -noprompt
