@@ -12,7 +12,7 @@ import stimulus as stim
 import waves
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["cml_latch", "cml_dff", "cml_datapath", "zonetrim_dac"]
+LEVELS = ["wire_loads", "cml_latch", "cml_dff", "cml_datapath", "zonetrim_dac"]
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open|Too (few|many) parameters|could not find a valid modelname|"
                     r"unknown subckt|Unknown (model|subcircuit)", re.M)

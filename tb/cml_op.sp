@@ -1,5 +1,6 @@
 cml_op: operating points of the unit mux and latch
 
+.include design/spice/wire_loads.spice
 .include design/spice/cml_latch.spice
 
 * supplies

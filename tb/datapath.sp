@@ -1,5 +1,6 @@
 datapath: cml data path from cmos data to the switch gates
 
+.include design/spice/wire_loads.spice
 .include design/spice/cml_latch.spice
 .include design/spice/cml_dff.spice
 .include design/spice/cml_datapath.spice
@@ -49,66 +50,66 @@ xbuf_swap swap_src vss vss aux aux swap sky130_fd_sc_hd__buf_1
 xdut d0 d1 d2 d3 d4 d5 clk_p clk_n cal_busy swap sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5 sw_n5 sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n vbn vdd vss cml_datapath
 
 * switch pairs as drawn in dac_array (lvt, W=12 nf=8 per side for a unary line, 6 nf=4 for B4, 3 nf=2 for B2,
-* 1.5 for B1 and E) with the dummy pair of B1, tails from ideal sources, and 150 um of met2 on every line
+* 1.5 for B1 and E) with the dummy pair of B1, tails from ideal sources, and the top level's 30 um of met2 on every line
 Vout_p outp 0 {vdd-0.2}
 Vout_n outn 0 {vdd-0.2}
 XMsw0p outp sw_p0 cs0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 XMsw0n outn sw_n0 cs0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 Isw0 cs0 0 0.5m
-Cwire_p0 sw_p0 0 20f
-Cwire_n0 sw_n0 0 20f
+xw_sw_p0 sw_p0 0 wire_met2 length=30
+xw_sw_n0 sw_n0 0 wire_met2 length=30
 XMsw1p outp sw_p1 cs1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 XMsw1n outn sw_n1 cs1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 Isw1 cs1 0 0.5m
-Cwire_p1 sw_p1 0 20f
-Cwire_n1 sw_n1 0 20f
+xw_sw_p1 sw_p1 0 wire_met2 length=30
+xw_sw_n1 sw_n1 0 wire_met2 length=30
 XMsw2p outp sw_p2 cs2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 XMsw2n outn sw_n2 cs2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 Isw2 cs2 0 0.5m
-Cwire_p2 sw_p2 0 20f
-Cwire_n2 sw_n2 0 20f
+xw_sw_p2 sw_p2 0 wire_met2 length=30
+xw_sw_n2 sw_n2 0 wire_met2 length=30
 XMsw3p outp sw_p3 cs3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 XMsw3n outn sw_n3 cs3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 Isw3 cs3 0 0.5m
-Cwire_p3 sw_p3 0 20f
-Cwire_n3 sw_n3 0 20f
+xw_sw_p3 sw_p3 0 wire_met2 length=30
+xw_sw_n3 sw_n3 0 wire_met2 length=30
 XMsw4p outp sw_p4 cs4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 XMsw4n outn sw_n4 cs4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 Isw4 cs4 0 0.5m
-Cwire_p4 sw_p4 0 20f
-Cwire_n4 sw_n4 0 20f
+xw_sw_p4 sw_p4 0 wire_met2 length=30
+xw_sw_n4 sw_n4 0 wire_met2 length=30
 XMsw5p outp sw_p5 cs5 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 XMsw5n outn sw_n5 cs5 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 Isw5 cs5 0 0.5m
-Cwire_p5 sw_p5 0 20f
-Cwire_n5 sw_n5 0 20f
+xw_sw_p5 sw_p5 0 wire_met2 length=30
+xw_sw_n5 sw_n5 0 wire_met2 length=30
 XMsw6p outp sw_p6 cs6 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 XMsw6n outn sw_n6 cs6 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
 Isw6 cs6 0 0.5m
-Cwire_p6 sw_p6 0 20f
-Cwire_n6 sw_n6 0 20f
+xw_sw_p6 sw_p6 0 wire_met2 length=30
+xw_sw_n6 sw_n6 0 wire_met2 length=30
 XMsw7p outp sw_p7 cs7 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
 XMsw7n outn sw_n7 cs7 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
 Isw7 cs7 0 0.25m
-Cwire_p7 sw_p7 0 20f
-Cwire_n7 sw_n7 0 20f
+xw_sw_p7 sw_p7 0 wire_met2 length=30
+xw_sw_n7 sw_n7 0 wire_met2 length=30
 XMsw8p outp sw_p8 cs8 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XMsw8n outn sw_n8 cs8 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 Isw8 cs8 0 0.125m
-Cwire_p8 sw_p8 0 20f
-Cwire_n8 sw_n8 0 20f
+xw_sw_p8 sw_p8 0 wire_met2 length=30
+xw_sw_n8 sw_n8 0 wire_met2 length=30
 XMsw9p outp sw_p9 cs9 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMsw9n outn sw_n9 cs9 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Isw9 cs9 0 62.5u
-Cwire_p9 sw_p9 0 20f
-Cwire_n9 sw_n9 0 20f
+xw_sw_p9 sw_p9 0 wire_met2 length=30
+xw_sw_n9 sw_n9 0 wire_met2 length=30
 XMsw9dp cs9 sw_p9 cs9 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMsw9dn cs9 sw_n9 cs9 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMswep outp swe_p cse vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMswen outn swe_n cse vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Ise cse 0 62.5u
-Cwire_pe swe_p 0 20f
-Cwire_ne swe_n 0 20f
+xw_swe_p swe_p 0 wire_met2 length=30
+xw_swe_n swe_n 0 wire_met2 length=30
 
 .control
 define max2(a, b) (a + b + abs(a - b)) / 2

@@ -2,6 +2,7 @@ zonetrim_dac full-scale steps 0 to 63 and 63 to 0
 * the logic is held in its state after done (every unary cell on at c = 0, E off, cal_busy low)
 * by the bench fixture hold_codes, so cal_cmp sits isolated as in normal operation
 
+.include design/spice/wire_loads.spice
 .include design/spice/cml_latch.spice
 .include design/spice/cml_dff.spice
 .include design/spice/cml_datapath.spice

@@ -1,4 +1,6 @@
 trim_step: trim steps of U7 as a search makes them, bias generator, gate switches and array
+
+.include design/spice/wire_loads.spice
 * every trial is held for two clk_cal cycles, so the level at the strobe 6 ns after the trim edge
 * can be compared with the settled level at the end of the hold; trims come through kit buffers
 
@@ -12,7 +14,7 @@ xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd 0 bias_gen
 .nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 * wire as in zonetrim_dac
-cw_vbn_trim vbn_trim 0 40f
+xw_vbn_trim vbn_trim 0 wire_met3 length=400
 
 * U7 under test in order A with E on, as in calibration
 xgates 0 0 0 0 0 0 vdd vdd
@@ -20,43 +22,43 @@ xgates 0 0 0 0 0 0 vdd vdd
 + vbn_cs vbn_trim gu0 gu1 gu2 gu3 gu4 gu5 gu6
 + gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
 + gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vdd 0 gate_switch
-cw_gu0 gu0 0 3f
-cw_gu1 gu1 0 3f
-cw_gu2 gu2 0 3f
-cw_gu3 gu3 0 3f
-cw_gu4 gu4 0 3f
-cw_gu5 gu5 0 3f
-cw_gu6 gu6 0 3f
-cw_gt0 gt0 0 3f
-cw_gt1 gt1 0 3f
-cw_gt2 gt2 0 3f
-cw_gt3 gt3 0 3f
-cw_gt4 gt4 0 3f
-cw_gt5 gt5 0 3f
-cw_gt6 gt6 0 3f
-cw_gt7 gt7 0 3f
-cw_gt8 gt8 0 3f
-cw_gt9 gt9 0 3f
-cw_gt10 gt10 0 3f
-cw_gt11 gt11 0 3f
-cw_gt12 gt12 0 3f
-cw_gt13 gt13 0 3f
-cw_gt14 gt14 0 3f
-cw_gt15 gt15 0 3f
-cw_gt16 gt16 0 3f
-cw_gt17 gt17 0 3f
-cw_gt18 gt18 0 3f
-cw_gt19 gt19 0 3f
-cw_gt20 gt20 0 3f
-cw_gt21 gt21 0 3f
-cw_gt22 gt22 0 3f
-cw_gt23 gt23 0 3f
-cw_gt24 gt24 0 3f
-cw_gt25 gt25 0 3f
-cw_gt26 gt26 0 3f
-cw_gt27 gt27 0 3f
-cw_ge ge 0 3f
-cw_geh geh 0 3f
+xw_gu0 gu0 0 wire_met1 length=20
+xw_gu1 gu1 0 wire_met1 length=20
+xw_gu2 gu2 0 wire_met1 length=20
+xw_gu3 gu3 0 wire_met1 length=20
+xw_gu4 gu4 0 wire_met1 length=20
+xw_gu5 gu5 0 wire_met1 length=20
+xw_gu6 gu6 0 wire_met1 length=20
+xw_gt0 gt0 0 wire_met1 length=20
+xw_gt1 gt1 0 wire_met1 length=20
+xw_gt2 gt2 0 wire_met1 length=20
+xw_gt3 gt3 0 wire_met1 length=20
+xw_gt4 gt4 0 wire_met1 length=20
+xw_gt5 gt5 0 wire_met1 length=20
+xw_gt6 gt6 0 wire_met1 length=20
+xw_gt7 gt7 0 wire_met1 length=20
+xw_gt8 gt8 0 wire_met1 length=20
+xw_gt9 gt9 0 wire_met1 length=20
+xw_gt10 gt10 0 wire_met1 length=20
+xw_gt11 gt11 0 wire_met1 length=20
+xw_gt12 gt12 0 wire_met1 length=20
+xw_gt13 gt13 0 wire_met1 length=20
+xw_gt14 gt14 0 wire_met1 length=20
+xw_gt15 gt15 0 wire_met1 length=20
+xw_gt16 gt16 0 wire_met1 length=20
+xw_gt17 gt17 0 wire_met1 length=20
+xw_gt18 gt18 0 wire_met1 length=20
+xw_gt19 gt19 0 wire_met1 length=20
+xw_gt20 gt20 0 wire_met1 length=20
+xw_gt21 gt21 0 wire_met1 length=20
+xw_gt22 gt22 0 wire_met1 length=20
+xw_gt23 gt23 0 wire_met1 length=20
+xw_gt24 gt24 0 wire_met1 length=20
+xw_gt25 gt25 0 wire_met1 length=20
+xw_gt26 gt26 0 wire_met1 length=20
+xw_gt27 gt27 0 wire_met1 length=20
+xw_ge ge 0 wire_met1 length=20
+xw_geh geh 0 wire_met1 length=20
 xdut outp outn sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5 sw_n5 sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n
 + gu0 gu1 gu2 gu3 gu4 gu5 gu6
 + gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13

@@ -21,22 +21,22 @@ xin_cal_busy cal_busy cal_busy_b busy_p busy_n vbn_cml vdd vss cml_buf
 xinv_swap swap vss vss vdd vdd swap_b sky130_fd_sc_hd__inv_1
 xin_swap swap swap_b swap_p swap_n vbn_cml vdd vss cml_buf
 * 10 um of met1 from each pin, 5 um from each inverter
-Cwd0 d0 vss 1.5f
-Cwd0_b d0_b vss 0.75f
-Cwd1 d1 vss 1.5f
-Cwd1_b d1_b vss 0.75f
-Cwd2 d2 vss 1.5f
-Cwd2_b d2_b vss 0.75f
-Cwd3 d3 vss 1.5f
-Cwd3_b d3_b vss 0.75f
-Cwd4 d4 vss 1.5f
-Cwd4_b d4_b vss 0.75f
-Cwd5 d5 vss 1.5f
-Cwd5_b d5_b vss 0.75f
-Cwcal_busy cal_busy vss 1.5f
-Cwcal_busy_b cal_busy_b vss 0.75f
-Cwswap swap vss 1.5f
-Cwswap_b swap_b vss 0.75f
+xw_d0 d0 vss wire_met1 length=10
+xw_d0_b d0_b vss wire_met1 length=5
+xw_d1 d1 vss wire_met1 length=10
+xw_d1_b d1_b vss wire_met1 length=5
+xw_d2 d2 vss wire_met1 length=10
+xw_d2_b d2_b vss wire_met1 length=5
+xw_d3 d3 vss wire_met1 length=10
+xw_d3_b d3_b vss wire_met1 length=5
+xw_d4 d4 vss wire_met1 length=10
+xw_d4_b d4_b vss wire_met1 length=5
+xw_d5 d5 vss wire_met1 length=10
+xw_d5_b d5_b vss wire_met1 length=5
+xw_cal_busy cal_busy vss wire_met1 length=10
+xw_cal_busy_b cal_busy_b vss wire_met1 length=5
+xw_swap swap vss wire_met1 length=10
+xw_swap_b swap_b vss wire_met2 length=5
 
 * decoder, first level
 xor43 in4_p in4_n in3_p in3_n in4_p in4_n or43_p or43_n vbn_cml vdd vss cml_mux
@@ -49,18 +49,18 @@ xdelay0 in0_p in0_n delay0_p delay0_n vbn_cml vdd vss cml_buf
 xdelay1 in1_p in1_n delay1_p delay1_n vbn_cml vdd vss cml_buf
 xdelay2 in2_p in2_n delay2_p delay2_n vbn_cml vdd vss cml_buf
 * 40 um of met1 for in4, 30 um for in5, 20 um for in3, 10 um for each binary bit
-Cwin4_p in4_p vss 6f
-Cwin4_n in4_n vss 6f
-Cwin5_p in5_p vss 4.5f
-Cwin5_n in5_n vss 4.5f
-Cwin3_p in3_p vss 3f
-Cwin3_n in3_n vss 3f
-Cwin0_p in0_p vss 1.5f
-Cwin0_n in0_n vss 1.5f
-Cwin1_p in1_p vss 1.5f
-Cwin1_n in1_n vss 1.5f
-Cwin2_p in2_p vss 1.5f
-Cwin2_n in2_n vss 1.5f
+xw_in4_p in4_p vss wire_met1 length=40
+xw_in4_n in4_n vss wire_met1 length=40
+xw_in5_p in5_p vss wire_met1 length=30
+xw_in5_n in5_n vss wire_met1 length=30
+xw_in3_p in3_p vss wire_met1 length=20
+xw_in3_n in3_n vss wire_met1 length=20
+xw_in0_p in0_p vss wire_met1 length=10
+xw_in0_n in0_n vss wire_met1 length=10
+xw_in1_p in1_p vss wire_met1 length=10
+xw_in1_n in1_n vss wire_met1 length=10
+xw_in2_p in2_p vss wire_met1 length=10
+xw_in2_n in2_n vss wire_met1 length=10
 
 * decoder, second level, line k-1 is on when d[5:3] >= k
 xdec0 delay5a_p delay5a_n or43_p or43_n delay5a_p delay5a_n dec0_p dec0_n vbn_cml vdd vss cml_mux
@@ -74,24 +74,24 @@ xdec7 delay2_p delay2_n dec7_p dec7_n vbn_cml vdd vss cml_buf
 xdec8 delay1_p delay1_n dec8_p dec8_n vbn_cml vdd vss cml_buf
 xdec9 delay0_p delay0_n dec9_p dec9_n vbn_cml vdd vss cml_buf
 * 40 um of met1 to three second-level gates, 30 um to two, 10 um to one
-Cwdelay5a_p delay5a_p vss 6f
-Cwdelay5a_n delay5a_n vss 6f
-Cwdelay5b_p delay5b_p vss 6f
-Cwdelay5b_n delay5b_n vss 6f
-Cwor43_p or43_p vss 4.5f
-Cwor43_n or43_n vss 4.5f
-Cwand43_p and43_p vss 4.5f
-Cwand43_n and43_n vss 4.5f
-Cwdelay4_p delay4_p vss 4.5f
-Cwdelay4_n delay4_n vss 4.5f
-Cwdelay5c_p delay5c_p vss 1.5f
-Cwdelay5c_n delay5c_n vss 1.5f
-Cwdelay0_p delay0_p vss 1.5f
-Cwdelay0_n delay0_n vss 1.5f
-Cwdelay1_p delay1_p vss 1.5f
-Cwdelay1_n delay1_n vss 1.5f
-Cwdelay2_p delay2_p vss 1.5f
-Cwdelay2_n delay2_n vss 1.5f
+xw_delay5a_p delay5a_p vss wire_met1 length=40
+xw_delay5a_n delay5a_n vss wire_met1 length=40
+xw_delay5b_p delay5b_p vss wire_met1 length=40
+xw_delay5b_n delay5b_n vss wire_met1 length=40
+xw_or43_p or43_p vss wire_met1 length=30
+xw_or43_n or43_n vss wire_met1 length=30
+xw_and43_p and43_p vss wire_met1 length=30
+xw_and43_n and43_n vss wire_met1 length=30
+xw_delay4_p delay4_p vss wire_met1 length=30
+xw_delay4_n delay4_n vss wire_met1 length=30
+xw_delay5c_p delay5c_p vss wire_met1 length=10
+xw_delay5c_n delay5c_n vss wire_met1 length=10
+xw_delay0_p delay0_p vss wire_met1 length=10
+xw_delay0_n delay0_n vss wire_met1 length=10
+xw_delay1_p delay1_p vss wire_met1 length=10
+xw_delay1_n delay1_n vss wire_met1 length=10
+xw_delay2_p delay2_p vss wire_met1 length=10
+xw_delay2_n delay2_n vss wire_met1 length=10
 
 * clock receiver and leaves, one leaf for two flip-flops
 xclk_rx clk_p clk_n clk_rx_p clk_rx_n vbn_cml vdd vss cml_buf
@@ -101,18 +101,18 @@ xclk_leaf2 clk_rx_p clk_rx_n clk_leaf2_p clk_leaf2_n vbn_cml vdd vss cml_buf
 xclk_leaf3 clk_rx_p clk_rx_n clk_leaf3_p clk_leaf3_n vbn_cml vdd vss cml_buf
 xclk_leaf4 clk_rx_p clk_rx_n clk_leaf4_p clk_leaf4_n vbn_cml vdd vss cml_buf
 * 100 um of met2 to the leaves, 30 um from each leaf
-Cwclk_rx_p clk_rx_p vss 15f
-Cwclk_rx_n clk_rx_n vss 15f
-Cwclk_leaf0_p clk_leaf0_p vss 4.5f
-Cwclk_leaf0_n clk_leaf0_n vss 4.5f
-Cwclk_leaf1_p clk_leaf1_p vss 4.5f
-Cwclk_leaf1_n clk_leaf1_n vss 4.5f
-Cwclk_leaf2_p clk_leaf2_p vss 4.5f
-Cwclk_leaf2_n clk_leaf2_n vss 4.5f
-Cwclk_leaf3_p clk_leaf3_p vss 4.5f
-Cwclk_leaf3_n clk_leaf3_n vss 4.5f
-Cwclk_leaf4_p clk_leaf4_p vss 4.5f
-Cwclk_leaf4_n clk_leaf4_n vss 4.5f
+xw_clk_rx_p clk_rx_p vss wire_met2 length=100
+xw_clk_rx_n clk_rx_n vss wire_met2 length=100
+xw_clk_leaf0_p clk_leaf0_p vss wire_met2 length=30
+xw_clk_leaf0_n clk_leaf0_n vss wire_met2 length=30
+xw_clk_leaf1_p clk_leaf1_p vss wire_met2 length=30
+xw_clk_leaf1_n clk_leaf1_n vss wire_met2 length=30
+xw_clk_leaf2_p clk_leaf2_p vss wire_met2 length=30
+xw_clk_leaf2_n clk_leaf2_n vss wire_met2 length=30
+xw_clk_leaf3_p clk_leaf3_p vss wire_met2 length=30
+xw_clk_leaf3_n clk_leaf3_n vss wire_met2 length=30
+xw_clk_leaf4_p clk_leaf4_p vss wire_met2 length=30
+xw_clk_leaf4_n clk_leaf4_n vss wire_met2 length=30
 
 * retiming
 xdff0 dec0_p dec0_n clk_leaf0_p clk_leaf0_n q0_p q0_n vbn_cml vdd vss cml_dff
@@ -126,26 +126,26 @@ xdff7 dec7_p dec7_n clk_leaf3_p clk_leaf3_n q7_p q7_n vbn_cml vdd vss cml_dff
 xdff8 dec8_p dec8_n clk_leaf4_p clk_leaf4_n q8_p q8_n vbn_cml vdd vss cml_dff
 xdff9 dec9_p dec9_n clk_leaf4_p clk_leaf4_n q9_p q9_n vbn_cml vdd vss cml_dff
 * 20 um of met1 from the decoder
-Cwdec0_p dec0_p vss 3f
-Cwdec0_n dec0_n vss 3f
-Cwdec1_p dec1_p vss 3f
-Cwdec1_n dec1_n vss 3f
-Cwdec2_p dec2_p vss 3f
-Cwdec2_n dec2_n vss 3f
-Cwdec3_p dec3_p vss 3f
-Cwdec3_n dec3_n vss 3f
-Cwdec4_p dec4_p vss 3f
-Cwdec4_n dec4_n vss 3f
-Cwdec5_p dec5_p vss 3f
-Cwdec5_n dec5_n vss 3f
-Cwdec6_p dec6_p vss 3f
-Cwdec6_n dec6_n vss 3f
-Cwdec7_p dec7_p vss 3f
-Cwdec7_n dec7_n vss 3f
-Cwdec8_p dec8_p vss 3f
-Cwdec8_n dec8_n vss 3f
-Cwdec9_p dec9_p vss 3f
-Cwdec9_n dec9_n vss 3f
+xw_dec0_p dec0_p vss wire_met1 length=20
+xw_dec0_n dec0_n vss wire_met1 length=20
+xw_dec1_p dec1_p vss wire_met1 length=20
+xw_dec1_n dec1_n vss wire_met1 length=20
+xw_dec2_p dec2_p vss wire_met1 length=20
+xw_dec2_n dec2_n vss wire_met1 length=20
+xw_dec3_p dec3_p vss wire_met1 length=20
+xw_dec3_n dec3_n vss wire_met1 length=20
+xw_dec4_p dec4_p vss wire_met1 length=20
+xw_dec4_n dec4_n vss wire_met1 length=20
+xw_dec5_p dec5_p vss wire_met1 length=20
+xw_dec5_n dec5_n vss wire_met1 length=20
+xw_dec6_p dec6_p vss wire_met1 length=20
+xw_dec6_n dec6_n vss wire_met1 length=20
+xw_dec7_p dec7_p vss wire_met1 length=20
+xw_dec7_n dec7_n vss wire_met1 length=20
+xw_dec8_p dec8_p vss wire_met1 length=20
+xw_dec8_n dec8_n vss wire_met1 length=20
+xw_dec9_p dec9_p vss wire_met1 length=20
+xw_dec9_n dec9_n vss wire_met1 length=20
 
 * force muxes, unary lines take NOT swap and binary lines swap while cal_busy is high
 xforce0 swap_n swap_p q0_p q0_n busy_p busy_n force0_p force0_n vbn_cml vdd vss cml_mux
@@ -159,30 +159,30 @@ xforce7 swap_p swap_n q7_p q7_n busy_p busy_n force7_p force7_n vbn_cml vdd vss 
 xforce8 swap_p swap_n q8_p q8_n busy_p busy_n force8_p force8_n vbn_cml vdd vss cml_mux
 xforce9 swap_p swap_n q9_p q9_n busy_p busy_n force9_p force9_n vbn_cml vdd vss cml_mux
 * 150 um of met2 along the force muxes for busy, 160 um for swap, 10 um from each flip-flop
-Cwbusy_p busy_p vss 22f
-Cwbusy_n busy_n vss 22f
-Cwswap_p swap_p vss 24f
-Cwswap_n swap_n vss 24f
-Cwq0_p q0_p vss 1.5f
-Cwq0_n q0_n vss 1.5f
-Cwq1_p q1_p vss 1.5f
-Cwq1_n q1_n vss 1.5f
-Cwq2_p q2_p vss 1.5f
-Cwq2_n q2_n vss 1.5f
-Cwq3_p q3_p vss 1.5f
-Cwq3_n q3_n vss 1.5f
-Cwq4_p q4_p vss 1.5f
-Cwq4_n q4_n vss 1.5f
-Cwq5_p q5_p vss 1.5f
-Cwq5_n q5_n vss 1.5f
-Cwq6_p q6_p vss 1.5f
-Cwq6_n q6_n vss 1.5f
-Cwq7_p q7_p vss 1.5f
-Cwq7_n q7_n vss 1.5f
-Cwq8_p q8_p vss 1.5f
-Cwq8_n q8_n vss 1.5f
-Cwq9_p q9_p vss 1.5f
-Cwq9_n q9_n vss 1.5f
+xw_busy_p busy_p vss wire_met2 length=150
+xw_busy_n busy_n vss wire_met2 length=150
+xw_swap_p swap_p vss wire_met2 length=160
+xw_swap_n swap_n vss wire_met2 length=160
+xw_q0_p q0_p vss wire_met1 length=10
+xw_q0_n q0_n vss wire_met1 length=10
+xw_q1_p q1_p vss wire_met1 length=10
+xw_q1_n q1_n vss wire_met1 length=10
+xw_q2_p q2_p vss wire_met1 length=10
+xw_q2_n q2_n vss wire_met1 length=10
+xw_q3_p q3_p vss wire_met1 length=10
+xw_q3_n q3_n vss wire_met1 length=10
+xw_q4_p q4_p vss wire_met1 length=10
+xw_q4_n q4_n vss wire_met1 length=10
+xw_q5_p q5_p vss wire_met1 length=10
+xw_q5_n q5_n vss wire_met1 length=10
+xw_q6_p q6_p vss wire_met1 length=10
+xw_q6_n q6_n vss wire_met1 length=10
+xw_q7_p q7_p vss wire_met1 length=10
+xw_q7_n q7_n vss wire_met1 length=10
+xw_q8_p q8_p vss wire_met1 length=10
+xw_q8_n q8_n vss wire_met1 length=10
+xw_q9_p q9_p vss wire_met1 length=10
+xw_q9_n q9_n vss wire_met1 length=10
 
 * drivers
 xdrv0_0 force0_p force0_n sw_p0 sw_n0 vbn_cml vdd vss cml_buf
@@ -230,46 +230,46 @@ xdummy9_0 force9_p force9_n dummy9_0_p dummy9_0_n vbn_cml vdd vss cml_buf
 xdummy9_1 force9_p force9_n dummy9_1_p dummy9_1_n vbn_cml vdd vss cml_buf
 xdummy9_2 force9_p force9_n dummy9_2_p dummy9_2_n vbn_cml vdd vss cml_buf
 * 37 um of met1 to the four buffer inputs, 10 um of output strap for each unit driver
-Cwforce0_p force0_p vss 5.5f
-Cwforce0_n force0_n vss 5.5f
-Cwforce1_p force1_p vss 5.5f
-Cwforce1_n force1_n vss 5.5f
-Cwforce2_p force2_p vss 5.5f
-Cwforce2_n force2_n vss 5.5f
-Cwforce3_p force3_p vss 5.5f
-Cwforce3_n force3_n vss 5.5f
-Cwforce4_p force4_p vss 5.5f
-Cwforce4_n force4_n vss 5.5f
-Cwforce5_p force5_p vss 5.5f
-Cwforce5_n force5_n vss 5.5f
-Cwforce6_p force6_p vss 5.5f
-Cwforce6_n force6_n vss 5.5f
-Cwforce7_p force7_p vss 5.5f
-Cwforce7_n force7_n vss 5.5f
-Cwforce8_p force8_p vss 5.5f
-Cwforce8_n force8_n vss 5.5f
-Cwforce9_p force9_p vss 5.5f
-Cwforce9_n force9_n vss 5.5f
-Cwsw_p0 sw_p0 vss 6f
-Cwsw_n0 sw_n0 vss 6f
-Cwsw_p1 sw_p1 vss 6f
-Cwsw_n1 sw_n1 vss 6f
-Cwsw_p2 sw_p2 vss 6f
-Cwsw_n2 sw_n2 vss 6f
-Cwsw_p3 sw_p3 vss 6f
-Cwsw_n3 sw_n3 vss 6f
-Cwsw_p4 sw_p4 vss 6f
-Cwsw_n4 sw_n4 vss 6f
-Cwsw_p5 sw_p5 vss 6f
-Cwsw_n5 sw_n5 vss 6f
-Cwsw_p6 sw_p6 vss 6f
-Cwsw_n6 sw_n6 vss 6f
-Cwsw_p7 sw_p7 vss 3f
-Cwsw_n7 sw_n7 vss 3f
-Cwsw_p8 sw_p8 vss 1.5f
-Cwsw_n8 sw_n8 vss 1.5f
-Cwsw_p9 sw_p9 vss 1.5f
-Cwsw_n9 sw_n9 vss 1.5f
-Cwswe_p swe_p vss 1.5f
-Cwswe_n swe_n vss 1.5f
+xw_force0_p force0_p vss wire_met1 length=37
+xw_force0_n force0_n vss wire_met1 length=37
+xw_force1_p force1_p vss wire_met1 length=37
+xw_force1_n force1_n vss wire_met1 length=37
+xw_force2_p force2_p vss wire_met1 length=37
+xw_force2_n force2_n vss wire_met1 length=37
+xw_force3_p force3_p vss wire_met1 length=37
+xw_force3_n force3_n vss wire_met1 length=37
+xw_force4_p force4_p vss wire_met1 length=37
+xw_force4_n force4_n vss wire_met1 length=37
+xw_force5_p force5_p vss wire_met1 length=37
+xw_force5_n force5_n vss wire_met1 length=37
+xw_force6_p force6_p vss wire_met1 length=37
+xw_force6_n force6_n vss wire_met1 length=37
+xw_force7_p force7_p vss wire_met1 length=37
+xw_force7_n force7_n vss wire_met1 length=37
+xw_force8_p force8_p vss wire_met1 length=37
+xw_force8_n force8_n vss wire_met1 length=37
+xw_force9_p force9_p vss wire_met1 length=37
+xw_force9_n force9_n vss wire_met1 length=37
+xw_sw_p0 sw_p0 vss wire_met1 length=40
+xw_sw_n0 sw_n0 vss wire_met1 length=40
+xw_sw_p1 sw_p1 vss wire_met1 length=40
+xw_sw_n1 sw_n1 vss wire_met1 length=40
+xw_sw_p2 sw_p2 vss wire_met1 length=40
+xw_sw_n2 sw_n2 vss wire_met1 length=40
+xw_sw_p3 sw_p3 vss wire_met1 length=40
+xw_sw_n3 sw_n3 vss wire_met1 length=40
+xw_sw_p4 sw_p4 vss wire_met1 length=40
+xw_sw_n4 sw_n4 vss wire_met1 length=40
+xw_sw_p5 sw_p5 vss wire_met1 length=40
+xw_sw_n5 sw_n5 vss wire_met1 length=40
+xw_sw_p6 sw_p6 vss wire_met1 length=40
+xw_sw_n6 sw_n6 vss wire_met1 length=40
+xw_sw_p7 sw_p7 vss wire_met1 length=20
+xw_sw_n7 sw_n7 vss wire_met1 length=20
+xw_sw_p8 sw_p8 vss wire_met1 length=10
+xw_sw_n8 sw_n8 vss wire_met1 length=10
+xw_sw_p9 sw_p9 vss wire_met1 length=10
+xw_sw_n9 sw_n9 vss wire_met1 length=10
+xw_swe_p swe_p vss wire_met1 length=10
+xw_swe_n swe_n vss wire_met1 length=10
 .ends cml_datapath

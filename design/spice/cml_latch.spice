@@ -4,6 +4,6 @@
 xmux d_p d_n q_p q_n clk_p clk_n q_p q_n vbn vdd vss cml_mux
 
 * feedback from the outputs to the hold pair, 8 um of met1 each
-Cwq_p q_p vss 1.2f
-Cwq_n q_n vss 1.2f
+xw_q_p q_p vss wire_met1 length=8
+xw_q_n q_n vss wire_met1 length=8
 .ends cml_latch

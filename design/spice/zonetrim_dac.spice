@@ -9,9 +9,9 @@ xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd vss bias_gen
 xcmlbias vbn_cmp cml_rep cml_rep vbn_cml vdd vss cml_bias
 * wire: vbn_trim along the gate switches, vbn_cml across the data path, vbn_cmp to the comparator;
 * vbn_cs inside the array is extracted with the array
-cw_vbn_trim vbn_trim vss 40f
-cw_vbn_cml vbn_cml vss 120f
-cw_vbn_cmp vbn_cmp vss 20f
+xw_vbn_trim vbn_trim vss wire_met3 length=400
+xw_vbn_cml vbn_cml vss wire_met2 length=800
+xw_vbn_cmp vbn_cmp vss wire_met3 length=200
 
 * data path
 xdata d0 d1 d2 d3 d4 d5 clk_p clk_n cal_busy swap
@@ -21,28 +21,28 @@ xdata d0 d1 d2 d3 d4 d5 clk_p clk_n cal_busy swap
 
 * wire: switch-gate lines, about 30 um of met2 each, because the switch pairs sit in one row beside the
 * drivers and the long runs are the source nodes inside the array
-cw_sw_p0 sw_p0 vss 5f
-cw_sw_n0 sw_n0 vss 5f
-cw_sw_p1 sw_p1 vss 5f
-cw_sw_n1 sw_n1 vss 5f
-cw_sw_p2 sw_p2 vss 5f
-cw_sw_n2 sw_n2 vss 5f
-cw_sw_p3 sw_p3 vss 5f
-cw_sw_n3 sw_n3 vss 5f
-cw_sw_p4 sw_p4 vss 5f
-cw_sw_n4 sw_n4 vss 5f
-cw_sw_p5 sw_p5 vss 5f
-cw_sw_n5 sw_n5 vss 5f
-cw_sw_p6 sw_p6 vss 5f
-cw_sw_n6 sw_n6 vss 5f
-cw_sw_p7 sw_p7 vss 5f
-cw_sw_n7 sw_n7 vss 5f
-cw_sw_p8 sw_p8 vss 5f
-cw_sw_n8 sw_n8 vss 5f
-cw_sw_p9 sw_p9 vss 5f
-cw_sw_n9 sw_n9 vss 5f
-cw_swe_p swe_p vss 5f
-cw_swe_n swe_n vss 5f
+xw_sw_p0 sw_p0 vss wire_met2 length=30
+xw_sw_n0 sw_n0 vss wire_met2 length=30
+xw_sw_p1 sw_p1 vss wire_met2 length=30
+xw_sw_n1 sw_n1 vss wire_met2 length=30
+xw_sw_p2 sw_p2 vss wire_met2 length=30
+xw_sw_n2 sw_n2 vss wire_met2 length=30
+xw_sw_p3 sw_p3 vss wire_met2 length=30
+xw_sw_n3 sw_n3 vss wire_met2 length=30
+xw_sw_p4 sw_p4 vss wire_met2 length=30
+xw_sw_n4 sw_n4 vss wire_met2 length=30
+xw_sw_p5 sw_p5 vss wire_met2 length=30
+xw_sw_n5 sw_n5 vss wire_met2 length=30
+xw_sw_p6 sw_p6 vss wire_met2 length=30
+xw_sw_n6 sw_n6 vss wire_met2 length=30
+xw_sw_p7 sw_p7 vss wire_met2 length=30
+xw_sw_n7 sw_n7 vss wire_met2 length=30
+xw_sw_p8 sw_p8 vss wire_met2 length=30
+xw_sw_n8 sw_n8 vss wire_met2 length=30
+xw_sw_p9 sw_p9 vss wire_met2 length=30
+xw_sw_n9 sw_n9 vss wire_met2 length=30
+xw_swe_p swe_p vss wire_met2 length=30
+xw_swe_n swe_n vss wire_met2 length=30
 
 * gate switches of the enables and trim bits
 xgates en_u0 en_u1 en_u2 en_u3 en_u4 en_u5 en_u6 en_x
@@ -52,43 +52,43 @@ xgates en_u0 en_u1 en_u2 en_u3 en_u4 en_u5 en_u6 en_x
 + gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
 + gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vdd vss gate_switch
 * wire: gate lines from the switches beside the array to its edge, about 20 um of met1 each
-cw_gu0 gu0 vss 3f
-cw_gu1 gu1 vss 3f
-cw_gu2 gu2 vss 3f
-cw_gu3 gu3 vss 3f
-cw_gu4 gu4 vss 3f
-cw_gu5 gu5 vss 3f
-cw_gu6 gu6 vss 3f
-cw_gt0 gt0 vss 3f
-cw_gt1 gt1 vss 3f
-cw_gt2 gt2 vss 3f
-cw_gt3 gt3 vss 3f
-cw_gt4 gt4 vss 3f
-cw_gt5 gt5 vss 3f
-cw_gt6 gt6 vss 3f
-cw_gt7 gt7 vss 3f
-cw_gt8 gt8 vss 3f
-cw_gt9 gt9 vss 3f
-cw_gt10 gt10 vss 3f
-cw_gt11 gt11 vss 3f
-cw_gt12 gt12 vss 3f
-cw_gt13 gt13 vss 3f
-cw_gt14 gt14 vss 3f
-cw_gt15 gt15 vss 3f
-cw_gt16 gt16 vss 3f
-cw_gt17 gt17 vss 3f
-cw_gt18 gt18 vss 3f
-cw_gt19 gt19 vss 3f
-cw_gt20 gt20 vss 3f
-cw_gt21 gt21 vss 3f
-cw_gt22 gt22 vss 3f
-cw_gt23 gt23 vss 3f
-cw_gt24 gt24 vss 3f
-cw_gt25 gt25 vss 3f
-cw_gt26 gt26 vss 3f
-cw_gt27 gt27 vss 3f
-cw_ge ge vss 3f
-cw_geh geh vss 3f
+xw_gu0 gu0 vss wire_met1 length=20
+xw_gu1 gu1 vss wire_met1 length=20
+xw_gu2 gu2 vss wire_met1 length=20
+xw_gu3 gu3 vss wire_met1 length=20
+xw_gu4 gu4 vss wire_met1 length=20
+xw_gu5 gu5 vss wire_met1 length=20
+xw_gu6 gu6 vss wire_met1 length=20
+xw_gt0 gt0 vss wire_met1 length=20
+xw_gt1 gt1 vss wire_met1 length=20
+xw_gt2 gt2 vss wire_met1 length=20
+xw_gt3 gt3 vss wire_met1 length=20
+xw_gt4 gt4 vss wire_met1 length=20
+xw_gt5 gt5 vss wire_met1 length=20
+xw_gt6 gt6 vss wire_met1 length=20
+xw_gt7 gt7 vss wire_met1 length=20
+xw_gt8 gt8 vss wire_met1 length=20
+xw_gt9 gt9 vss wire_met1 length=20
+xw_gt10 gt10 vss wire_met1 length=20
+xw_gt11 gt11 vss wire_met1 length=20
+xw_gt12 gt12 vss wire_met1 length=20
+xw_gt13 gt13 vss wire_met1 length=20
+xw_gt14 gt14 vss wire_met1 length=20
+xw_gt15 gt15 vss wire_met1 length=20
+xw_gt16 gt16 vss wire_met1 length=20
+xw_gt17 gt17 vss wire_met1 length=20
+xw_gt18 gt18 vss wire_met1 length=20
+xw_gt19 gt19 vss wire_met1 length=20
+xw_gt20 gt20 vss wire_met1 length=20
+xw_gt21 gt21 vss wire_met1 length=20
+xw_gt22 gt22 vss wire_met1 length=20
+xw_gt23 gt23 vss wire_met1 length=20
+xw_gt24 gt24 vss wire_met1 length=20
+xw_gt25 gt25 vss wire_met1 length=20
+xw_gt26 gt26 vss wire_met1 length=20
+xw_gt27 gt27 vss wire_met1 length=20
+xw_ge ge vss wire_met1 length=20
+xw_geh geh vss wire_met1 length=20
 
 * current cells
 xarray outp outn
@@ -101,15 +101,15 @@ xarray outp outn
 * calibration comparator
 xcmp outp outn clk_cal_in cal_busy cmp vbn_cmp vdd vss cal_cmp
 * wire: outputs to the comparator's isolation switches
-cw_outp outp vss 30f
-cw_outn outn vss 30f
+xw_outp outp vss wire_met2 length=200
+xw_outn outn vss wire_met2 length=200
 
 * logic inputs through kit buffers
 xbuf_clk clk_cal vss vss vdd vdd clk_cal_in sky130_fd_sc_hd__buf_1
 xbuf_rst rst_n vss vss vdd vdd rst_n_in sky130_fd_sc_hd__buf_1
 xbuf_cmp cmp vss vss vdd vdd cmp_in sky130_fd_sc_hd__buf_1
-cw_clk_cal_in clk_cal_in vss 15f
-cw_cmp cmp vss 5f
+xw_clk_cal_in clk_cal_in vss wire_met2 length=100
+xw_cmp cmp vss wire_met3 length=50
 
 aread [cmp_in rst_n_in clk_cal_in] [dcmp drst_n dclk_cal] read_bridge
 .model read_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
@@ -171,43 +171,43 @@ xbuf_trim26 ltrim26 vss vss vdd vdd trim26 sky130_fd_sc_hd__buf_1
 xbuf_trim27 ltrim27 vss vss vdd vdd trim27 sky130_fd_sc_hd__buf_1
 
 * wire: control lines from the logic, about 100 um each
-cw_cal_busy cal_busy vss 25f
-cw_swap swap vss 15f
-cw_en_x en_x vss 10f
-cw_en_u0 en_u0 vss 10f
-cw_en_u1 en_u1 vss 10f
-cw_en_u2 en_u2 vss 10f
-cw_en_u3 en_u3 vss 10f
-cw_en_u4 en_u4 vss 10f
-cw_en_u5 en_u5 vss 10f
-cw_en_u6 en_u6 vss 10f
-cw_trim0 trim0 vss 10f
-cw_trim1 trim1 vss 10f
-cw_trim2 trim2 vss 10f
-cw_trim3 trim3 vss 10f
-cw_trim4 trim4 vss 10f
-cw_trim5 trim5 vss 10f
-cw_trim6 trim6 vss 10f
-cw_trim7 trim7 vss 10f
-cw_trim8 trim8 vss 10f
-cw_trim9 trim9 vss 10f
-cw_trim10 trim10 vss 10f
-cw_trim11 trim11 vss 10f
-cw_trim12 trim12 vss 10f
-cw_trim13 trim13 vss 10f
-cw_trim14 trim14 vss 10f
-cw_trim15 trim15 vss 10f
-cw_trim16 trim16 vss 10f
-cw_trim17 trim17 vss 10f
-cw_trim18 trim18 vss 10f
-cw_trim19 trim19 vss 10f
-cw_trim20 trim20 vss 10f
-cw_trim21 trim21 vss 10f
-cw_trim22 trim22 vss 10f
-cw_trim23 trim23 vss 10f
-cw_trim24 trim24 vss 10f
-cw_trim25 trim25 vss 10f
-cw_trim26 trim26 vss 10f
-cw_trim27 trim27 vss 10f
+xw_cal_busy cal_busy vss wire_met3 length=250
+xw_swap swap vss wire_met3 length=150
+xw_en_x en_x vss wire_met3 length=100
+xw_en_u0 en_u0 vss wire_met3 length=100
+xw_en_u1 en_u1 vss wire_met3 length=100
+xw_en_u2 en_u2 vss wire_met3 length=100
+xw_en_u3 en_u3 vss wire_met3 length=100
+xw_en_u4 en_u4 vss wire_met3 length=100
+xw_en_u5 en_u5 vss wire_met3 length=100
+xw_en_u6 en_u6 vss wire_met3 length=100
+xw_trim0 trim0 vss wire_met3 length=100
+xw_trim1 trim1 vss wire_met3 length=100
+xw_trim2 trim2 vss wire_met3 length=100
+xw_trim3 trim3 vss wire_met3 length=100
+xw_trim4 trim4 vss wire_met3 length=100
+xw_trim5 trim5 vss wire_met3 length=100
+xw_trim6 trim6 vss wire_met3 length=100
+xw_trim7 trim7 vss wire_met3 length=100
+xw_trim8 trim8 vss wire_met3 length=100
+xw_trim9 trim9 vss wire_met3 length=100
+xw_trim10 trim10 vss wire_met3 length=100
+xw_trim11 trim11 vss wire_met3 length=100
+xw_trim12 trim12 vss wire_met3 length=100
+xw_trim13 trim13 vss wire_met3 length=100
+xw_trim14 trim14 vss wire_met3 length=100
+xw_trim15 trim15 vss wire_met3 length=100
+xw_trim16 trim16 vss wire_met3 length=100
+xw_trim17 trim17 vss wire_met3 length=100
+xw_trim18 trim18 vss wire_met3 length=100
+xw_trim19 trim19 vss wire_met3 length=100
+xw_trim20 trim20 vss wire_met3 length=100
+xw_trim21 trim21 vss wire_met3 length=100
+xw_trim22 trim22 vss wire_met3 length=100
+xw_trim23 trim23 vss wire_met3 length=100
+xw_trim24 trim24 vss wire_met3 length=100
+xw_trim25 trim25 vss wire_met3 length=100
+xw_trim26 trim26 vss wire_met3 length=100
+xw_trim27 trim27 vss wire_met3 length=100
 
 .ends zonetrim_dac
