@@ -15,6 +15,7 @@ vbusy busy_src 0 {vdd}
 iextra_src 0 extra pwl(0 {lsb} 5n {lsb} 5.2n {lsb} 25n {lsb} 25.2n {-fine} 45n {-fine} 45.2n {-lsb}
 + 65n {-lsb} 65.2n {fine} 85n {fine} 85.2n {lsb} 105n {lsb} 105.2n {-fine} 125n {-fine} 125.2n {-lsb}
 + 145n {-lsb} 145.2n {fine})
+* the pwl current into 1 ohm hands its value to both orders' B sources as a voltage
 rextra extra 0 1
 
 * inputs as in calibration: each side's 100 ohm res_generic_po load and 1 pF filter capacitor with
@@ -46,7 +47,7 @@ xb inp_b inn_b clk_b busy_b cmp_b vbn_b vdd 0 cal_cmp
 xlogic_b cmp_b 0 0 vdd vdd read_b sky130_fd_sc_hd__buf_1
 
 .control
-save v(vdd) v(clk_a) v(clk_b) v(cmp_a) v(cmp_b) v(read_a) v(read_b) v(inp_a) v(inn_a) v(inp_b) v(inn_b)
+save v(vdd) v(clk_a) v(clk_b) v(cmp_a) v(cmp_b) v(read_a) v(read_b)
 tran 20p 170n
 
 meas tran supply find v(vdd) at=1n
