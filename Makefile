@@ -83,11 +83,11 @@ load-mismatch: netlists rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# curves and table of doc/datasheet.rst from the run folders that `make test` leaves
+# curves and table of doc/datasheet.rst and the README's results from the run folders that `make test` leaves
 SIGNOFF_RUN ?= build/signoff/zonetrim
 datasheet:
 	$(PYTHON) tb/datasheet_plots.py $(SIGNOFF_RUN) doc
-	$(PYTHON) tb/datasheet_table.py $(SIGNOFF_RUN) doc/datasheet_figures.rst
+	$(PYTHON) tb/datasheet_table.py $(CONFIG) $(SIGNOFF_RUN) doc/datasheet_figures.rst README.md
 
 .PHONY: datasheet
 

@@ -47,7 +47,8 @@ Ports
      - 100 uA sunk into the pin from a source at vdd
    * - outp, outn
      - output
-     - current outputs into the next stage's loads
+     - current outputs into the next stage's loads, two res_generic_po of 100 ohm to vdd, 20 um
+       wide, and 1 pF per side for the filter input
    * - done
      - output
      - CMOS, rises when calibration has finished
@@ -141,12 +142,17 @@ The tables hold the figures of ``signoff run signoff/zonetrim.toml``, run by ``m
 clean clone, whose run the README records. The column run names the bench and the figure that
 it printed. A source of "whole circuit, extracted array" is an ngspice run of the whole circuit
 with its logic in Icarus through d_cosim, the current-cell and trim array as its extracted
-layout and every other block as its schematic with estimated wire loads. "schematic" is a block
-run of schematics, and "model" is the real-number model, whose parameters come from block runs
-made in the same run at the same corner and mismatch sample. Where a corner holds several runs
-(two mismatch samples, or both ends of the temperature range at the slow corner), the cell
-gives their range. The comparator's noise is an estimate from .noise, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+layout and every other block as its schematic with estimated wire loads. "extracted array" is a
+block run of the extracted array with the schematics of its bias generator and gate switches,
+with the switch gates held at CML levels by ideal sources. The figures of cal_proof before
+calibration are of this kind, from an operating point at every code, and its SFDR before
+calibration is the spectrum of a staircase that holds each code's settled level for one period.
+"schematic" is a block run of schematics, and "model" is the real-number model, whose
+parameters come from block runs made in the same run at the same corner and mismatch sample.
+Where a corner holds several runs (two mismatch samples, or both ends of the temperature
+range), the cell gives the range of every value that they printed. The comparator's noise is
+an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
+silent in transient.
 
 .. include:: datasheet_figures.rst
 
@@ -155,9 +161,10 @@ Curves
 
 .. figure:: linearity.png
 
-   INL and DNL against code at tt. The bands hold 95% of the model's 200 mismatch draws of
-   sample 1 before and after calibration, and the line is the whole circuit after calibration
-   on its 64-code ramp (top, extracted array).
+   INL and DNL against code at tt. The legend names the model's bands before and after
+   calibration, each bounding 95% of the 200 mismatch draws of sample 1 (model at tt), and the
+   black line is the whole circuit after calibration on its 64-code ramp (top at tt, whole
+   circuit with the extracted array).
 
 .. figure:: spectrum_7.png
 
@@ -166,9 +173,13 @@ Curves
 
 .. figure:: step.png
 
-   Full-scale steps from 0 to 63 and from 63 to 0 at the slow corner at -40 C and 85 C, from
-   the clock crossing that takes the new code (step, whole circuit, extracted array). The grey
-   line marks 1.6 ns.
+   Settling error of the full-scale steps from 0 to 63 and from 63 to 0 at ss_cold at -40 C and
+   85 C, against time from the clock crossing that takes the new code (step, whole circuit with
+   the extracted array and the logic held in its state after done). The error is the distance of
+   outp - outn from its final value in LSB of 125 uA. The green line is the 0.5 LSB band
+   (62.5 uA), and the dot and dotted line of each trace mark its settling time, which the legend
+   gives and which equals the settle_rise_ns or settle_fall_ns that the step bench printed. The
+   line under the plot names the command of the run that drew it.
 
 .. figure:: sfdr_tones.png
 
