@@ -8,10 +8,12 @@ rref vdd iref 1meg
 cref vdd iref 0.2p
 vmbias vdd vddb 0
 xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vddb 0 bias_gen
+xcmlbias vbn_cmp cml_rep cml_rep vbn_cml vddb 0 cml_bias
 
 * starting guess for the bias nodes, so that no op needs gmin stepping
 .nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
++ v(cml_rep)=0.8 v(xcmlbias.gate)=0.75 v(xcmlbias.load)=0.95 v(xcmlbias.tail)=0.15
 
 * gate switches and array
 vmgates vdd vddg 0
@@ -253,8 +255,8 @@ let bm[6] = @m.xbias.xmpcs.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcs.ms
 let bm[7] = @m.xbias.xmpcsc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcsc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let bm[8] = @m.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let bm[9] = @m.xbias.xmptrc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmptrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[10] = @m.xbias.xmpcml.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcml.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let bm[11] = @m.xbias.xmpcmlc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcmlc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[10] = @m.xcmlbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcmlbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bm[11] = @m.xcmlbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcmlbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let bm[12] = @m.xbias.xmpcmp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let bm[13] = @m.xbias.xmpcmpc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmpcmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let bmin = vecmin(bm) * 1e3

@@ -11,6 +11,7 @@ cref vdd iref 0.2p
 xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd 0 bias_gen
 .nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.95 v(vbn_cmp)=0.9
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
++ v(rep)=0.8 v(sense)=0.8 v(xcmlbias.gate)=0.75 v(xcmlbias.load)=0.95 v(xcmlbias.tail)=0.15
 
 * the loop is opened where the level above ties sense to rep: a series voltage and then a shunt
 * current are injected there, and both are combined into the loop gain

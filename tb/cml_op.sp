@@ -15,6 +15,7 @@ xbias iref vbn_cs vbn_trim vbn vbn_cmp vdd vss bias_gen
 xcmlbias vbn_cmp cml_rep cml_rep vbn vdd vss cml_bias
 .nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn)=0.95 v(vbn_cmp)=0.9
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
++ v(cml_rep)=0.8 v(xcmlbias.gate)=0.75 v(xcmlbias.load)=0.95 v(xcmlbias.tail)=0.15
 
 * cmos stimuli of the drivers, four 10 ns phases
 * the mux passes a, b, a, b and the latch tracks, holds, tracks, holds while d moves

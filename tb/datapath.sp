@@ -18,6 +18,7 @@ xbias iref vbn_cs vbn_trim vbn vbn_cmp aux vss bias_gen
 xcmlbias vbn_cmp cml_rep cml_rep vbn aux vss cml_bias
 .nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn)=0.95 v(vbn_cmp)=0.9
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
++ v(cml_rep)=0.8 v(xcmlbias.gate)=0.75 v(xcmlbias.load)=0.95 v(xcmlbias.tail)=0.15
 
 * clock from 100 ohm sources, 60 ps 10-90% edges, rising at 1 ns + 2k ns
 Vclk_p clk_src_p 0 PULSE({vdd-0.4} {vdd} 0.9625n 75p 75p 925p 2n)

@@ -62,57 +62,73 @@ def _array_circuit(copies, nominal):
     for copy in range(LOAD_COPIES):
         lines += [f"xrl{copy} vdd load{copy} sky130_fd_pr__res_generic_po w=20 l=41.5", f"il{copy} load{copy} 0 0.5m"]
 
-    # switch gates at CML levels, a line state of 1 steers the cell to outp
+    # switch gates at CML levels, a line state of 1 steers the cell to outp; every control
+    # follows the swept state index, so one dc sweep walks through every state of the run
+    states = array_states()
+    lines.append("vstate state 0 0")
     for line in range(LINES + 1):
         p, n = (f"sw_p{line}", f"sw_n{line}") if line < LINES else ("swe_p", "swe_n")
         lines += [f"egp{line} {p} vdd stp{line} 0 1", f"egn{line} {n} vdd stn{line} 0 1",
-                  f"vstp{line} stp{line} 0 -0.4", f"vstn{line} stn{line} 0 0"]
-    lines += ["bx en_x 0 v=v(vdd)*v(stx)", "vstx stx 0 1", "bhalf en_half 0 v=v(vdd)*v(sthalf)", "vsthalf sthalf 0 0"]
+                  _follow(f"stp{line}", [0.0 if line in state["to_p"] else -0.4 for state in states]),
+                  _follow(f"stn{line}", [-0.4 if line in state["to_p"] else 0.0 for state in states])]
+    lines += ["bx en_x 0 v=v(vdd)", "bhalf en_half 0 v=v(vdd)*v(sthalf)", _follow("sthalf", [float(state["half"]) for state in states])]
     for bit in range(28):
-        lines += [f"bt{bit} trim{bit} 0 v=v(vdd)*v(st{bit})", f"vst{bit} st{bit} 0 0"]
+        lines += [f"bt{bit} trim{bit} 0 v=v(vdd)*v(st{bit})", _follow(f"st{bit}", [float(bit in state["bits"]) for state in states])]
     return lines
 
 
-def _steer(line, to_p):
-    return [f"alter vstp{line} dc = {0 if to_p else -0.4}", f"alter vstn{line} dc = {-0.4 if to_p else 0}"]
+def _follow(node, values):
+    """A source that holds values[k] while the swept state index is k."""
+    points = []
+    for index, value in enumerate(values):
+        points += [f"{index - 0.3:g}", f"{value:g}", f"{index + 0.3:g}", f"{value:g}"]
+    return f"b{node} {node} 0 v=pwl(v(state), " + ", ".join(points) + ")"
 
 
-def _record(state, copies):
-    """Echo every copy's load currents under the state's name."""
-    lines = ["op"]
-    for copy in range(copies):
-        for name, vector in (("p", f"i(vmp{copy})"), ("n", f"i(vmn{copy})")):
-            lines += [f"let value = {vector}", f'echo "{state}_{name}{copy} = $&value"']
-    return lines
-
-
-def array_states(copies):
-    """The control lines of the run: every cell to outn with no trim and each line flipped alone,
+def array_states():
+    """The states of the run, in order: every cell to outn with no trim and each line flipped alone,
     then each trim bit of each unary cell on alone, with that cell flipped.
 
     The trim bits are set one cell at a time, so a trim source whose gate follows another cell's
-    line shows as a missing unit in its own cell.
+    line shows as a missing unit in its own cell. A bit's current is twice the change that it makes
+    to its cell's flipped state, because in the base state it would have been on outn.
     """
-    control = ["set numdgt = 12"]
-    control += _record("base", copies)
-    for copy in range(LOAD_COPIES):
-        control += [f"let value = (v(vdd) - v(load{copy})) / 0.5m", f'echo "load{copy} = $&value"']
-    for line in range(LINES + 1):
-        control += _steer(line, True) + _record(f"line{line}", copies) + _steer(line, False)
-    control += _steer(10, True) + ["alter vsthalf dc = 1"] + _record("half", copies) + ["alter vsthalf dc = 0"] + _steer(10, False)
+    states = [{"name": "base", "to_p": (), "bits": (), "half": 0}]
+    states += [{"name": f"line{line}", "to_p": (line,), "bits": (), "half": 0} for line in range(LINES + 1)]
+    states.append({"name": "half", "to_p": (10,), "bits": (), "half": 1})
     for cell in range(UNARY):
         for bit in range(4):
-            name = f"{cell}_{bit}"
-            control += [f"alter vst{4 * cell + bit} dc = 1"] + _record(f"base_{name}", copies)
-            control += _steer(cell, True) + _record(f"line_{name}", copies) + _steer(cell, False)
-            control += [f"alter vst{4 * cell + bit} dc = 0"]
-    return control
+            states.append({"name": f"line_{cell}_{bit}", "to_p": (cell,), "bits": (4 * cell + bit,), "half": 0})
+    return states
 
 
 def array_deck(corner, copies, nominal):
     kind = "nominal" if nominal else "mismatch"
+    count = len(array_states())
+    currents = " ".join(f"i(vmp{copy}) i(vmn{copy})" for copy in range(copies))
+    loads = " ".join(f"v(load{copy})" for copy in range(LOAD_COPIES))
     return "\n".join([f"* model block run of the array at {corner.name}, {kind}", bench.includes(corner, []),
-                      *_array_circuit(copies, nominal), ".control", *array_states(copies), ".endc", ".end"])
+                      *_array_circuit(copies, nominal), ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"dc vstate 0 {count - 1} 1", f"wrdata model_array_states.txt {currents} v(vdd) {loads}",
+                      ".endc", ".end"])
+
+
+def array_printed(table, copies):
+    """{state_p0: outp current, ..., load0: resistance, ...} from the table of the swept states."""
+    states = array_states()
+    index = waves.column(table, "v-sweep")
+    if len(index) != len(states) or not np.allclose(index, np.arange(len(states))):
+        raise BlockError(f"array block run swept {len(index)} states where {len(states)} were set")
+    printed = {}
+    for copy in range(copies):
+        for side in ("p", "n"):
+            column = waves.column(table, f"i(vm{side}{copy})")
+            for number, state in enumerate(states):
+                printed[f"{state['name']}_{side}{copy}"] = float(column[number])
+    supply = float(waves.column(table, "v(vdd)")[0])
+    for copy in range(LOAD_COPIES):
+        printed[f"load{copy}"] = (supply - float(waves.column(table, f"v(load{copy})")[0])) / 0.5e-3
+    return printed
 
 
 def _step_currents(printed, state, base, copies):
@@ -130,9 +146,10 @@ def _step_currents(printed, state, base, copies):
 def array_currents(printed, copies):
     """Every line's cell current with no trim, every trim bit of every unary cell, the half unit and the loads."""
     cells = {line: _step_currents(printed, f"line{line}", "base", copies) for line in range(LINES + 1)}
-    bits = {(line, bit): _step_currents(printed, f"line_{line}_{bit}", f"base_{line}_{bit}", copies) - cells[line]
+    bits = {(line, bit): 2 * (_step_currents(printed, f"line_{line}_{bit}", "base", copies) - cells[line])
             for line in range(UNARY) for bit in range(4)}
-    half = _step_currents(printed, "half", "base", copies) - cells[10]
+    # the half unit is off in the base state, so it moves outp - outn by its current alone
+    half = 2 * (_step_currents(printed, "half", "base", copies) - cells[10])
     missing = [copy for copy in range(LOAD_COPIES) if f"load{copy}" not in printed]
     if missing:
         raise BlockError(f"array block run printed no resistance of load {missing[0]}")
@@ -203,12 +220,19 @@ def array_parameters(nominal, mismatch):
 
 def array_run(corner, mismatch=True):
     """Figures of the array. Without mismatch only the nominal run is made, and every sigma is zero."""
-    log = bench.run(corner, "model_array", array_deck(corner, NOMINAL_COPIES, True), MINUTES)
-    nominal = array_currents(waves.figures(log), NOMINAL_COPIES)
+    nominal = array_currents(_array_table(corner, "model_array", NOMINAL_COPIES, True), NOMINAL_COPIES)
     if not mismatch:
         return array_parameters(nominal, nominal)
-    log = bench.run(corner, "model_array_mismatch", array_deck(corner, MISMATCH_COPIES, False), MINUTES)
-    return array_parameters(nominal, array_currents(waves.figures(log), MISMATCH_COPIES))
+    drawn = array_currents(_array_table(corner, "model_array_mismatch", MISMATCH_COPIES, False), MISMATCH_COPIES)
+    return array_parameters(nominal, drawn)
+
+
+def _array_table(corner, name, copies, nominal):
+    bench.run(corner, name, array_deck(corner, copies, nominal), MINUTES)
+    path = corner.folder / "model_array_states.txt"
+    table = waves.read_table(path)
+    path.rename(corner.folder / f"{name}_states.txt")
+    return array_printed(table, copies)
 
 
 # comparator offset

@@ -17,6 +17,7 @@ xdut vdd 0 d0 d1 d2 d3 d4 d5 clk_p clk_n clk_cal rst_n iref outp outn done cal_o
 * the bias generator's operating point needs a start at ss_cold
 .nodeset v(xdut.vbn_cs)=1.1 v(xdut.vbn_trim)=1.1 v(xdut.vbn_cml)=0.9 v(xdut.vbn_cmp)=0.9
 + v(iref)=1.15 v(xdut.xbias.nbias)=0.85 v(xdut.xbias.pbias)=0.85 v(xdut.xbias.pcas)=0.65
++ v(xdut.cml_rep)=0.8 v(xdut.xcmlbias.gate)=0.75 v(xdut.xcmlbias.load)=0.95 v(xdut.xcmlbias.tail)=0.15
 
 * loads: res_generic_po 20 um by 41.5 um is 100 ohm, mim 22.2 um square is 1 pF
 vammp vdd loadp 0
