@@ -477,6 +477,7 @@ echo "b1_lsb = $cur9"
 * E with the half trim unit of the reference, 1/16 LSB above one LSB
 let eexcess = $cur10 - 1
 echo "e_ref_excess_lsb = $&eexcess"
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 
 .end

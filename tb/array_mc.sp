@@ -211,6 +211,7 @@ let d9 = dev[9]
 echo "dev_b1_pct = $&d9"
 let eref = ($cur10 / unit - 1) * 100
 echo "e_ref_vs_unit_pct = $&eref"
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 
 .end

@@ -65,5 +65,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata array_step_waves.txt i(vammp) i(vammn) v(drivep) v(driven)
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 .end

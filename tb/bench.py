@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -186,12 +187,22 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for, ngspice and vvp among them."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
 def main(function):
     try:
         function(Corner.from_environment())
     except Exception as error:  # any failure voids the run, with its reason on stderr
         print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
+    emit("cpu_min", cpu_minutes())
 
 
 def post(function, what):

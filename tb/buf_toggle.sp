@@ -59,5 +59,6 @@ run
 let source = v(src_p) - v(src_n)
 let swing = v(outp) - v(outn)
 wrdata toggle_waves.txt source swing
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 .end

@@ -27,7 +27,7 @@ def dnl_codes():
 def noise(corner):
     """Input-referred comparator noise sigma in V, an estimate from .noise at the calibration bias."""
     source = bench.ROOT / "tb" / "cmp_noise.sp"
-    body = [line for line in source.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
+    body = [line.replace("$ROOT", str(bench.ROOT)) for line in source.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
     text = "\n".join([f"* cal_cmp noise at {corner.name}", bench.includes(corner, []), *body, ".end"])
     log = bench.run(corner, "cmp_noise", text, NOISE_MINUTES)
     printed = waves.figures(log)

@@ -32,5 +32,6 @@ alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1k 10g
 wrdata loop_current.txt i(vinj)
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 .end

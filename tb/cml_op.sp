@@ -115,5 +115,6 @@ echo "select_vds_mv = $&select_vds_mv"
 echo "tail_ua = $&tail_ua"
 echo "swing_min_v = $&swing"
 echo "level_errors = $&errors"
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 .end

@@ -71,6 +71,7 @@ let latch_sigma = sqrt(latch_density_100m / (2 * tran1.integration))
 let integration_ns = tran1.integration * 1e9
 echo "integration_ns = $&integration_ns"
 echo "latch_sigma_v = $&latch_sigma"
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 
 .end

@@ -116,6 +116,7 @@ echo "margin_v = $&worst"
 echo "pin_margin_v = $&pin_worst"
 echo "large_margin_v = $&large_worst"
 echo "wrong_decisions = $&wrong"
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 
 .end

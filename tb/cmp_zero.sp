@@ -107,6 +107,7 @@ echo "tie_margin_v = $&tie_margin"
 echo "small_ok = $&small_ok"
 echo "small_margin_v = $&small_worst"
 echo "cmp_current_ma = $&current_ma"
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 
 .end

@@ -249,5 +249,6 @@ meas tran hold_b min order_b from=45n to=57n
 let forced_min_v = min2(hold_a, hold_b)
 echo "code_errors = $&code_errors"
 echo "forced_min_v = $&forced_min_v"
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 .end

@@ -133,6 +133,7 @@ def main():
     print(f"failures = {logic['failures']}")
     print(f"reset_unknowns = {unknowns}")
     print(f"checks = {logic['checks']}")
+    print(f"cpu_min = {bench.cpu_minutes():.4g}")
 
 
 if __name__ == "__main__":

@@ -63,5 +63,6 @@ set wr_vecnames
 set xtrtol=7
 run
 wrdata step_waves.txt i(vammp) i(vammn) v(clk_p) v(clk_n) v(xdut.sw_p0) v(xdut.sw_n0) v(xdut.sw_p9) v(xdut.sw_n9) v(xdut.xarray.cs0)
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 .end

@@ -15,7 +15,7 @@ TONE_SAMPLES = 64
 TONES = (7, 25)
 LATENCY = 0.1e-9
 MINUTES = 40
-MAX_STEP = 200e-12
+MAX_STEP = 1e-9  # the clock edges bound the steps of the ramp and tones, so this paces only the parked calibration
 
 
 def first_code(clock_start):

@@ -114,5 +114,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata trim_step_waves.txt i(vammp) i(vammn) v(vbn_trim)
+shell python3 $ROOT/tb/ngspice_cpu.py
 .endc
 .end

@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import resource
 import shutil
 import signal
 import subprocess
@@ -156,6 +157,8 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(children.ru_utime + children.ru_stime) / 60:.4g}")
 
 
 if __name__ == "__main__":
