@@ -16,7 +16,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all netlists rtl logic sizing crossing late-iref load-mismatch test pytest signoff pending clean
 
-all: netlists rtl layout
+all: netlists rtl layout merged
 	signoff sim $(CONFIG) top --corner tt
 
 netlists: $(NETLISTS)
@@ -59,6 +59,19 @@ build/layout/%.gds: design/layout/%.tcl
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 	mv build/layout/$*/$*.gds $@
 
+# the whole-circuit benches simulate the drawn CML cells and comparator with their parallel fingers
+# joined, because Magic's one device a finger made them four times as many devices to evaluate
+MERGED_CELLS := cml_buf cml_mux cal_cmp
+MERGED := $(MERGED_CELLS:%=build/merged/%.spice)
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice tb/merge_devices.py
+	signoff extract signoff/$*.toml $* >build/layout/$*/extract.log 2>&1 || { cat build/layout/$*/extract.log; exit 1; }
+	$(PYTHON) tb/merge_devices.py build/extracted/$*.spice $@
+
+.PHONY: merged
+
 layout-png: $(LAYOUTS)
 	@for cell in $(DRAWN); do $(PYTHON_EXE) design/layout/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
@@ -97,7 +110,7 @@ flow:
 
 .PHONY: flow
 
-signoff: netlists rtl layout
+signoff: netlists rtl layout merged
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
@@ -105,7 +118,7 @@ pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "none"
 
 # every part runs, and the open items are printed, before the verdict
-test: netlists rtl layout
+test: netlists rtl layout merged
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

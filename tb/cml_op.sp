@@ -38,37 +38,101 @@ xlat d_p d_n s_p s_n lat_p lat_n vbn vdd vss cml_latch
 xload_mux mux_p mux_n load_mux_p load_mux_n vbn vdd vss cml_buf
 xload_lat lat_p lat_n load_lat_p load_lat_n vbn vdd vss cml_buf
 
+* replicas for currents and vdsat: one kit device of each drawn device's size at its terminal
+* voltages, fed by copies of them so that it loads nothing, because the devices of an extracted
+* cell have no names that a probe can reach
+erd_ma1 rd_ma1 0 mux_n 0 1
+erg_ma1 rg_ma1 0 a_p 0 1
+ers_ma1 rs_ma1 0 xmux.src_a 0 1
+xr_ma1 rd_ma1 rg_ma1 rs_ma1 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=4 ad=1.015 as=1.522 pd=8.16 ps=12.24
+erd_ma2 rd_ma2 0 mux_p 0 1
+erg_ma2 rg_ma2 0 a_n 0 1
+ers_ma2 rs_ma2 0 xmux.src_a 0 1
+xr_ma2 rd_ma2 rg_ma2 rs_ma2 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=4 ad=1.015 as=1.522 pd=8.16 ps=12.24
+erd_mb1 rd_mb1 0 mux_n 0 1
+erg_mb1 rg_mb1 0 b_p 0 1
+ers_mb1 rs_mb1 0 xmux.src_b 0 1
+xr_mb1 rd_mb1 rg_mb1 rs_mb1 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=4 ad=1.015 as=1.522 pd=8.16 ps=12.24
+erd_mb2 rd_mb2 0 mux_p 0 1
+erg_mb2 rg_mb2 0 b_n 0 1
+ers_mb2 rs_mb2 0 xmux.src_b 0 1
+xr_mb2 rd_mb2 rg_mb2 rs_mb2 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=4 ad=1.015 as=1.522 pd=8.16 ps=12.24
+erd_ms1 rd_ms1 0 xmux.src_a 0 1
+erg_ms1 rg_ms1 0 s_p 0 1
+ers_ms1 rs_ms1 0 xmux.tail 0 1
+xr_ms1 rd_ms1 rg_ms1 rs_ms1 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_ms2 rd_ms2 0 xmux.src_b 0 1
+erg_ms2 rg_ms2 0 s_n 0 1
+ers_ms2 rs_ms2 0 xmux.tail 0 1
+xr_ms2 rd_ms2 rg_ms2 rs_ms2 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_mt rd_mt 0 xmux.tail 0 1
+erg_mt rg_mt 0 vbn 0 1
+ers_mt rs_mt 0 0 0 1
+xr_mt rd_mt rg_mt rs_mt 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+erd_la1 rd_la1 0 lat_n 0 1
+erg_la1 rg_la1 0 d_p 0 1
+ers_la1 rs_la1 0 xlat.xmux.src_a 0 1
+xr_la1 rd_la1 rg_la1 rs_la1 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=4 ad=1.015 as=1.522 pd=8.16 ps=12.24
+erd_la2 rd_la2 0 lat_p 0 1
+erg_la2 rg_la2 0 d_n 0 1
+ers_la2 rs_la2 0 xlat.xmux.src_a 0 1
+xr_la2 rd_la2 rg_la2 rs_la2 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=4 ad=1.015 as=1.522 pd=8.16 ps=12.24
+erd_lb1 rd_lb1 0 lat_n 0 1
+erg_lb1 rg_lb1 0 lat_p 0 1
+ers_lb1 rs_lb1 0 xlat.xmux.src_b 0 1
+xr_lb1 rd_lb1 rg_lb1 rs_lb1 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=4 ad=1.015 as=1.522 pd=8.16 ps=12.24
+erd_lb2 rd_lb2 0 lat_p 0 1
+erg_lb2 rg_lb2 0 lat_n 0 1
+ers_lb2 rs_lb2 0 xlat.xmux.src_b 0 1
+xr_lb2 rd_lb2 rg_lb2 rs_lb2 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=4 ad=1.015 as=1.522 pd=8.16 ps=12.24
+erd_ls1 rd_ls1 0 xlat.xmux.src_a 0 1
+erg_ls1 rg_ls1 0 s_p 0 1
+ers_ls1 rs_ls1 0 xlat.xmux.tail 0 1
+xr_ls1 rd_ls1 rg_ls1 rs_ls1 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_ls2 rd_ls2 0 xlat.xmux.src_b 0 1
+erg_ls2 rg_ls2 0 s_n 0 1
+ers_ls2 rs_ls2 0 xlat.xmux.tail 0 1
+xr_ls2 rd_ls2 rg_ls2 rs_ls2 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+erd_lt rd_lt 0 xlat.xmux.tail 0 1
+erg_lt rg_lt 0 vbn 0 1
+ers_lt rs_lt 0 0 0 1
+xr_lt rd_lt rg_lt rs_lt 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+erd_bt rd_bt 0 xload_mux.tail 0 1
+erg_bt rg_bt 0 vbn 0 1
+ers_bt rs_bt 0 0 0 1
+xr_bt rd_bt rg_bt rs_bt 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
 .control
 define max2(a, b) (a + b + abs(a - b)) / 2
 define min2(a, b) (a + b - abs(a - b)) / 2
 
 save v(mux_p) v(mux_n) v(lat_p) v(lat_n) v(xload_mux.tail)
 save v(xmux.tail) v(xmux.src_a) v(xmux.src_b)
-save @m.xmux.xma1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmux.xma2.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xmux.xmb1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmux.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xmux.xms1.msky130_fd_pr__nfet_01v8[id] @m.xmux.xms2.msky130_fd_pr__nfet_01v8[id]
+save @m.xr_ma1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr_ma2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xr_mb1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr_mb2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xr_ms1.msky130_fd_pr__nfet_01v8[id] @m.xr_ms2.msky130_fd_pr__nfet_01v8[id]
 save v(xlat.xmux.tail) v(xlat.xmux.src_a) v(xlat.xmux.src_b)
-save @m.xlat.xmux.xma1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xlat.xmux.xma2.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xlat.xmux.xmb1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xlat.xmux.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xlat.xmux.xms1.msky130_fd_pr__nfet_01v8[id] @m.xlat.xmux.xms2.msky130_fd_pr__nfet_01v8[id]
-save @m.xmux.xmt.msky130_fd_pr__nfet_01v8[id] @m.xmux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xlat.xmux.xmt.msky130_fd_pr__nfet_01v8[id] @m.xlat.xmux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xload_mux.xmt.msky130_fd_pr__nfet_01v8[id] @m.xload_mux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xr_la1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr_la2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xr_lb1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xr_lb2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xr_ls1.msky130_fd_pr__nfet_01v8[id] @m.xr_ls2.msky130_fd_pr__nfet_01v8[id]
+save @m.xr_mt.msky130_fd_pr__nfet_01v8[id] @m.xr_mt.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xr_lt.msky130_fd_pr__nfet_01v8[id] @m.xr_lt.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xr_bt.msky130_fd_pr__nfet_01v8[id] @m.xr_bt.msky130_fd_pr__nfet_01v8[vdsat]
 tran 20p 40n
 linearize
 
 * tail margins use the model's own vdsat at each point
-let tail_mux = @m.xmux.xmt.msky130_fd_pr__nfet_01v8[id]
-let margin_mux = v(xmux.tail) - @m.xmux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_lat = @m.xlat.xmux.xmt.msky130_fd_pr__nfet_01v8[id]
-let margin_lat = v(xlat.xmux.tail) - @m.xlat.xmux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_buf = @m.xload_mux.xmt.msky130_fd_pr__nfet_01v8[id]
-let margin_buf = v(xload_mux.tail) - @m.xload_mux.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_mux = @m.xr_mt.msky130_fd_pr__nfet_01v8[id]
+let margin_mux = v(xmux.tail) - @m.xr_mt.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_lat = @m.xr_lt.msky130_fd_pr__nfet_01v8[id]
+let margin_lat = v(xlat.xmux.tail) - @m.xr_lt.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_buf = @m.xr_bt.msky130_fd_pr__nfet_01v8[id]
+let margin_buf = v(xload_mux.tail) - @m.xr_bt.msky130_fd_pr__nfet_01v8[vdsat]
 
 * the smaller current of each stacked pair is its off device
-let share_mux = max2(max2(min2(abs(@m.xmux.xma1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xmux.xma2.msky130_fd_pr__nfet_01v8_lvt[id])), min2(abs(@m.xmux.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xmux.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]))), min2(abs(@m.xmux.xms1.msky130_fd_pr__nfet_01v8[id]), abs(@m.xmux.xms2.msky130_fd_pr__nfet_01v8[id]))) / tail_mux
+let share_mux = max2(max2(min2(abs(@m.xr_ma1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xr_ma2.msky130_fd_pr__nfet_01v8_lvt[id])), min2(abs(@m.xr_mb1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xr_mb2.msky130_fd_pr__nfet_01v8_lvt[id]))), min2(abs(@m.xr_ms1.msky130_fd_pr__nfet_01v8[id]), abs(@m.xr_ms2.msky130_fd_pr__nfet_01v8[id]))) / tail_mux
 let select_mux = min2(v(xmux.src_a), v(xmux.src_b)) - v(xmux.tail)
-let share_lat = max2(max2(min2(abs(@m.xlat.xmux.xma1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xlat.xmux.xma2.msky130_fd_pr__nfet_01v8_lvt[id])), min2(abs(@m.xlat.xmux.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xlat.xmux.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]))), min2(abs(@m.xlat.xmux.xms1.msky130_fd_pr__nfet_01v8[id]), abs(@m.xlat.xmux.xms2.msky130_fd_pr__nfet_01v8[id]))) / tail_lat
+let share_lat = max2(max2(min2(abs(@m.xr_la1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xr_la2.msky130_fd_pr__nfet_01v8_lvt[id])), min2(abs(@m.xr_lb1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xr_lb2.msky130_fd_pr__nfet_01v8_lvt[id]))), min2(abs(@m.xr_ls1.msky130_fd_pr__nfet_01v8[id]), abs(@m.xr_ls2.msky130_fd_pr__nfet_01v8[id]))) / tail_lat
 let select_lat = min2(v(xlat.xmux.src_a), v(xlat.xmux.src_b)) - v(xlat.xmux.tail)
 
 * settled end of each phase, at 20 ps a point

@@ -22,10 +22,10 @@ xdut inp inn clk_cal cal_busy cmp vbn vdd 0 cal_cmp
 
 * bench clamp on the latch outputs, open (1 Tohm) for the transient and 1 ohm to vdd for the
 * small-signal runs, which holds the latch where its strobe has just risen: tail on, input pair
-* saturated, outputs still precharged
+* saturated, outputs still precharged. The clamps are noiseless, since they are the bench's
 vhold hold 0 {vdd}
-rhold_p xdut.dp hold 1e12
-rhold_m xdut.dm hold 1e12
+rhold_p xdut.dp hold 1e12 noisy=0
+rhold_m xdut.dm hold 1e12 noisy=0
 
 .control
 set wr_singlescale
@@ -57,15 +57,14 @@ noise v(xdut.lp, xdut.lm) vin dec 20 1k 100g
 setplot noise1
 wrdata preamp_onoise.txt onoise_spectrum
 
-* latch noise: the input pair's share of the clamped output noise, referred to the latch input through
-* the same path, gives its density S; the pair integrates for the time T above before the latch
+* latch noise: the clamped output noise less the preamp's, referred to the latch input, gives the
+* latch's own density S; its input pair integrates for the time T above before the latch
 * regenerates, which passes white noise over a band of 1 / (2 T), so sigma = sqrt(S / (2 T)).
-* the cross-coupled pairs act only once the signal has been amplified and are left out
-noise v(xdut.dp, xdut.dm) vin dec 20 1k 100g 1
-setplot noise3
-let pair = onoise.m.xdut.xmlip.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xmlim.msky130_fd_pr__nfet_01v8^2
+* the cross-coupled pairs count too, which overstates the latch's share a little, because
+* the extracted netlist has no device names to single out the input pair
+noise v(xdut.dp, xdut.dm) vin dec 20 1k 100g
 setplot ac1
-let latch_density = noise3.pair / latch_gain^2
+let latch_density = (noise3.onoise_spectrum^2 - noise1.onoise_spectrum^2 * latch_gain^2) / latch_gain^2
 meas ac latch_density_100m find latch_density at=100e6
 let latch_sigma = sqrt(latch_density_100m / (2 * tran1.integration))
 let integration_ns = tran1.integration * 1e9
