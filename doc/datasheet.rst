@@ -8,7 +8,8 @@ supply, as a differential current of 62.5 uA per LSB into on-chip res_generic_po
 cells of 4, 2 and 1 LSB, with one extra LSB cell (E) used only as the calibration reference.
 Every cell is an uncascoded NMOS source under its own lvt switch pair. The retiming latches and
 switch drivers are built only from a unit CML buffer and a unit CML MUX, so the supply current
-does not depend on the code.
+does not depend on the code. Their tail current follows the resistance of their loads, so the
+CML swing stays near 0.22 vdd at every process corner and temperature.
 
 At start-up a StrongARM comparator behind a resistive-load preamp compares each unary cell with
 the reference B4 + B2 + B1 + E in both input orders, and a binary search in cal_ctrl sets the
@@ -141,8 +142,10 @@ Characteristics
 The tables hold the figures of ``signoff run signoff/zonetrim.toml``, run by ``make test`` on a
 clean clone, whose run the README records. The column run names the bench and the figure that
 it printed. A source of "whole circuit, extracted array" is an ngspice run of the whole circuit
-with its logic in Icarus through d_cosim, the current-cell and trim array as its extracted
-layout and every other block as its schematic with estimated wire loads. "extracted array" is a
+with its logic in Icarus through d_cosim, with the current-cell and trim array, the unit CML
+buffer and MUX and the comparator as their extracted layouts (the last three with their
+parallel fingers joined), and the bias generator, the CML bias and the gate switches as
+schematics, with estimated wire loads between the blocks. "extracted array" is a
 block run of the extracted array with the schematics of its bias generator and gate switches,
 with the switch gates held at CML levels by ideal sources. The figures of cal_proof before
 calibration are of this kind, from an operating point at every code, and its SFDR before
@@ -190,7 +193,22 @@ Curves
 .. figure:: dac_array_layout.png
 
    The drawn current-cell and trim array: 64 unit sources in an 8 x 8 common centroid with the
-   trim block, each in a ring of dummies, and the switch pairs in one column
+   trim block, each in a ring of dummies, the switch pairs in one column, and every gate and
+   bias line on its own shielded track to the west edge (``make layout-png``).
+
+.. figure:: cal_cmp_layout.png
+
+   The drawn calibration comparator: the two-stage preamp with its interdigitated pairs and
+   loads, and the StrongARM latch mirrored about its own axis (``make layout-png``).
+
+.. figure:: cml_buf_layout.png
+
+   The drawn unit CML buffer, its pair common-centroid between mirrored loads
+   (``make layout-png``).
+
+.. figure:: cml_mux_layout.png
+
+   The drawn unit CML MUX in the same frame, with its data and select pairs common-centroid
    (``make layout-png``).
 
 Model
@@ -217,7 +235,8 @@ cal_ctrl and plays coherent 64-sample tones at every odd k to 25, before and aft
    * - parameter
      - block run
    * - cell, trim bit, E and half-unit currents
-     - extracted array with mismatch switched off, one operating point for each line and trim bit
+     - extracted array with mismatch switched off, one operating point for each line and for each
+       trim bit of each cell on its own, so every cell has its own four trim currents
    * - unit and trim-bit sigma
      - two copies of the extracted array with mismatch, deviations from the nominal currents
        with each copy's common gain divided out

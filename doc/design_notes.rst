@@ -1,303 +1,435 @@
 Design notes
 ============
 
-Each entry is a failure met while building zonetrim_dac, with its cause and the fix that the
-design or the benches now carry. Figures name the run that showed them.
+The notes are arranged by block. Each entry gives the present choice, the reason for it and the
+figure that shows it, with the run that made the figure and whether it comes from the model, a
+schematic or an extracted layout. Figures of an earlier design are given in the past tense.
 
-Logic through d_cosim hangs on a wide output port
--------------------------------------------------
+Current-cell array
+------------------
 
-The step deck with the logic held after done made no progress at all, and 0.1 ns of transient
-did not finish in five minutes. The cause is the Icarus bridge of ngspice's d_cosim
-(``ivlng.so``), which hangs or passes wrong values as soon as an output port is wider than
-32 bits. Ports of 32 bits and less work, and the ports of a module are joined in their declared
-order, so a node list written most significant bit first still maps as one vector. cal_cosim
-and the bench fixture hold_codes therefore split their 40 output bits into ports of at most
-32 bits, and zonetrim_dac lists the same 40 nodes as before.
+Fractional trim sources
+~~~~~~~~~~~~~~~~~~~~~~~
 
-Unknown states from adc_bridge doubled the logic's clock
---------------------------------------------------------
+The 1/2, 1/4 and 1/8 LSB trim sources are parallel units of one small device on their own
+bias line vbn_trim, which a replica of eight such units holds at one LSB, so the ratios are
+exact by construction. Sources made by width had given 1/8 LSB steps of 0.78 to 0.99 LSB/8
+across corners, by length 1.03 to 1.14, and by series stacks 0.91 to 0.94 (schematic). The trim
+step is 0.123 LSB to 0.124 LSB at every corner (``signoff sim signoff/zonetrim.toml array_dc``).
 
-adc_bridge passes an unknown while its input lies between in_low and in_high, so a clean
-rising edge arrives at the logic as 0, x, 1 and counts as two edges. The bridges of
-zonetrim_dac use one threshold at vdd/2, and cal_cosim reads an unknown input as 0.
+Gate tracks and trial settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Single preamp stage short of gain at ff_hot
--------------------------------------------
+Every gate and bias line runs on its own track with a vss shield on each side, and every row of
+units carries the same track slots, with the unused ones on vss. The first drawn array ran every
+gate track over every row at minimum spacing, so neighbouring gate lines coupled by about 40 fF
+(ge to gt27 44.6 fF), and a search trial was still 0.062 LSB, 0.219 LSB and 0.026 LSB from its
+settled level 10 ns after its trim edge at tt, ss_cold and ff_hot (trim_step, extracted). A
+replica of vbn_trim eight times stronger changed nothing, so the fault was in the wiring. With
+the shielded tracks the same figure fell to 0.0098 LSB, 0.0135 LSB and 0.0080 LSB.
 
-The comparator's input common mode is vdd - 50 mV, which leaves about 0.4 V for the load
-drop. One resistive-load stage reached a gain of 9.4 at ff_hot against the 10 that the plan
-asks. The preamp is now two stages (measured 29 at ff_hot, 44 at tt and 66 at ss_cold in
-``signoff sim signoff/zonetrim.toml cmp_noise``).
+The trial is now judged 6 ns after its trim edge, the time that the logic's output constraints
+leave to the array. Bringing every line to the block's edge on its own track raised U7's 1 LSB
+trim line from 2.3 fF to 10.1 fF, and the trial settling at ss_cold went from 0.048 LSB to
+0.063 LSB against the 0.05 LSB of trial_settle (``signoff sim signoff/zonetrim.toml trim_step
+--corner ss_cold``, extracted), so the gate switches were widened (see Gate switches).
 
-Unresolved StrongARM too close to the detector threshold
---------------------------------------------------------
+Pins, vss and metal over the units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With standard pfets in the cross-coupled pair, a StrongARM left balanced by a zero input sat
-at 0.64 V at ss_cold, only 45 mV above the trip point of the tie detectors. The pair is now
-lvt, which holds an unresolved latch at 0.88 V to 1.14 V, well above the 0.45 V to 0.56 V
-trip point, so a tie sets nothing and the SR latch keeps its last valid value (cmp_zero,
-level_margin_v of 0.85 V at ss_cold).
+Every gate and bias line leaves the array on the west edge of its bounding box, where its pin is
+labelled on metal2, and vss is a metal1 to metal3 strap between the two arrays, tied to both
+spines and to the shields (366 via1 and 292 via2 cuts). The 3.94 mA of vss uses 48% of the
+rating of the 1.2 um metal3 strap alone. The switch-gate pins stay on their pairs' gate
+connectors, about 5 um inside the east edge, because a stub to the edge would run under the
+metal3 output buses and couple the drive into the outputs.
 
-Fractional trim sources did not scale
--------------------------------------
+Metal over the channels used to cover 0.154 to 0.439 of a unit, depending on its row. With the
+same track slots in every row it covers 0.494 to 0.495 of every unit of the main array and 0.601
+to 0.606 of every trim unit (metal1 to metal4 counted on the built GDS).
 
-Making the 1/2, 1/4 and 1/8 LSB trim sources by width gave 1/8 LSB ratios of 0.78 to 0.99
-across corners, by length 1.03 to 1.14, and by series stacks 0.91 to 0.94. The fractional
-sources are now parallel units of one small device on their own bias line vbn_trim, made by
-a replica of eight such units at one LSB, which gives exact binary ratios (trim step 0.123 LSB
-to 0.124 LSB at every corner in ``signoff sim signoff/zonetrim.toml array_dc``).
+Via arrays in the cell current's path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Decoupling slowed the trim line
--------------------------------
+The source bar of each switch pair used to join its drain trunk through single via2 and via3
+cuts, each carrying the whole cell, 555 uA at most against 0.48 mA. Every via of the path now
+has four cuts, and each switch finger two via1 cuts on its stripes and two via2 cuts onto the
+output bus. The ratings below are the average currents at 90 C of the kit's technology LEF for
+sky130_fd_sc_hd, for a unary cell at its largest current of 555 uA. The kit gives no rating for
+licon.
 
-A 0.4 pF capacitor on vbn_trim made a trim step settle to 0.01 LSB in 9.3 ns, nearly the
-whole 10 ns between setting a trial and the strobe. The capacitor was removed, and the step
-settles in 4.4 ns at every corner.
+.. list-table::
+   :header-rows: 1
 
-Bias generator needs a nodeset at ss_cold
------------------------------------------
+   * - via
+     - where
+     - cuts
+     - current a cut
+     - share of rating
+   * - mcon
+     - unit stripe
+     - 11
+     - 5.7 uA
+     - 2%
+   * - via1
+     - unit drain to its track
+     - 1
+     - 62.5 uA
+     - 22%
+   * - via2
+     - track to drain trunk
+     - 1 a row
+     - 125 uA at most
+     - 26%
+   * - via3
+     - trunk to metal4, and metal4 to metal3 at the pair
+     - 4
+     - 139 uA
+     - 29%
+   * - via2
+     - metal3 to the switch source bar
+     - 4
+     - 139 uA
+     - 29%
+   * - via1
+     - switch source and drain stripes
+     - 2
+     - 69 uA
+     - 24%
+   * - mcon
+     - switch stripe
+     - 4
+     - 35 uA
+     - 10%
+   * - via2
+     - onto the output bus
+     - 2
+     - 69 uA
+     - 14%
 
-At ss_cold the operating point of bias_gen fell back to gmin stepping without help. The
-benches give ``.nodeset`` values on the bias nodes so that the operating point converges
-directly.
+The single cuts had run at 116% of their rating. array_settle moved from 0.657 ns to 0.660 ns at
+-40 C and from 0.743 ns to 0.746 ns at 85 C (``signoff run signoff/dac_array.toml``, extracted),
+and the DC figures of array_dc and array_mc did not move, since the extraction holds capacitance
+only.
+
+Gate switches
+-------------
+
+Each gate line has an inverter, a transmission gate to its bias line and a pull-down. The pass
+pmos is lvt, since a standard pfet barely conducts at a 1.1 V bias line. A 0.4 pF capacitor on
+vbn_trim once made a trim step settle to 0.01 LSB in 9.3 ns, so vbn_trim has no capacitor and
+recovers within a trial.
+
+The transmission gates of the seven main lines are 12/0.35 (lvt pmos) and 3/0.15 (nmos), and
+those of the 1 LSB trim lines 2/0.35 and 0.6/0.15. With 4/0.35 and 1/0.42 on the main lines, a
+search trial that switches the 1 LSB trim unit on pulled vbn_cs down by 10 mV, which recovers
+with a time constant of about 2.9 ns. The unit's own line lagged through its small gate, and the
+main line of the cell under test lagged vbn_cs as it recovered, while the reference's B4, B2 and
+B1 sit on vbn_cs directly, so the common-mode dip did not cancel: at ss_cold 6 ns after the trim
+edge the cell side was 0.145 LSB and the reference side 0.095 LSB from their settled levels. A
+stronger gate on the 1 LSB trim lines alone brought the trial to 0.0497 LSB, and the wider main
+gates to 0.0127 LSB (ss_cold), 0.0108 LSB (tt) and 0.0092 LSB (ff_hot) (``signoff sim
+signoff/zonetrim.toml trim_step --corner CORNER``, extracted array). The main lines switch only
+when the sequence moves from one cell to the next, three cycles before that cell's first
+search trial, so their larger charge does not reach a trial.
+
+Bias generator and CML bias
+---------------------------
+
+Reference and mirrors
+~~~~~~~~~~~~~~~~~~~~~
+
+bias_gen mirrors iref through cascoded mirrors into every bias line, and vbn_cs comes from a
+replica of four unit sources under a 4 LSB lvt switch with its gate at vdd, so the units' drain
+sits at the array's source node. At ss_cold its operating point fell back to gmin stepping, so
+the benches give ``.nodeset`` values on the bias nodes.
+
+CML tail current that follows the load resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tail current mirrored from iref, the CML swing followed the load resistor over the
+corners. It was 0.439 V at ss, -40 C, 0.457 V at ss, 85 C and 0.352 V at ff_hot against the window
+of 0.35 V to 0.45 V, and the spread (1.30) was wider than the window (1.29), so no load length
+fitted (cml_op and step, schematic). The CML bias (cml_bias) now holds 5/11 of vdd across eight
+loads of the unit gates' kind in series with an amplifier and a pmos, and a copy of that pmos
+feeds the tail reference diode. The tail current is then 5/11 vdd over eight loads, times the
+mirror ratio of four, and the swing is about 0.22 vdd whatever the resistor's corner and
+temperature. The divider is eleven equal units, so its ratio holds at every corner too.
+
+The settled swing of the unit MUX and the latch is 0.382 V to 0.386 V at ss_cold, 0.400 V to
+0.402 V at tt and 0.428 V to 0.432 V at ff_hot, each at -40 C and 85 C (``signoff sim
+signoff/zonetrim.toml cml_op --corner CORNER --at temp=-40,85``, the CML cells extracted with
+their fingers joined, the bias as schematic). The loop crosses unity at 10 MHz to 29 MHz with a
+phase margin of 81 to 86 degrees (cml_bias_loop, schematic), from a series voltage and a shunt
+current injection where the level above ties the amplifier's input to the replica. The
+amplifier's pair was 8/1 at first, and its 68 fF of gate capacitance on the replica node, 16 kohm
+high, left a phase margin of 62 degrees at -40 C, so the pair is 4/0.5 and the compensation
+10 pF.
+
+The loop's operating point fell to gmin stepping at ss_cold in every op of array_dc, which took
+2 min against 21 s before. A ``.nodeset`` on the loop's nodes in every deck that holds the CML
+bias brings it back to 26 s to 33 s.
+
+CML data path
+-------------
 
 Select pairs steer without a level shift
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan allows the high level of a clock or select pair to be shifted down so that the
-lower pair of a MUX stays out of triode. The unit MUX instead uses a standard-threshold select
-pair under lvt data pairs. Its threshold sits about 0.19 V above theirs at the same source
-voltage, so it steers fully with the select at full CML levels and keeps 105 mV to 145 mV of
-drain-source voltage. At W = 8 um the off device carried 0.8% of the tail at ff_hot, and
-W = 12 um brings that to 0.6% (``signoff sim signoff/zonetrim.toml cml_op --corner ff_hot``).
-
-Switch-gate edges of B1 trailed the unary ones
-----------------------------------------------
-
-With 150 um of wire on every switch-gate line, the single unit BUF that drives B1 saw about
-25 fF where each of the four unary BUFs saw about 10 fF, and the edges differed by 36 ps to
-52 ps against the 20 ps of the edge_skew row. Wire capacitance does not scale with the cell,
-so the driver counts of 4, 2, 1 and 1 only match the edges when the lines are short. The switch
-pairs are now placed in one row beside the drivers, so the gate lines are about 30 um long
-(5 fF) and the long runs are the source nodes inside the array. The skew is 9.5 ps at ss_cold
-and 85 C (``signoff sim signoff/zonetrim.toml step --corner ss_cold --at temp=85``).
-
-Unequal loads on the force MUX outputs
---------------------------------------
-
-A unary force MUX drives four driver inputs and a binary one drives fewer, which gave B1 38 ps
-of extra delay and 24 ps of edge mismatch in the data path bench. Dummy unit BUFs on the B4,
-B2 and B1 force MUX outputs give every force MUX four buffer inputs. They cost 1.6 mA.
-
-Transient runs bound by the print step
---------------------------------------
-
-ngspice takes the smaller of the print step and a fiftieth of the run as its largest time
-step, so the first cal deck with a 50 ps print step was forced to 58,000 time points and did
-not finish in 20 minutes. The whole-circuit decks now give the largest step explicitly
-(200 ps in top, 2 ns in cal), and the circuit's own edges set the step where it switches.
-
-Cells and their bias need time after enable
--------------------------------------------
-
-In the first step deck the logic fixture enabled all seven unary cells at the start of the
-run, and the current was still 0.6 mA short of full scale 21 ns later because vbn_cs
-recovers slowly from the charge that the unit gates take. The step deck now parks the sample
-clock for 78 ns after enable before it applies the steps. In the whole circuit the cells are
-enabled at done, 280 ns before the ramp.
+The unit MUX uses a standard-threshold select pair under lvt data pairs, whose threshold sits
+about 0.19 V above theirs at the same source voltage, so it steers fully with the select at full
+CML levels and keeps 104 mV to 149 mV of drain-source voltage. At W = 8 um the off device carried
+0.8% of the tail at ff_hot, and W = 12 um brought that to 0.6% with the swing of that time. With
+the CML bias the off share is 0.25% at ss_cold, 85 C and 0.15% at ff_hot (``signoff sim
+signoff/zonetrim.toml cml_op``, extracted cells).
 
 Swing and crossing point
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The step bench was run with the load length of the unit cells scaled from 0.85 to 1.15
-(``make crossing``, recorded in ``doc/crossing_sweep.txt``, schematic at tt). The source-node
-glitch of U1 falls steadily with the swing, from 98 mV at 440 mV of swing to 79 mV at 375 mV,
-and the crossing of each switch pair stays near the middle of the swing. No minimum lies
-inside the range that the CML gates allow, so the swing is the smallest that still keeps
-0.35 V and full steering at ff_hot (0.352 V there, and 0.6% in the off device, from
-``signoff sim signoff/zonetrim.toml cml_op --corner ff_hot``), which is the load of scale 1.0.
+(``make crossing``, recorded in ``doc/crossing_sweep.txt``, schematic at tt, with the tail
+mirrored from iref). The source-node glitch of U1 fell steadily with the swing, from 98 mV at
+440 mV of swing to 79 mV at 375 mV, and no minimum lay inside the range that the CML gates allow.
+The swing is therefore set near the bottom of the window with margin, which the CML bias now
+holds at about 0.40 V at tt.
 
-Each search rounded down
-------------------------
+Switch-gate edges and driver loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch pairs sit in one row beside the drivers, so each switch-gate line is about 30 um of
+metal2, and the long runs are the source nodes inside the array. With 150 um on every line, the
+single unit BUF that drives B1 saw about 25 fF where each of the four unary BUFs saw about 10 fF,
+and the edges differed by 36 ps to 52 ps. Dummy unit BUFs on the B4, B2 and B1 force MUX outputs
+give every force MUX four buffer inputs, because unequal loads gave B1 38 ps of extra delay. The
+estimated wire loads of every level come from one include of lengths and layers, which the
+benches use too. The data path bench used to put 20 fF on every switch line where the top level
+put 5 fF.
+
+Held input during calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The six input buffers are unit MUXes that select a held 0 while cal_busy is high, so the decoder
+and the flip-flops stay still whatever the sample clock and d[5:0] do. Before, the flip-flops
+took every toggle of d[5:0] during calibration, and a running clock moved the outputs by up to
+0.070 LSB (top, ff_hot, schematic). The datapath bench decodes every count of unary cells
+before cal_busy rises, codes 21 and 42 included, with no code error at ss_cold.
+
+Drawn unit cells
+~~~~~~~~~~~~~~~~
+
+cml_buf (6.0 um by 13.5 um) and cml_mux (14.6 um by 13.5 um) share one frame of rails and pin
+heights. Every pair is common-centroid (A B B A in one row, a dummy at each end), the MUX's select
+pair is laid A B B A A B B A, and the two loads are mirror-symmetric with a shorted dummy on each
+side. Their toggle rows on the extracted cells, with the bench's copy of the CML bias, are
+0.391 V to 0.438 V for the buffer and at least 0.35 V for the MUX at every corner and
+temperature (``signoff run signoff/cml_buf.toml`` and ``cml_mux.toml``).
+
+Magic extracts one device a finger, plus the dummies, so the extracted MUX holds 46 devices
+where its schematic holds 9, the buffer 18 against 5 and the comparator 142 against 61. The data
+path holds 96 unit gates, so the whole-circuit benches would have evaluated three times as many
+devices. They simulate the extracted cells with their parallel fingers joined into one device
+of nf fingers, which ngspice bins by finger width as it does the separate fingers, and with the
+dummies' junction area moved onto a device of their net, with every extracted capacitance kept
+(``make merged``). cml_op on the joined netlists took 2.8 s of ngspice CPU time against 9 s on
+Magic's and 2 s on the schematics.
+
+Calibration comparator
+----------------------
+
+Preamp and latch
+~~~~~~~~~~~~~~~~
+
+The input common mode is vdd - 50 mV, which leaves about 0.4 V for the load drop, and one
+resistive-load stage reached a gain of 9.4 at ff_hot against the 10 that the comparator needs,
+so the preamp has two stages. The StrongARM's cross-coupled pmos are lvt, because a zero input
+left a standard-threshold latch at 0.64 V at ss_cold, only 45 mV above the trip point of the tie
+detectors. With lvt the unresolved latch sits at 0.88 V to 1.14 V, so a tie sets nothing and the
+SR latch keeps its last value.
+
+Drawn comparator
+~~~~~~~~~~~~~~~~
+
+The cell is 60.6 um by 80.5 um. The stage-1 pair is one 50-finger device laid as 24 two-finger
+units in A B B A order with a dummy at each end, the stage-2 pair and the StrongARM's input pair
+are A B B A with dummies, and each load is six segments ordered dummy A B B A dummy. The first
+layout missed cmp_resolve at tt, with every small step wrong in one input order, because the
+strobe track ran beside dm and coupled 2.1 fF more of strb onto dm than onto dp. The strobe now
+runs between dp and dm, with a ground shield on each side, and every coupling of strb or tl onto
+the latch's nodes matches its mirror within 0.22 fF. cmp_resolve is 0.855 V to 0.945 V at every
+corner and temperature (``signoff run signoff/cal_cmp.toml``, extracted).
+
+Latch noise from the clamped outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch's share of the comparator noise used to be read from the noise of its two input
+devices by their names, which an extracted netlist does not keep. It is now the noise of the
+clamped latch outputs less the preamp's, referred to the latch input, so the cross-coupled pairs
+count too and the figure is a little high. The bench's clamp resistors are noiseless, because
+their 1 ohm thermal noise had dominated the difference and read a latch sigma of 31 mV. At tt
+the latch sigma is 1.21 mV on the schematic, against 0.78 mV from the two input devices alone,
+and 0.87 mV on the extracted cell (cmp_noise), a small part of the comparator's 86 uV to 89 uV
+at its input.
+
+Calibration logic
+-----------------
+
+Half trim unit on the reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 4-bit search keeps the largest code at which the cell is not larger than the reference, so
-each order returns the code below the true trim and round((cA + cB) / 2) keeps half a step of
-that bias. In the mismatch-free top run every unary cell ended at c = -1 at every corner (INL
-0.096 LSB and unary DNL 0.11 LSB at tt, schematic), and with mismatch the cal runs gave a
-unary-step DNL of 0.02 LSB to 0.10 LSB after calibration against 0.017 LSB to 0.026 LSB before
-it. The reference now carries a half trim unit (two trim units in series on vbn_trim, about
-1/16 LSB) beside E, switched with E by en_x, so each order returns the nearest code. The
-mismatch-free top run at tt ends with every cell at c = 0 and an INL of 0.0053 LSB, and the
-array_dc bench reads the half unit as 0.059 LSB (``signoff sim signoff/zonetrim.toml top
---corner tt`` and ``array_dc``, schematic). The logic bench holds a case with an exact tie.
+each order returned the code below the true trim, and in the mismatch-free top run every unary
+cell ended at c = -1 (INL 0.096 LSB at tt, schematic). The reference carries a half trim unit
+(two trim units in series on vbn_trim, about 1/16 LSB) beside E, switched with E by en_x, so each
+order returns the nearest code and the mismatch-free top run ends with every cell at c = 0.
 
-Toggling data reached the flip-flops during calibration
--------------------------------------------------------
+Half codes round to the even code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The force MUXes hold the switch lines while cal_busy is high, but the retiming flip-flops
-ahead of them still took every toggle of d[5:0], so the data path was not still during
-calibration and a running sample clock moved the outputs by up to 0.070 LSB in the first
-circuit (top, ff_hot, schematic). The six input buffers are now unit MUXes that select a held 0
-(the complement of the CML cal_busy pair) while cal_busy is high, so the decoder and the
-flip-flops stay still whatever the clock and d do. The tail current is that of the buffers
-they replace. The data path bench shows every flip-flop output held at 0.276 V or more at
-ff_hot while d toggles (``signoff sim signoff/zonetrim.toml datapath --corner ff_hot``), and
-the cal bench judges the held states of U7's order B with the clock running and d toggling.
-
-Failed measures in plain decks passed unnoticed
------------------------------------------------
-
-A plain deck whose control script fails a ``let`` or a ``meas`` prints "Error:" in its log and
-an empty or stale value, and the run still counts. This was seen when an undefined ``min2`` in
-array_dc left two margins empty. Every plain deck now has a post script that fails the run on
-an ngspice error line, on a log without "Compatibility modes selected: hs a", or on a model
-warning, and the command benches make the same checks on each of their runs.
-
-Simulator options of the whole-circuit decks
---------------------------------------------
-
-With the d_cosim logic and the bridges in the circuit, ngspice drops trtol to 1, which forces
-far more time points than the edges need. ``set xtrtol=7`` in the control block restores the
-usual truncation error control. On the cal deck at tt with two mismatch samples
-(``signoff sim signoff/zonetrim.toml cal --corner tt``, schematic) the run took 13.3 CPU-min a
-sample with xtrtol against 20.9 without, with the same 14 search results and final codes in
-both samples, unary DNL of 0.0730 and 0.0664 LSB against 0.0729 and 0.0669 LSB, and predone of
-0.0110 to 0.0117 LSB against 0.0109 to 0.0121 LSB.
-
-On the top deck at tt without mismatch (``signoff sim signoff/zonetrim.toml top --corner tt``,
-schematic) the run took 17.9 CPU-min with xtrtol against 23.0 without. Both ended with every
-cell at c = 0 and gave the same power (46.37 mW), LSB (62.867 uA) and done time, an INL of
-0.0053 LSB against 0.0052 LSB and idd_code of 0.117% against 0.120%. The SFDR at 7/64 fs was
-47.18 dB against 47.69 dB, so the looser truncation control costs about 0.5 dB on the spectrum
-of a tone that sits within 0.5 dB of its own quantisation limit (47.7 dB). That is well inside
-the 36 dB row, and the options are kept.
-
-Gate tracks of the drawn array slowed every trim step
------------------------------------------------------
-
-The first drawn array ran every gate track over every row at minimum spacing, so neighbouring
-gate lines coupled by about 40 fF (ge to gt27 44.6 fF, gt3 to gu6 40.7 fF) and each trim
-fraction line carried 40 fF to 60 fF. When U7's 1-LSB trim line fell, E's gate line dipped from
-1.07 V to 0.85 V and took about 8 ns to recover through its small transmission gate, and a trim
-line turning on pulled vbn_trim from 1.14 V to 0.93 V. The output at the strobe was 0.062 LSB,
-0.219 LSB and 0.026 LSB from its settled level at tt, ss_cold and ff_hot (trim_step, the search
-trials of U7, extracted array), against 0.007 LSB to 0.010 LSB on the schematic, and the held
-states of U7's order B moved by up to 0.35 LSB. A replica of vbn_trim eight times stronger was
-tried first and changed nothing (0.062 and 0.219 LSB), so the fault was in the wiring and not in
-the bias. Each row now carries tracks only for the nets of its own units, each track runs only
-as far as its units, and every trim track has a vss shield on each side. The largest coupling
-from a trim line to a bias line is 0.14 fF, ge carries 2.1 fF, the array is 30% smaller, and the
-trial settling is 0.0098 LSB, 0.0135 LSB and 0.0080 LSB at tt, ss_cold and ff_hot
-(``signoff sim signoff/zonetrim.toml trim_step --corner CORNER``, extracted array).
-
-The movement of the held states had counted the cycles in which the search changed the trim,
-so it measured the settling of the trial as much as the data path. predone is now judged only
-on the cycles of U7's order B in which no output of the logic changed, from the clk_cal edge to
-the strobe, and the settling of a trial is judged on its own in the trim_step bench (row
-trial_settle). On the drawn array predone is 0.015 LSB to 0.019 LSB at the three corners with
-the sample clock running and d[5:0] toggling (cal, two mismatch samples each).
-
-Half codes of the two orders always rounded up
-----------------------------------------------
-
-The first cut of cal_ctrl formed the final code as (tA + tB + 1) / 2 in offset binary, so a
-mean that fell on a half code always went up. With a matched array and a comparator offset near
-half a trim step, the two orders differ by one code, and the model's first 200-draw run (the
-example blocks of the model's tests, seed 7001, unit sigma 0.5%) ended 238 of its 1,400 cells at
-c = +1 and one at c = -1. Calibration made the array worse: the 95th percentile of INL went from
-0.062 LSB before calibration to 0.136 LSB after it, and of unary DNL from 0.054 LSB to 0.124 LSB.
-A half code now goes to the even code, so half codes round both ways. The same run ends 1,397
-cells at c = 0 and gives 0.063 LSB and 0.056 LSB after calibration, and the logic bench's
-expected codes follow the same rule. A final code of 0 under the earlier rule comes only from
-searches that the new rule also takes to 0, so the recorded runs of the late reference and of the
-load mismatch, made before the change with every final code at 0, still hold.
+The final code is the mean of the two orders' codes with a half code taken to the even code. The
+first cut rounded half codes up, and in the model's first 200-draw run 238 of 1,400 cells ended
+at c = +1, so that the 95th percentile of INL went from 0.062 LSB before calibration to 0.136 LSB
+after it (model). With the rounding to even the same run ended 1,397 cells at c = 0.
 
 A search cannot end cleanly on +7
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The end-point check applies c = +7 and needs the cell to be larger than the reference there,
-and the search's last trial is the same decision. A search that ends on +7 has therefore also
-failed its check, so a cell that needs c = +7 restarts the sequence three times and is left at
-c = 0 with cal_ok low, while a cell that needs c = -8 ends clipped with its codes averaged. With
-the half trim unit on the reference side, a cell whose error is -0.8125 LSB or lower (no
-offset) takes the first path. The logic bench holds both cases (range_low_end and
-range_high_end). The margin is large in normal use, since the model's draws stay within a few
-codes of c = 0 at every corner.
+The end-point check applies c = +7 and needs the cell to be larger than the reference there, and
+the search's last trial is the same decision. A cell that needs c = +7 therefore restarts the
+sequence three times and is left at c = 0 with cal_ok low, while a cell that needs c = -8 ends
+clipped. The logic bench holds both cases (range_low_end and range_high_end), and the model's
+draws stay within a few codes of c = 0 at every corner.
 
-Many copies of the extracted array in one deck
-----------------------------------------------
+Timing of the code registers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first block run of the model put eight copies of the extracted array (624 devices each,
-most of them dummies) in one deck for the unit sigma. ngspice took 3.7 CPU-min to expand the
-circuit before the first operating point, against 28 s for two copies and 14 s for one. The
-block run is now a nominal run of one copy with mismatch switched off, which gives each cell's
-current from the netlist, and a mismatch run of two copies, whose deviations from the nominal
-currents give the sigmas (plain ngspice runs of the model's array deck at tt, extracted array).
-Each copy's common gain is divided out first, because the bias sets it
-and it moves no code step. Without that, two samples at tt gave a unit sigma of 0.56% and
-1.65%. With it they give 0.450% and 0.458% (``signoff sim signoff/zonetrim.toml model --corner
-tt``, extracted array).
+The code is stored one clk_cal cycle after the last trial, from the registered trial, in a cycle
+that the sequence left idle, so the comparator's path ends at the trial register and the
+calibration still takes 129 cycles. With the mean on the comparator's path the slow corner had a
+setup slack of -1.99 ns. The flow routes at a core utilisation of 30% and a placement density of
+0.5, where detailed routing at 40% had taken 436 s.
 
-A whole-circuit step in every model run
----------------------------------------
+Output delay in the co-simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's first step run was the whole circuit with the logic held after done, as in the
-step bench. The cells are enabled only once the transient starts, because d_cosim gives its
-outputs no value at the operating point, and the bias needs about 25 ns to recover (5.93 mA of
-the 7.875 mA step with the clock parked for 11 ns). Parked for 23 ns, the run took 56 s of the
-model's 2.4 CPU-min (``signoff sim signoff/zonetrim.toml model --corner tt``, extracted array). The step run is now the extracted array with its bias generator, gate
-switches, loads and cal_cmp isolated, with the switch gates driven at CML levels through their
-buffers' load resistance, in 5 s. Its time constant is within 2% of the whole-circuit step's
-(0.1105 ns against 0.1088 ns at tt, extracted array in both). The data path's own latency is left out of the model's
-delay, because a delay common to every cell moves none of the model's figures.
+The flow's constraints let the logic's outputs arrive 4 ns after the rising edge of clk_cal, and
+the co-simulation wrapper cal_cosim delays them by exactly that, so every whole-circuit bench
+sees a trial settle in the 6 ns that the array is given. The sequence is unchanged, and done
+rises 4 ns later than before.
 
-The model's update cost
------------------------
+Model
+-----
 
-Each code change recomputed every cell from its four trim bits, twice, which was 28 s of a 52 s
-run of 200 draws (the draw bench alone with the example blocks of the model's tests, model). The
-model now weighs the cells again only when a trim, an enable or the calibration state changes,
-and a bench that sets parameters calls refresh. The same run takes 30 s with the same figures.
+Block runs of the array
+~~~~~~~~~~~~~~~~~~~~~~~
 
-Icarus traps met in the model's benches
----------------------------------------
+The model takes each cell's current and each of its 28 trim currents from a nominal block run of
+one copy of the extracted array, and the sigmas from a mismatch run of two copies whose
+deviations from the nominal currents give them, each copy's common gain divided out first. The
+trim bits are set one cell at a time, so a trim unit whose gate follows another cell's line
+shows as a missing unit in its own cell. Before, the run set each trim bit in every cell at once
+and the model gave every cell the mean trim currents, so a cell missing its 1 LSB trim unit
+became 7 + 6/7 LSB in every cell.
 
-Icarus 13 returns true from ``$isunknown`` on some concatenations wider than 32 bits when every
-bit is known (a 7-bit and a 28-bit signal together), so the logic bench copies the outputs into
-one variable first. A real array element passed as a task's output argument crashes vvp, so the
-draw bench assigns through a scalar.
+The states are one dc sweep of a state index that the bench's control sources follow, and a
+trim bit is read as twice the change that it makes to its cell's flipped state, so the run needs
+41 states. Set by ``alter`` and ``op`` one state at a time, the 69 states of the first
+cell-by-cell run took 52 s for the nominal copy and 89 s for the two mismatch copies; the sweep
+of 41 takes 17 s and 26 s (``signoff sim signoff/zonetrim.toml model --corner tt``, extracted
+array, on a loaded machine). Each point still takes a full operating point of about 30
+iterations, because the kit's compatibility mode makes ngspice start every point of a dc sweep
+afresh. Eight copies of the extracted array in one deck had taken 3.7 CPU-min to expand.
 
-The rounding put the mean on the comparator's path
---------------------------------------------------
+The half trim unit at half its size
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the final code rounded to the even code, the flow's timing at the slow Liberty corner
-gave a setup slack of -1.99 ns (``.ci/run`` on a clean clone), against +0.38 ns before. The
-worst path ran from cmp, which arrives up to 5 ns after the falling edge, through the last
-trial's decision and the five-bit mean into the code registers. The code is now stored one
-clk_cal cycle after the last trial, from the registered trial, in a cycle that the sequence
-left idle, so the comparator's path ends at the trial register. The setup slack at the slow
-corner is +1.02 ns and the calibration takes the same 129 cycles
-(``signoff sim signoff/zonetrim.toml flow --corner tt``).
+The half trim unit is off in the block run's base state, so its state moves outp - outn by its
+own current, and the block run had halved it like a cell's. The model carried it at 0.030 LSB
+in place of 0.060 LSB, which left the rounding of its searches biased, and the 95th percentile of
+INL after calibration was 0.084 LSB to 0.089 LSB against 0.052 LSB to 0.054 LSB before it. At its
+full size the figure after calibration is 0.053 LSB to 0.057 LSB (model at tt, two samples).
 
-The second run of the cal bench
--------------------------------
+Step of the model
+~~~~~~~~~~~~~~~~~
 
-Each cal run also simulated the same mismatch draw with every trim held at c = 0, to print
-offset, gain error, INL and DNL before calibration. That second run cost 1.7 to 3.3 CPU-min,
-14 CPU-min over the six runs, and the whole of ``make test`` took 199.2 CPU-min with the model,
-logic and flow benches added (``.ci/run`` on a clean clone, 8 cores), against a budget of 200.
-The figures before calibration now come from the model, over 200 draws at every corner and
-sample, and from the proof-of-calibration bench on transistors at tt, and the second run is
-gone.
+The model's step run is the extracted array with its bias generator, gate switches, loads and
+cal_cmp isolated, the switch gates driven at CML levels through their buffers' load resistance,
+in about 10 s. Its time constant is within 2% of the whole-circuit step's (0.1105 ns against
+0.1088 ns at tt, extracted array), and the data path's latency is left out of the model's delay,
+because a delay common to every cell moves none of the model's figures. A whole-circuit step had
+taken 56 s of each model run.
 
-Detailed routing of cal_ctrl at 40% utilisation
------------------------------------------------
+Traps of Icarus
+~~~~~~~~~~~~~~~
 
-With the rounding change the stock flow took 8.3 min (``signoff sim signoff/zonetrim.toml flow
---corner tt``), 436 s of it in detailed routing, which
-kept two violations through 21 stubborn-tile iterations before it cleared them. At a core
-utilisation of 30% and a placement density of 0.5 the same design routes in 119 s and the whole
-flow takes 3.5 CPU-min, with no violation and every slack positive (``make flow`` on a copy:
-setup 0.95 ns and hold 0.41 ns at the slow corner, setup 2.96 ns and hold 0.13 ns at the fast
-corner).
+Icarus 13 returns true from ``$isunknown`` on some concatenations wider than 32 bits whose every
+bit is known, so the logic bench copies the outputs into one variable first. A real array
+element passed as a task's output argument crashes vvp, so the draw bench assigns through a
+scalar. The model weighs its cells again only when a trim, an enable or the calibration state
+changes, which halved the time of 200 draws.
+
+Benches and simulation
+----------------------
+
+Co-simulation of the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Icarus bridge of ngspice's d_cosim hangs or passes wrong values once an output port is wider
+than 32 bits, so cal_cosim and the fixture hold_codes split their 40 output bits into ports of at
+most 32 bits, which d_cosim joins in their declared order. adc_bridge passes an unknown while its
+input lies between its thresholds, which counted a clean edge twice, so the bridges use one
+threshold at vdd/2 and cal_cosim reads an unknown input as 0.
+
+Time steps of the whole-circuit decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice takes the smaller of the print step and a fiftieth of the run as its largest time step,
+so the whole-circuit decks give it explicitly: 1 ns in top and in cal_proof's run after
+calibration, and 2 ns in cal. With the d_cosim logic and the bridges in the circuit ngspice drops
+trtol to 1, and ``set xtrtol=7`` restores the usual truncation error control, which took the cal
+deck from 20.9 to 13.3 CPU-min a sample with the same searches and DNL within 0.0005 LSB (tt,
+schematic).
+
+top's largest step was 200 ps, which paced the parked calibration. With 1 ns the run at tt took
+1295 s of CPU time against 1583 s, and gave the same codes, done time, cal_ok, LSB (63.187 uA)
+and power (46.41 mW), an INL of 0.005592 LSB against 0.005593 LSB, a supply code dependence of
+0.1168% against 0.1173% and an SFDR at 7/64 fs of 47.62 dB against 47.67 dB (``signoff sim
+signoff/zonetrim.toml top --corner tt`` on two copies of the project at the same time,
+extracted array, before the CML cells were drawn). A step of 500 ps gave the same figures as
+1 ns, because during the ramp and the tones the clock's edges every nanosecond bound the steps.
+Tightening the truncation control to trtol = 1 for the ramp and the tones, by stopping the run
+when the clock starts and resuming it with the new option, cost more than it saved (1619 s).
+``.options bypass=1`` took a parked calibration 29% faster but skips devices whose voltages move
+by less than a millivolt, which a comparator deciding 0.39 mV cannot allow, and gear
+integration was 51% slower.
+
+Figures before calibration from operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cal_proof took its figures before calibration from a whole-circuit transient with every trim
+held at c = 0, which cost 5 CPU-min. With the trims held, the settled levels need no transient,
+so it now takes an operating point of the array, its bias, its gate switches, its loads and the
+bench-side errors at each of the 64 codes, with the switch gates at CML levels, and forms the
+SFDR of the staircase of the test vector. At tt the unary-step DNL before calibration is
+0.5677 LSB against 0.5689 LSB from the transient, the SFDR at 7/64 fs 44.51 dB against 44.72 dB,
+and the injected errors +0.578 LSB and -0.572 LSB (cal_proof, extracted array). The run with
+the model's block runs takes 1.6 CPU-min. The cal bench's second run, with every trim at c = 0,
+was removed earlier for the same budget (14 CPU-min over its six runs).
+
+Cells and their bias after enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vbn_cs recovers slowly from the charge that the unit gates take when the cells are enabled, and
+the current was still 0.6 mA short of full scale 21 ns after enable in the first step deck. The
+step deck parks the sample clock for 78 ns after enable, and in the whole circuit the cells are
+enabled at done, 280 ns before the ramp.
+
+Checks of every run
+~~~~~~~~~~~~~~~~~~~
+
+A plain deck whose control script fails a ``let`` or a ``meas`` prints "Error:" and an empty or
+stale value, which once left two margins of array_dc empty. Every plain deck has a post script
+that fails the run on an ngspice error line, on a log without "Compatibility modes selected: hs
+a", or on a model warning, and the command benches make the same checks on each of their runs.
+Every bench prints its own CPU time: the command benches from Python's resource module over
+their child processes, and the plain decks from the ngspice process's own counters, read at the
+end of the control block.

@@ -1,13 +1,14 @@
-Design review of the plan
-=========================
+Design review
+=============
 
-The plan of zonetrim_dac was reviewed before design work against the specification, the locked
-limits and the kit's model files. Each case below was calculated from those documents, and no
-circuit was simulated for the review itself. A finding is stated in the project's terms with
-its failing case, the fix that the plan now carries, and the test or run that covers it. Where
-that test is not built yet, the entry says so, and the open item stands in ``signoff/pending``.
-The first circuit was reviewed in the same way from its netlists, decks and logs and one more
-clean-clone run (items L1 to L12), and a second reading of the plan gave items P1 and P2.
+Each finding below is a case that was worked out against the specification, the locked limits,
+the kit's model files and, from the second round on, the project's netlists, benches, logs and
+run folders. A finding is stated with its failing case, its severity, the fix that the design or
+the benches now carry and the test or run that covers it. Items DR1 to DR12 come from reading the
+architecture before design work, L1 to L12 from the first whole circuit and its clean-clone run,
+P1 and P2 from a second reading of the architecture, and R1 to R18 from the finished
+specification with the array drawn. Where the test of an item is not built yet, the entry says so
+and the open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -176,12 +177,12 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
        unit_sigma (at most 1.5%, four mismatch samples) and decoder (zero code errors).
    * - L7
      - A clean-clone CI run took 115 of its 120 minutes on 8 cores and 405 CPU-min, so any
-       addition or a 2-core machine fails the landing.
+       addition, or a 2-core machine, would exceed CI's time limit.
      - Serious
      - The bench structure of DR4, ``set xtrtol=7`` beside the XSPICE devices, the bias
        mirrors as multi-finger devices and no idle clocked stretches.
-     - ``time make test`` on a clean clone, recorded in the README. doc/design_notes.rst
-       compares the options on the cal deck.
+     - ``time make test`` on a clean clone, recorded in the README. The design notes
+       compare the options on the cal deck.
    * - L8
      - The edge-skew figure compared only midpoint crossings, so a B1 edge 40 ps slower from
        10% to 90% but centred on the same crossing would pass.
@@ -215,7 +216,7 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
        every trim at c = 0 was removed to keep ``make test`` within its CPU budget. The README
        and the datasheet carry the tables of the clean-clone run.
    * - L12
-     - The review table said that reviewers worked cases by hand.
+     - The review table said that people had worked the cases.
      - Minor
      - It says what was read and calculated.
      - This document.
@@ -234,3 +235,127 @@ clean-clone run (items L1 to L12), and a second reading of the plan gave items P
      - The flip-flops' inputs are held while cal_busy is high (L3), and predone is judged at
        0.05 per-side LSB at every corner with the clock running and added to the DNL.
      - Rows predone and dnl_unary in cal.
+   * - R1
+     - The test vector alone gives 47.71 dB at 7/64 fs, and so does an ideal staircase with
+       +0.3 LSB on U3 and -0.3 LSB on U5, so agree_7 compared two quantisation floors and
+       would pass a model with a wrong unit sigma, trim or settling.
+     - Serious
+     - cal_proof runs the model on its own nominal block runs at tt with its bench-side
+       currents added to U3 and U5. top plays a second tone at 25/64 fs at every corner.
+     - Rows proof_model_dnl (at most 0.1 LSB) and proof_model_sfdr (at most 3 dB) on the
+       figures before calibration, and sfdr_25 (at least 40 dB) with the model's figure at
+       25/64 fs printed beside it.
+   * - R2
+     - The model gave every cell the mean trim currents, so a cell whose 1 LSB trim unit is
+       missing (DNL 1.0 LSB on transistors) became 7 + 6/7 LSB in every cell (0.13 LSB).
+     - Serious
+     - The block run sets each trim bit of each cell alone, and the parameter file carries
+       the 28 currents cell by cell.
+     - ``tests/test_model_draws.py`` (a missing trim unit gives a DNL of 1.0 LSB in its own
+       cell, and its searches fail) and ``tests/test_model_blocks.py``.
+   * - R3
+     - The flow's constraints let the trim bits arrive 4 ns after clk_cal rises, but
+       trim_step judged at 10 ns and the co-simulated logic had no output delay.
+     - Serious
+     - cal_cosim delays the logic's outputs by 4 ns, and trim_step judges 6 ns after the trim
+       edge. At 6 ns the drawn array missed (0.063 LSB at ss_cold), so the gate switches
+       of the main lines and of the 1 LSB trim lines were widened.
+     - Row trial_settle at 6 ns, and every whole-circuit bench through cal_cosim.
+   * - R4
+     - Only one planted fault was in a schematic.
+     - Minor
+     - A fault in the gate switches, U3's 1 LSB trim unit wired to U4's trim bit, which the
+       model finds through the cell-by-cell block run of R2.
+     - ``tests/faults/gate_u3_trim_from_u4.patch``, which fails model_sfdr_yield (1 without
+       the patch and 0 with it at tt, both samples).
+   * - R5
+     - Codes 21 and 42 were launched after cal_busy rose, so the decoder never decoded two or
+       five unary cells and a line wired to the wrong first-level gate would pass.
+     - Minor
+     - The datapath bench launches every count of unary cells before cal_busy rises.
+     - Row decoder on 28 words.
+   * - R6
+     - cmp_zero echoed wrong decisions on the large inputs and counted none.
+     - Minor
+     - A wrong decision on a large input enters the margin with its sign.
+     - Row cmp_small_input.
+   * - R7
+     - The CML swing was 439 mV at ss, -40 C, 457 mV at ss, 85 C and 352 mV at ff_hot
+       against 0.35 V to 0.45 V, and the spread over corners (1.30) was wider than the
+       window (1.29), so no load length fitted.
+     - Serious
+     - The tail current follows the load resistor: cml_bias holds 5/11 of vdd across eight
+       loads in series with an amplifier and mirrors that current into the tail reference,
+       so the swing is about 0.22 vdd at every corner.
+     - Rows cml_swing (0.35 V to 0.45 V at every corner and at -40 C and 85 C) and
+       cml_bias_stability (phase margin at least 60 degrees) on the bench cml_bias_loop.
+   * - R8
+     - The array switch pair's off share was never judged, and it could reach about 1.3% at
+       ff_hot.
+     - Minor
+     - None needed beyond the row.
+     - Row switch_off_share at ff_hot at codes 0 and 63 (0.35%).
+   * - R9
+     - datapath.sp put 20 fF on every switch line and the top level 5 fF.
+     - Minor
+     - One include of estimated wire loads by length and layer, used by every level and
+       bench.
+     - design/spice/wire_loads.spice.
+   * - R10
+     - One via2 and one via3 cut carried a whole unary cell, 500 uA to 555 uA against about
+       0.48 mA a cut at 90 C.
+     - Serious
+     - Four cuts at every via of the cell current's path, two at the switch stripes.
+     - The design notes give the current per cut of every via kind. dac_array.toml stays
+       at DRC zero and LVS match.
+   * - R11
+     - The gate and bias lines were labelled on their top-row units and vss on one point
+       of a 0.8 um spine.
+     - Minor
+     - Every gate and bias line leaves on its own shielded track to the west edge, where its
+       pin is, and vss is a strap tied to both spines and the shields.
+     - dac_array.toml (LVS with the pins at the edge) and trial_settle on the extracted
+       array.
+   * - R12
+     - Metal covered 0.16 to 0.48 of a unit's channel depending on its row.
+     - Minor
+     - The same track slots over every row, with unused ones on vss.
+     - Cover 0.494 to 0.495 over every main unit and 0.601 to 0.606 over every trim unit,
+       measured on the GDS.
+   * - R13
+     - Project files cited a plan, a landing and work by hand.
+     - Minor
+     - Definitions are stated in place or cited from the project's own documents.
+     - The project's files.
+   * - R14
+     - The design notes read as a diary with stale figures.
+     - Minor
+     - The notes are arranged by block, each with the current choice, its reason and its
+       figure with the bench and source, and superseded figures in the past tense.
+     - The design notes and the notes on the logic flow.
+   * - R15
+     - The README repeated the datasheet's figures by hand, and its ports differed from the
+       datasheet's.
+     - Minor
+     - The README's table of results is written by the same generator from the same run as
+       the datasheet's, and the ports stand only in the datasheet.
+     - ``make datasheet`` and ``tests/test_datasheet.py``.
+   * - R16
+     - The band of step.png was 2 pixels tall, the before and after bands of linearity.png
+       coincided, and the layout picture had no scale or labels.
+     - Minor
+     - Settling error in LSB on a log axis with the band and the times marked, distinct
+       before and after, and labelled layouts with a scale bar.
+     - ``make datasheet`` and ``make layout-png``.
+   * - R17
+     - A fifth of the comment blocks were labels, and every Python bench opened with a
+       summary of its steps.
+     - Minor
+     - Comments are labels, with one plain sentence where a hazard needs it, and the benches
+       have no opening summaries.
+     - The project's files.
+   * - R18
+     - The pending list held three tool traps, not unmet figures.
+     - Minor
+     - The rows were removed, since the traps are in the shared tool notes.
+     - ``signoff/pending``.

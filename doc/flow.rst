@@ -51,15 +51,18 @@ layout than the kit's files at 100 C.
      - driven by ``sky130_fd_sc_hd__buf_2``
 
 The output budget leaves 6 ns of the 10 ns between a trial's rising edge and the comparator
-strobe for the trim step, which settles in 4.4 ns in the array.
+strobe for the trim step in the array. The whole-circuit benches give the logic's outputs this
+4 ns of delay in the co-simulation wrapper, and the trim_step bench judges every search trial
+6 ns after its trim edge on the extracted array (row trial_settle, at most 0.05 LSB at every
+corner), so the budget holds on both sides of the boundary.
 
 Results
 -------
 
 The figures below are from the clean-clone run of ``make test`` whose figures the README holds,
 that is ``signoff run signoff/zonetrim.toml``, with a core utilisation of 30% and a placement
-density of 0.5. The same flow by hand (``make flow`` on a copy) took 210 s of CPU time, 119 s of
-it in detailed routing.
+density of 0.5. ``make flow`` on a copy of the project took 210 s of CPU time, 119 s of it in
+detailed routing.
 
 .. list-table::
    :header-rows: 1
