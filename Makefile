@@ -21,8 +21,8 @@ all: netlists rtl layout merged
 
 netlists: $(NETLISTS)
 
-# xschem needs its own folder under HOME, and parallel runs in one second can
-# fail, so leaves are netlisted one at a time with an in-memory undo buffer
+# leaves are netlisted one at a time with an in-memory undo buffer, because xschem
+# needs its own folder under HOME and parallel runs in one second can fail
 build/xschem/%.spice: design/xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
@@ -41,12 +41,12 @@ build/tb/hold_codes.vvp: tb/hold_codes.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s hold_codes $<
 
-# the logic bench outside signoff, compiled from source into build/logic
+# logic bench outside signoff
 logic:
 	SIGNOFF_DIR=build/logic $(PYTHON) tb/logic.py
 
-# every drawn cell has one Magic Tcl script; each runs in a folder of its own under build/layout,
-# so nothing that Magic writes lands in the source tree and parallel runs do not meet
+# each Magic script runs in its own folder under build/layout, so that nothing lands in the
+# source tree and parallel runs stay apart
 DRAWN := $(basename $(notdir $(wildcard design/layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
@@ -59,8 +59,8 @@ build/layout/%.gds: design/layout/%.tcl
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 	mv build/layout/$*/$*.gds $@
 
-# the whole-circuit benches simulate the drawn CML cells and comparator with their parallel fingers
-# joined, because Magic's one device a finger made them four times as many devices to evaluate
+# the whole-circuit benches join the parallel fingers of the drawn CML cells and comparator,
+# because Magic's one device a finger makes four times as many devices
 MERGED_CELLS := cml_buf cml_mux cal_cmp
 MERGED := $(MERGED_CELLS:%=build/merged/%.spice)
 
@@ -82,11 +82,11 @@ sizing:
 	$(PYTHON) sizing/cml.py
 	$(PYTHON) sizing/cmp.py
 
-# source-node glitch against the CML swing, recorded in doc/crossing_sweep.txt
+# glitch sweep for doc/crossing_sweep.txt
 crossing:
 	$(PYTHON) sizing/crossing.py
 
-# recorded runs of the design review (DR2 and DR12), each one whole-circuit run at tt
+# design review runs DR2, DR12
 late-iref: netlists rtl layout
 	$(PYTHON) tb/record.py late_iref doc/late_iref.txt
 
@@ -96,7 +96,7 @@ load-mismatch: netlists rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# curves and table of doc/datasheet.rst and the README's results from the run folders that `make test` leaves
+# datasheet from make test runs
 SIGNOFF_RUN ?= build/signoff/zonetrim
 datasheet:
 	$(PYTHON) tb/datasheet_plots.py $(SIGNOFF_RUN) doc
@@ -104,7 +104,7 @@ datasheet:
 
 .PHONY: datasheet
 
-# stock OpenROAD flow of cal_ctrl and its slack at both corners, in build/flow
+# cal_ctrl OpenROAD flow and slack
 flow:
 	$(PYTHON) flow/cal_ctrl/run.py
 
@@ -117,7 +117,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "none"
 
-# every part runs, and the open items are printed, before the verdict
+# every part runs before the verdict
 test: netlists rtl layout merged
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Sizes of dac_array and bias_gen that follow from a calculation."""
 
 import math
 import os
@@ -23,7 +22,7 @@ VTH_N = 0.518
 RHP_HEAD = 963.0
 RHP_PER_UM = 995.0
 
-# gate oxide of the 1.8 V devices
+# 1.8 V gate oxide
 TOX = 4.148e-9
 COX = 3.9 * 8.854e-12 / TOX
 

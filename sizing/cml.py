@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Sizes of the unit CML buffer and mux that follow from a calculation."""
 
 import math
 
@@ -9,9 +8,9 @@ KP_LVT = 233e-6               # nfet_01v8_lvt L=0.15, square-law fit of Id near 
 KP_STD = 195e-6               # nfet_01v8 L=0.15, same fit
 SLOPE_FACTOR = 1.49           # from 89 mV/decade below threshold
 RES_END = 963.0               # res_high_po_0p35, ohm for both contacts
-RES_PER_UM = 995.0            # res_high_po_0p35, ohm per um of length
+RES_PER_UM = 995.0            # res_high_po_0p35, ohm per um
 
-# resistance and tail current against tt, and temperature, from the kit's corners
+# factors against tt, celsius
 CORNERS = {
     "tt": (1.0, 1.0, 27),
     "ss_cold": (1.080, 0.983, -40),
@@ -69,7 +68,7 @@ def main():
         inside = SWING_LIMITS[0] <= swings[corner] <= SWING_LIMITS[1]
         print(f"  swing at {corner}: {swings[corner]:.3f} V{'' if inside else ', outside 0.35 V to 0.45 V'}")
 
-    # the lowest swing meets the fastest leakage at ff_hot
+    # worst case at ff_hot
     _, tail_factor, celsius = CORNERS["ff_hot"]
     tail = TAIL_MEASURED * tail_factor
     swing = swings["ff_hot"]

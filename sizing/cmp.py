@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Sizes of cal_cmp that follow from a calculation: preamp gain, pair areas for the offset target, noise."""
 
 import math
 import os
@@ -13,7 +12,7 @@ EPSILON_OX = 3.9 * 8.854e-12
 NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/continuous")
 
-# targets
+# comparator targets
 OFFSET_SIGMA = 0.8e-3
 NOISE_SIGMA = 0.2e-3
 SUPPLY_CURRENT = 0.5e-3
@@ -77,13 +76,13 @@ def main():
     print("kit: nfet_01v8 Avt %.3g mV um, pfet_01v8_lvt Avt %.3g mV um, res_high_po %.3g %% um, u0 Cox %.0f uA/V2"
           % (avt_n * 1e3, avt_p * 1e3, ar_high * 100, mobility_cox * 1e6))
 
-    # offset allocation at the preamp input, root sum of squares
+    # preamp input offset budget
     share = {"stage 1 pair": 0.45e-3, "stage 1 loads": 0.12e-3, "stage 2": 0.17e-3, "latch": 0.15e-3}
     total = math.sqrt(sum(value ** 2 for value in share.values()))
     print("offset shares (mV): " + ", ".join(f"{name} {value * 1e3:.2f}" for name, value in share.items())
           + f", total {total * 1e3:.2f} of {OFFSET_SIGMA * 1e3:.1f}")
 
-    # stage 1: pair area from its share, an even count of 10 um fingers at L = 0.5 um
+    # stage 1 pair in an even count of 10 um fingers
     length_1 = 0.5
     area_1 = (math.sqrt(2) * avt_n / share["stage 1 pair"]) ** 2
     width_1 = 20 * math.ceil(area_1 / length_1 / 20)
@@ -92,7 +91,7 @@ def main():
     ratio_1, inversion_1 = gm_over_id(current_1, width_1, length_1, mobility_cox)
     gm_1 = ratio_1 * current_1
 
-    # the drop across each load is held to 0.3 V so that the pair stays saturated at ff_hot
+    # 0.3 V load drop keeps the pair saturated at ff_hot
     drop_1 = 0.3
     load_1 = drop_1 / current_1
     rlength_1 = round(high_po_length(5.73, load_1))
@@ -104,7 +103,7 @@ def main():
     print(f"stage 1: loads res_high_po_5p73 L={rlength_1} ({load_1 / 1e3:.2f} kohm), sigma {sigma_load_1 * 1e3:.3f} mV,"
           f" gain {gain_1:.1f}")
 
-    # stage 2: input common mode is vdd - 0.3 V, so a larger drop fits
+    # stage 2 sits at vdd - 0.3 V, so a larger drop fits
     length_2 = 0.5
     share_2 = share["stage 2"] * gain_1
     area_2 = (math.sqrt(2) * avt_n / share_2) ** 2
@@ -127,7 +126,7 @@ def main():
     gain = gain_1 * gain_2
     print(f"preamp gain {gain:.0f} (at least {GAIN_MIN})")
 
-    # latch: input pair, cross-coupled nfet and lvt pfet pairs, each counted at the latch input
+    # latch pairs, at latch input
     latch_input = math.sqrt(2) * nfet_vth_sigma(avt_n, 8, 0.5)
     latch_cross_n = math.sqrt(2) * nfet_vth_sigma(avt_n, 4, 0.5)
     latch_cross_p = math.sqrt(2) * avt_p / math.sqrt(12 * 0.5)
@@ -138,7 +137,7 @@ def main():
     offset = math.sqrt(sigma_pair_1 ** 2 + sigma_load_1 ** 2 + sigma_2 ** 2 + (latch / gain) ** 2)
     print(f"offset sigma {offset * 1e3:.2f} mV (at most {OFFSET_SIGMA * 1e3:.1f})")
 
-    # thermal noise at the input, over a single-pole band at the preamp's f3
+    # input thermal noise, one-pole band
     gamma = 2 / 3
     density_1 = 2 * (four_kt * gamma / gm_1 + four_kt / (load_1 * gm_1 ** 2))
     density_2 = 2 * (four_kt * gamma / gm_2 + four_kt / (load_2 * gm_2 ** 2)) / gain_1 ** 2
@@ -147,7 +146,7 @@ def main():
     print(f"noise: {math.sqrt(density) * 1e9:.2f} nV/rtHz at the input, sigma {noise * 1e6:.0f} uV over a"
           f" {NOISE_BAND / 1e6:.0f} MHz pole (at most {NOISE_SIGMA * 1e6:.0f})")
 
-    # isolation switch: its on resistance with the pair's gate charge should stay a minor pole
+    # isolation switch pole
     gate = 2 / 3 * EPSILON_OX / nfet_first_bin("toxe") * width_1 * length_1 * 1e-12
     mobility_cox_p = first_bin("pfet_01v8", "u0") * EPSILON_OX / first_bin("pfet_01v8", "toxe")
     overdrive = 1.75 - abs(first_bin("pfet_01v8", "vth0"))

@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Source-node glitch of a unary cell against the CML swing, from the step bench.
-
-Every unit cell shares one load resistor, so the swing of the switch drivers is the swing of the
-whole data path. Each point rebuilds the leaves with the load length scaled and runs the step
-bench at one corner in a copy of the project.
-"""
 
 import argparse
 import re

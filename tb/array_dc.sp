@@ -10,7 +10,7 @@ vmbias vdd vddb 0
 xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vddb 0 bias_gen
 xcmlbias vbn_cmp cml_rep cml_rep vbn_cml vddb 0 cml_bias
 
-* starting guess for the bias nodes, so that no op needs gmin stepping
+* bias node guesses, so that no op needs gmin stepping
 .nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 + v(cml_rep)=0.8 v(xcmlbias.gate)=0.75 v(xcmlbias.load)=0.95 v(xcmlbias.tail)=0.15
@@ -28,9 +28,8 @@ xdut outp outn sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5
 + gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
 + gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vbn_cs 0 dac_array
 
-* replicas for vdsat: one kit device of each kind at the terminal voltages of its array device,
-* fed by copies of those voltages so that it loads nothing, because the devices of an extracted
-* array have no names that a probe can reach
+* vdsat comes from replicas on copies of each array device's terminal voltages, because the
+* extracted array's devices have no names that a probe can reach
 erd_sw0 rd_sw0 0 outp 0 1
 erg_sw0 rg_sw0 0 sw_p0 0 1
 ers_sw0 rs_sw0 0 xdut.cs0 0 1
@@ -108,7 +107,7 @@ erd_frac0 rd_frac0 0 xdut.cs0 0 1
 erg_frac0 rg_frac0 0 gt0 0 1
 xr_frac0 rd_frac0 rg_frac0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* loads, 100 ohm and 1 pF per side
+* 100 ohm, 1 pF loads
 vmp vdd loadp 0
 vmn vdd loadn 0
 xrp loadp outp sky130_fd_pr__res_generic_po W=20 L=41.5
@@ -116,7 +115,7 @@ xrn loadn outn sky130_fd_pr__res_generic_po W=20 L=41.5
 xcp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
 xcn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
 
-* switch gates at cml levels, a state of 0 is vdd and -0.4 is vdd - 0.4 V
+* gates at vdd plus state
 egp0 sw_p0 vdd stp0 0 1
 egn0 sw_n0 vdd stn0 0 1
 egp1 sw_p1 vdd stp1 0 1
@@ -162,7 +161,7 @@ vstn9 stn9 0 0
 vstp10 stp10 0 -0.4
 vstn10 stn10 0 0
 
-* enable of E and trim bits at 0 or vdd, a state of 1 is vdd
+* E enable and trim bits
 bx en_x 0 v=v(vdd)*v(stx)
 vstx stx 0 0
 bt0 trim0 0 v=v(vdd)*v(st0)
@@ -225,7 +224,7 @@ vst27 st27 0 1
 .control
 set numdgt = 12
 
-* code 0, every trim at c = 0
+* code 0, nominal trims
 op
 let dnow = i(vmp) - i(vmn)
 set dzero = "$&dnow"
@@ -318,7 +317,7 @@ echo "src_margin_fs_mv = $&srcmin"
 set swfs = "$&swmin"
 set srcfs = "$&srcmin"
 
-* full scale with every trim at c = +7
+* full scale, c = +7
 foreach k 0 1 2 4 5 6 8 9 10 12 13 14 16 17 18 20 21 22 24 25 26
   alter vst$k dc = 1
 end
@@ -474,7 +473,7 @@ end
 echo "b4_lsb = $cur7"
 echo "b2_lsb = $cur8"
 echo "b1_lsb = $cur9"
-* E with the half trim unit of the reference, 1/16 LSB above one LSB
+* E excess, nominally 1/16 LSB
 let eexcess = $cur10 - 1
 echo "e_ref_excess_lsb = $&eexcess"
 shell python3 $ROOT/tb/ngspice_cpu.py

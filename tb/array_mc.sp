@@ -9,7 +9,7 @@ cref vdd iref 0.2p
 vmbias vdd vddb 0
 xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vddb 0 bias_gen
 
-* starting guess for the bias nodes, so that no op needs gmin stepping
+* bias node guesses, so that no op needs gmin stepping
 .nodeset v(vbn_cs)=1.1 v(vbn_trim)=1.1 v(vbn_cml)=0.9 v(vbn_cmp)=0.9
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 
@@ -26,7 +26,7 @@ xdut outp outn sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5
 + gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
 + gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vbn_cs 0 dac_array
 
-* loads, 100 ohm and 1 pF per side
+* 100 ohm, 1 pF loads
 vmp vdd loadp 0
 vmn vdd loadn 0
 xrp loadp outp sky130_fd_pr__res_generic_po W=20 L=41.5
@@ -34,7 +34,7 @@ xrn loadn outn sky130_fd_pr__res_generic_po W=20 L=41.5
 xcp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
 xcn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
 
-* switch gates at cml levels, a state of 0 is vdd and -0.4 is vdd - 0.4 V
+* gates at vdd plus state
 egp0 sw_p0 vdd stp0 0 1
 egn0 sw_n0 vdd stn0 0 1
 egp1 sw_p1 vdd stp1 0 1
@@ -80,7 +80,7 @@ vstn9 stn9 0 0
 vstp10 stp10 0 -0.4
 vstn10 stn10 0 0
 
-* enable of E and trim bits at 0 or vdd, a state of 1 is vdd
+* E enable and trim bits
 bx en_x 0 v=v(vdd)*v(stx)
 vstx stx 0 1
 bt0 trim0 0 v=v(vdd)*v(st0)
@@ -143,7 +143,7 @@ vst27 st27 0 1
 .control
 set numdgt = 12
 
-* every line to outn, E enabled, every trim at c = 0
+* lines to outn, E on
 op
 let dnow = i(vmp) - i(vmn)
 set dbase = "$&dnow"
@@ -159,8 +159,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
   alter vstn$k dc = 0
 end
 
-* deviation of each cell from the mean unit, scaled by the root of its unit count; E carries the
-* half trim unit of the reference as well, so it is left out of the unit sigma
+* E is left out of the unit sigma, because it also carries the reference's half trim unit
 let cells = vector(10)
 let units = vector(10)
 let cells[0] = $cur0

@@ -2,8 +2,8 @@ array_step: extracted dac_array alone, full-scale steps 0 to 63 and 63 to 0 from
 
 vdd vdd 0 {vdd}
 
-* bench bias: one diode-connected unit fed one LSB, on vbn_cs, every gu and the 1 LSB trim
-* units, so every unary cell is at c = 0; trim fractions, ge and geh stay at 0 V
+* one diode unit fed one LSB biases vbn_cs, every gu and the 1 LSB trim units, so that every
+* unary cell is at c = 0
 ibias vdd vbias 62.5u
 xmbias vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -14,7 +14,7 @@ xdut outp outn sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5
 + 0 0 0 vbias 0 0 0 vbias 0 0 0 vbias
 + 0 0 vbias 0 dac_array
 
-* loads: res_generic_po 20 um by 41.5 um is 100 ohm, mim 22.2 um square is 1 pF
+* 100 ohm, 1 pF loads
 vammp vdd loadp 0
 vammn vdd loadn 0
 xrloadp loadp outp sky130_fd_pr__res_generic_po w=20 l=41.5
@@ -22,14 +22,12 @@ xrloadn loadn outn sky130_fd_pr__res_generic_po w=20 l=41.5
 xcfiltp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcfiltn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* gate drive at CML levels with 60 ps edges, code 63 from 1 ns and code 0 from 7.05 ns. The
-* second edge starts after the 6 ns hold of the first, because the switches' gate-drain
-* capacitance moves the load current as soon as the drive does.
+* the second edge waits out the 6 ns hold of the first, because the switches' gate-drain
+* capacitance moves the load current as soon as the drive does
 vdrivep drivep 0 pwl(0 {vdd-0.4} 1n {vdd-0.4} 1.06n {vdd} 7.05n {vdd} 7.11n {vdd-0.4})
 vdriven driven 0 pwl(0 {vdd} 1n {vdd} 1.06n {vdd-0.4} 7.05n {vdd-0.4} 7.11n {vdd})
 
-* each line sees the load resistance of its unit buffers, 2.03 kohm each: four on a unary
-* line, two on B4, one on B2, B1 and E
+* 2.03 kohm unit buffers, four on a unary line, two on B4, one on B2, B1 and E
 rgp0 drivep sw_p0 507.5
 rgn0 driven sw_n0 507.5
 rgp1 drivep sw_p1 507.5
@@ -51,7 +49,7 @@ rgn8 driven sw_n8 2030
 rgp9 drivep sw_p9 2030
 rgn9 driven sw_n9 2030
 
-* E is off and parked on outn, as outside calibration
+* E off, parked on outn
 vehigh ehigh 0 {vdd}
 velow elow 0 {vdd-0.4}
 rgpe elow swe_p 2030

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Settling of the full-scale steps of tb/array_step.sp, the extracted array on its own."""
 
 import os
 from pathlib import Path
@@ -9,7 +8,7 @@ import measure
 import waves
 
 HOLD = 6e-9
-EDGE_START = 0.03e-9  # the drive leaves its old level this long before its 50% crossing
+EDGE_START = 0.03e-9  # drive edge start before 50%
 
 
 def step_figures(time, current, crossing):
@@ -31,7 +30,7 @@ def main():
     drive = waves.column(table, "v(drivep)") - waves.column(table, "v(driven)")
     bench.check_log((folder / "run.log").read_text(errors="replace"), "array_step")
 
-    # 50% crossings of the unary gate drive that take 63 and then 0
+    # drive crossings to 63, 0
     up = measure.first_crossing(time, drive, 0.0, 1, 0.5e-9)
     down = measure.first_crossing(time, drive, 0.0, -1, up + 1e-9)
     rise, rise_step, rise_tau = step_figures(time, differential, up)

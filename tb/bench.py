@@ -1,5 +1,3 @@
-"""Running ngspice for the command benches, with the corner, models and cells that signoff gives."""
-
 import os
 import re
 import resource
@@ -19,8 +17,8 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"unknown subckt|Unknown (model|subcircuit)", re.M)
 
 
-# without ngbehavior=hsa ngspice bins a multi-finger device by its total width and says no more
-# than a warning, so a log must show the mode and no model warning
+# a log must show the hsa mode and no model warning, because without ngbehavior=hsa ngspice
+# bins a multi-finger device by its total width and only warns
 COMPATIBILITY = "Compatibility modes selected: hs a"
 MODEL_WARNINGS = re.compile(r"(?im)^.*warning.*\b(model|parameter|param|bin|binning|negative|out of range)\b.*$|^.*\bis negative\b.*$")
 
@@ -85,10 +83,7 @@ def cosim_model(corner, name="cal_logic", vvp="build/rtl/cal_cosim.vvp"):
 
 
 def whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, steps, extra="", loads=None, reference=None):
-    """A whole-circuit deck: the sources and loads of the Ports table, the logic, and codes launched from first.
-
-    steps is the print step and the largest time step of the run.
-    """
+    """Whole-circuit deck with the datasheet's port sources and loads. steps is (print step, largest step)."""
     return "\n".join([
         f"* zonetrim_dac {name} at {corner.name}",
         includes(corner),
@@ -135,10 +130,10 @@ def run(corner, deck_name, text, minutes):
     return text
 
 
-# cal_cosim's outputs follow the rising edge of clk_cal by this much
+# cal_cosim delay after clk_cal
 LOGIC_DELAY = 4e-9
 
-# the records that cal_ctrl prints, for every bench that reads them
+# cal_ctrl record formats
 CALREC_SEARCH = re.compile(r"calrec attempt=([1-4]) cell=([1-7]) order=([AB]) check=(pass|fail) code=(-[1-8]|[0-7])")
 CALREC_FINAL = re.compile(r"calrec final cell=([1-7]) code=(-[1-8]|[0-7])")
 CALREC_DONE = re.compile(r"calrec done cal_ok=([01])")
@@ -199,7 +194,7 @@ def cpu_minutes():
 def main(function):
     try:
         function(Corner.from_environment())
-    except Exception as error:  # any failure voids the run, with its reason on stderr
+    except Exception as error:  # any failure voids the run
         print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
     emit("cpu_min", cpu_minutes())

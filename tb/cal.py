@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Unary-step DNL after calibration with mismatch, with the sample clock parked until order B of U7 begins."""
 
 import math
 
@@ -10,14 +9,14 @@ import measure
 import stimulus as stim
 import waves
 
-CLOCK_START = 2.381e-6  # first rising edge of clk_p, 4 ns before order B of U7 begins at 2.385 us
+CLOCK_START = 2.381e-6  # clk_p starts 4 ns before U7's order B at 2.385 us
 DNL_START = 2.650e-6  # first DNL code, on a falling edge 45 ns after done
 HOLD = 3
 LATENCY = 0.1e-9
 MINUTES = 30
 NOISE_MINUTES = 5
 CONTROL = ["en_u0", "en_u1", "en_u2", "en_u3", "en_u4", "en_u5", "en_u6", "en_x", "swap"] + [f"trim{bit}" for bit in range(24, 28)]
-U7_ORDER_B = (0, 0, 0, 0, 0, 0, 1, 1, 1)  # the enables, E and swap; U7's trim may take any value
+U7_ORDER_B = (0, 0, 0, 0, 0, 0, 1, 1, 1)  # enables, E and swap
 
 
 def dnl_codes():
@@ -80,12 +79,7 @@ def load_resistance(table, corner, at):
 
 
 def predone(table, corner, released, done):
-    """Largest movement of outp - outn in the held states of U7's order B.
-
-    A state is held at a rising edge of clk_cal that changes none of the cell enables, E, the order
-    or U7's trim, so the whole cycle up to the strobe is judged and the movement is that of the
-    clocked data path alone. The settling of a trial has its own figure in the trim_step bench.
-    """
+    """Largest movement of outp - outn over the clk_cal cycles of U7's order B that change no control line."""
     time = table["time"]
     half = corner.vdd / 2
     differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")

@@ -13,8 +13,8 @@ LATENCY = 0.1e-9
 MINUTES = 30
 DC_MINUTES = 5
 
-# the design is unchanged: each error is a kit device beside the array, switched by its cell's
-# gate line, so it is on exactly while the cell's main sources are
+# the errors are bench devices beside the unchanged array, each on its cell's gate line so that it
+# conducts only while that cell is on
 INJECTED = """* bench-side errors, about +0.6 LSB on U3 and -0.6 LSB on U5
 vinj3 {top}xarray.cs2 inj3 0
 xinj3 inj3 {top}gu2 0 0 sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -31,10 +31,9 @@ def line_states(code):
 
 
 def precal_deck(corner):
-    """The array with its bias, gate switches at c = 0, loads and the injected errors, an operating point a code.
+    """Array, bias, loads and injected errors with every trim at c = 0, one operating point a code.
 
-    Before calibration every trim is held at c = 0, so the settled levels need no transient of
-    the whole circuit. The switch gates sit at the CML levels of the data path's drivers.
+    Before calibration the trims hold c = 0, so the settled levels need no whole-circuit transient.
     """
     trims = " ".join("vdd" if bit % 4 == 3 else "0" for bit in range(28))
     lines = [
@@ -77,7 +76,7 @@ def modelled(corner, injected_u3, injected_u5):
     """The model on this run's own nominal block runs, with the bench-side currents on U3 and U5."""
     blocks = model_blocks.parameters(corner, mismatch=False)
     blocks["unary_a"][2] += injected_u3
-    # vinj5 carries the mirrored current into U5's source node, which lowers the cell's current
+    # vinj5 feeds U5's source node, which lowers that cell
     blocks["unary_a"][4] -= injected_u5
     return model_draws.run_draws(corner.folder / "draws", blocks, 1, draws=1, mismatch=False)[0]
 
@@ -109,7 +108,7 @@ def figures(corner, table, first, stop, prefix):
     sfdr, spur = measure.sfdr(time, differential, end, stim.PERIOD, tone=7)
     bench.emit(f"{prefix}_sfdr_db", sfdr)
     bench.emit(f"{prefix}_sfdr_spur_bin", spur)
-    at = stim.capture_edge(first, 13 * cal.HOLD) + LATENCY  # code 56, U3 and U5 on
+    at = stim.capture_edge(first, 13 * cal.HOLD) + LATENCY  # code 56 (U3, U5 on)
     for cell, probe in ((3, "i(vinj3)"), (5, "i(vinj5)")):
         injected = measure.mean_between(time, waves.column(table, probe), at, at + stim.PERIOD)
         bench.emit(f"{prefix}_injected_u{cell}_lsb", injected / measure.LSB_A)
@@ -117,7 +116,7 @@ def figures(corner, table, first, stop, prefix):
 
 
 def main(corner):
-    # trims held at c = 0
+    # trims at c = 0
     levels, injected_u3, injected_u5 = precal(corner)
     cal.linearity("before", levels)
     bench.emit("before_inl_all_lsb", measure.inl_endpoint(levels)[0])
@@ -127,7 +126,7 @@ def main(corner):
     bench.emit("before_injected_u3_lsb", injected_u3 / measure.LSB_A)
     bench.emit("before_injected_u5_lsb", injected_u5 / measure.LSB_A)
 
-    # the model with the same errors, before calibration
+    # model with the same errors
     result = modelled(corner, injected_u3, injected_u5)
     model_dnl = result["before"]["dnl_unary_lsb"]
     model_sfdr = result["before"]["sfdr_db"][7]
@@ -139,7 +138,7 @@ def main(corner):
     bench.emit("model_dnl_error_lsb", abs(model_dnl - transistor_dnl))
     bench.emit("model_sfdr_error_db", abs(model_sfdr - sfdr))
 
-    # calibrated by the logic, with the sample clock parked and d[5:0] held until done
+    # calibrated, clock and d parked
     text, first, stop = deck(corner, bench.cosim_model(corner), "proof_after", top.CLOCK_START)
     log = bench.run(corner, "proof_after", text, MINUTES)
     table = waves.read_table(corner.folder / "proof_after_waves.txt")

@@ -13,8 +13,8 @@ xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd 0 bias_gen
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 + v(rep)=0.8 v(sense)=0.8 v(xcmlbias.gate)=0.75 v(xcmlbias.load)=0.95 v(xcmlbias.tail)=0.15
 
-* the loop is opened where the level above ties sense to rep: a series voltage and then a shunt
-* current are injected there, and both are combined into the loop gain
+* the loop is broken where the level above ties sense to rep, with a series voltage and then a
+* shunt current injected there and combined into the loop gain
 xcmlbias vbn_cmp rep sense vbn_cml vdd 0 cml_bias
 xw_cml vbn_cml 0 wire_met2 length=800
 vinj sense rep dc 0 ac 1

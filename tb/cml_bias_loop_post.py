@@ -14,7 +14,7 @@ def main():
     if not (current_frequency.shape == frequency.shape and (current_frequency == frequency).all()):
         raise loop_gain.LoopError("the two injections were swept over different frequencies")
 
-    # 1 A is injected into sense, and i(vinj) is the part that flows on into the replica
+    # of the 1 A injected into sense, i(vinj) flows on into the replica
     tv = -voltage["v(rep)"] / voltage["v(sense)"]
     ti = current["i(vinj)"] / (1 - current["i(vinj)"])
     unity, margin, low = loop_gain.margins(frequency, loop_gain.middlebrook(tv, ti))

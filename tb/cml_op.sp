@@ -3,11 +3,11 @@ cml_op: operating points of the unit mux and latch
 .include design/spice/wire_loads.spice
 .include design/spice/cml_latch.spice
 
-* supplies
+* vdd and vss
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
-* bias generator and the CML bias, iref from a source at vdd
+* bias generator and CML bias
 iref vdd iref 100u
 rref vdd iref 1meg
 cref vdd iref 0.2p
@@ -17,8 +17,7 @@ xcmlbias vbn_cmp cml_rep cml_rep vbn vdd vss cml_bias
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 + v(cml_rep)=0.8 v(xcmlbias.gate)=0.75 v(xcmlbias.load)=0.95 v(xcmlbias.tail)=0.15
 
-* cmos stimuli of the drivers, four 10 ns phases
-* the mux passes a, b, a, b and the latch tracks, holds, tracks, holds while d moves
+* in four 10 ns phases the mux passes a, b, a, b and the latch tracks, holds, tracks, holds while d moves
 Vsel_p sel_cp 0 PWL(0 {vdd} 9.9n {vdd} 10n 0 19.9n 0 20n {vdd} 29.9n {vdd} 30n 0)
 Vsel_n sel_cn 0 PWL(0 0 9.9n 0 10n {vdd} 19.9n {vdd} 20n 0 29.9n 0 30n {vdd})
 Va_p a_cp 0 PWL(0 {vdd} 19.9n {vdd} 20n 0)
@@ -26,21 +25,20 @@ Va_n a_cn 0 PWL(0 0 19.9n 0 20n {vdd})
 Vd_p d_cp 0 PWL(0 {vdd} 14.9n {vdd} 15n 0 34.9n 0 35n {vdd})
 Vd_n d_cn 0 PWL(0 0 14.9n 0 15n {vdd} 34.9n {vdd} 35n 0)
 
-* unit buffers give every input the level it has in the data path
+* unit buffer input drivers
 xdrv_s sel_cp sel_cn s_p s_n vbn vdd vss cml_buf
 xdrv_a a_cp a_cn a_p a_n vbn vdd vss cml_buf
 xdrv_b a_cn a_cp b_p b_n vbn vdd vss cml_buf
 xdrv_d d_cp d_cn d_p d_n vbn vdd vss cml_buf
 
-* devices under test, each loaded by a unit buffer
+* cells under test
 xmux a_p a_n b_p b_n s_p s_n mux_p mux_n vbn vdd vss cml_mux
 xlat d_p d_n s_p s_n lat_p lat_n vbn vdd vss cml_latch
 xload_mux mux_p mux_n load_mux_p load_mux_n vbn vdd vss cml_buf
 xload_lat lat_p lat_n load_lat_p load_lat_n vbn vdd vss cml_buf
 
-* replicas for currents and vdsat: one kit device of each drawn device's size at its terminal
-* voltages, fed by copies of them so that it loads nothing, because the devices of an extracted
-* cell have no names that a probe can reach
+* currents and vdsat come from replicas on copies of each drawn device's terminal voltages,
+* because the extracted cell's devices have no names that a probe can reach
 erd_ma1 rd_ma1 0 mux_n 0 1
 erg_ma1 rg_ma1 0 a_p 0 1
 ers_ma1 rs_ma1 0 xmux.src_a 0 1
@@ -121,7 +119,7 @@ save @m.xr_bt.msky130_fd_pr__nfet_01v8[id] @m.xr_bt.msky130_fd_pr__nfet_01v8[vds
 tran 20p 40n
 linearize
 
-* tail margins use the model's own vdsat at each point
+* tail margins from model vdsat
 let tail_mux = @m.xr_mt.msky130_fd_pr__nfet_01v8[id]
 let margin_mux = v(xmux.tail) - @m.xr_mt.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_lat = @m.xr_lt.msky130_fd_pr__nfet_01v8[id]
@@ -135,7 +133,7 @@ let select_mux = min2(v(xmux.src_a), v(xmux.src_b)) - v(xmux.tail)
 let share_lat = max2(max2(min2(abs(@m.xr_la1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xr_la2.msky130_fd_pr__nfet_01v8_lvt[id])), min2(abs(@m.xr_lb1.msky130_fd_pr__nfet_01v8_lvt[id]), abs(@m.xr_lb2.msky130_fd_pr__nfet_01v8_lvt[id]))), min2(abs(@m.xr_ls1.msky130_fd_pr__nfet_01v8[id]), abs(@m.xr_ls2.msky130_fd_pr__nfet_01v8[id]))) / tail_lat
 let select_lat = min2(v(xlat.xmux.src_a), v(xlat.xmux.src_b)) - v(xlat.xmux.tail)
 
-* settled end of each phase, at 20 ps a point
+* settled phase ends
 compose mux_high values 1 0 0 1
 compose lat_high values 1 1 0 0
 let margin = 1

@@ -2,13 +2,12 @@
 
 vsup vdd 0 {vdd}
 
-* shared clock and cal_busy sources, each comparator with its own kit buffers
+* shared clock and cal_busy
 vclk clk_src 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
 vbusy busy_src 0 {vdd}
 
-* extra current of the cell under test, set on each rising edge and decided one cycle later:
-* +1 LSB, -1/16 LSB, -1 LSB, +1/16 LSB, twice (1 LSB = 62.5 uA, 6.25 mV in the 100 ohm load).
-* the first value is held from the start, so the operating point sees no tie
+* extra cell current +1, -1/16, -1, +1/16 LSB twice, each decided a cycle after its rising edge
+* (1 LSB is 6.25 mV in 100 ohm). The first value holds from the start, so the op sees no tie.
 .param lsb = 62.5u
 .param fine = {lsb / 16}
 .param cell = 0.5m
@@ -18,8 +17,7 @@ iextra_src 0 extra pwl(0 {lsb} 5n {lsb} 5.2n {lsb} 25n {lsb} 25.2n {-fine} 45n {
 * the pwl current into 1 ohm hands its value to both orders' B sources as a voltage
 rextra extra 0 1
 
-* inputs as in calibration: each side's 100 ohm res_generic_po load and 1 pF filter capacitor with
-* a cell of 8 LSB (0.5 mA). order a adds the extra current on inp, order b on inn
+* inputs as in calibration, the extra current on inp in order a and on inn in order b
 xrp_a vdd inp_a sky130_fd_pr__res_generic_po w=20 l=41.5
 xrn_a vdd inn_a sky130_fd_pr__res_generic_po w=20 l=41.5
 xcp_a inp_a 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -53,9 +51,8 @@ tran 20p 170n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
-* cmp is high when inp carries more current than inn, so order a wants it high after a positive
-* extra current and order b low. step k is decided at the falling edge after rising edge k + 1
-* and read at rising edge k + 2; the odd steps are the small ones
+* cmp is high when inp carries more current, so order a wants it high after a positive extra
+* current and order b low. Step k is read at rising edge k + 2, and the odd steps are the small ones.
 let sign = vector(8) * 0
 let sign[0] = 1
 let sign[1] = -1

@@ -2,12 +2,11 @@
 
 vsup vdd 0 {vdd}
 
-* shared clock and cal_busy sources, each comparator with its own kit buffers
+* shared clock and cal_busy
 vclk clk_src 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
 vbusy busy_src 0 {vdd}
 
-* inputs as in calibration: each side's 100 ohm res_generic_po load and 1 pF filter capacitor,
-* with a cell of 8 LSB (0.5 mA) in each load, so the inputs sit near vdd - 50 mV
+* inputs as in calibration
 
 * zero input
 xrp_zero vdd inp_zero sky130_fd_pr__res_generic_po w=20 l=41.5
@@ -27,8 +26,8 @@ xlogic_zero cmp_zero 0 0 vdd vdd cmp_zero_logic sky130_fd_sc_hd__buf_1
 * the zero-input latch starts balanced, as after an exact tie, with the last decision low
 .nodeset v(xzero.dp)=0.9 v(xzero.dm)=0.9 v(xzero.q)=0
 
-* small inputs, v(inn) - v(inp) set on each rising edge and decided one cycle later:
-* +6.25 mV, -0.2 mV, -6.25 mV, +0.2 mV, twice, so each small step follows a large opposite one
+* v(inn) - v(inp) of +6.25, -0.2, -6.25, +0.2 mV twice, each decided a cycle after its rising edge,
+* so that every small step follows a large opposite one
 vstep step_small vdd pwl(0 0 5n 0 5.2n 6.25m 25n 6.25m 25.2n -0.2m 45n -0.2m 45.2n -6.25m
 + 65n -6.25m 65.2n 0.2m 85n 0.2m 85.2n 6.25m 105n 6.25m 105.2n -0.2m 125n -0.2m 125.2n -6.25m
 + 145n -6.25m 145.2n 0.2m)
@@ -57,7 +56,7 @@ let tie_split = abs(v(xzero.dp)[0] - v(xzero.dm)[0])
 let tie_margin = abs(v(cmp_zero)[0] - half)
 let tie_level = v(xzero.dp)[0]
 
-* sample instants: rising edges of clk_cal at the comparator, small cases on odd steps
+* read at clk_cal rises, small cases on odd steps
 let worst = supply
 let small_worst = supply
 let expected = vector(8) * 0

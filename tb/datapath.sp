@@ -10,7 +10,7 @@ Vvdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
 Vvss vss 0 0
 
-* bias generator and the CML bias, iref from a source at vdd
+* bias generator and CML bias
 iref vdd iref 100u
 rref vdd iref 1meg
 cref vdd iref 0.2p
@@ -20,13 +20,13 @@ xcmlbias vbn_cmp cml_rep cml_rep vbn aux vss cml_bias
 + v(iref)=1.15 v(xbias.nbias)=0.85 v(xbias.pbias)=0.85 v(xbias.pcas)=0.65
 + v(cml_rep)=0.8 v(xcmlbias.gate)=0.75 v(xcmlbias.load)=0.95 v(xcmlbias.tail)=0.15
 
-* clock from 100 ohm sources, 60 ps 10-90% edges, rising at 1 ns + 2k ns
+* 75 ps ramps give 60 ps 10-90% edges that cross at 1 ns + 2k ns
 Vclk_p clk_src_p 0 PULSE({vdd-0.4} {vdd} 0.9625n 75p 75p 925p 2n)
 Vclk_n clk_src_n 0 PULSE({vdd} {vdd-0.4} 0.9625n 75p 75p 925p 2n)
 Rclk_p clk_src_p clk_p 100
 Rclk_n clk_src_n clk_n 100
 
-* data words launched on the falling clock edges, every count of unary cells before cal_busy rises:
+* words on the falling edges, every unary count before cal_busy rises:
 * 0 63 0 63 9 54 36 27 1 62 56 7 21 42 63 0 63 0 21 42 63 0 63 0 63 42 21 0
 Vdata0 data0 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 9.95n {vdd} 10.05n 0 13.95n 0 14.05n {vdd} 17.95n {vdd} 18.05n 0 21.95n 0 22.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 35.95n 0 36.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 49.95n {vdd} 50.05n 0 51.95n 0 52.05n {vdd} 53.95n {vdd} 54.05n 0)
 Vdata1 data1 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 11.95n {vdd} 12.05n 0 13.95n 0 14.05n {vdd} 15.95n {vdd} 16.05n 0 17.95n 0 18.05n {vdd} 19.95n {vdd} 20.05n 0 21.95n 0 22.05n {vdd} 23.95n {vdd} 24.05n 0 25.95n 0 26.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 37.95n 0 38.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 51.95n {vdd} 52.05n 0)
@@ -34,11 +34,11 @@ Vdata2 data2 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vd
 Vdata3 data3 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 9.95n {vdd} 10.05n 0 13.95n 0 14.05n {vdd} 15.95n {vdd} 16.05n 0 17.95n 0 18.05n {vdd} 21.95n {vdd} 22.05n 0 25.95n 0 26.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 37.95n 0 38.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 51.95n {vdd} 52.05n 0)
 Vdata4 data4 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 11.95n {vdd} 12.05n 0 13.95n 0 14.05n {vdd} 15.95n {vdd} 16.05n 0 17.95n 0 18.05n {vdd} 21.95n {vdd} 22.05n 0 23.95n 0 24.05n {vdd} 25.95n {vdd} 26.05n 0 27.95n 0 28.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 35.95n 0 36.05n {vdd} 37.95n {vdd} 38.05n 0 39.95n 0 40.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 49.95n {vdd} 50.05n 0 51.95n 0 52.05n {vdd} 53.95n {vdd} 54.05n 0)
 Vdata5 data5 0 PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 13.95n {vdd} 14.05n 0 17.95n 0 18.05n {vdd} 21.95n {vdd} 22.05n 0 25.95n 0 26.05n {vdd} 29.95n {vdd} 30.05n 0 31.95n 0 32.05n {vdd} 33.95n {vdd} 34.05n 0 37.95n 0 38.05n {vdd} 41.95n {vdd} 42.05n 0 43.95n 0 44.05n {vdd} 45.95n {vdd} 46.05n 0 47.95n 0 48.05n {vdd} 51.95n {vdd} 52.05n 0)
-* cal_busy rises at 29.2 ns, swap at 43.2 ns
+* cal_busy and swap
 Vcal cal_src 0 PWL(0 0 29.15n 0 29.25n {vdd})
 Vswap swap_src 0 PWL(0 0 43.15n 0 43.25n {vdd})
 
-* logic reaches the data path through the kit buffer
+* logic through kit buffers
 xbuf_d0 data0 vss vss aux aux d0 sky130_fd_sc_hd__buf_1
 xbuf_d1 data1 vss vss aux aux d1 sky130_fd_sc_hd__buf_1
 xbuf_d2 data2 vss vss aux aux d2 sky130_fd_sc_hd__buf_1
@@ -50,8 +50,8 @@ xbuf_swap swap_src vss vss aux aux swap sky130_fd_sc_hd__buf_1
 
 xdut d0 d1 d2 d3 d4 d5 clk_p clk_n cal_busy swap sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5 sw_n5 sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n vbn vdd vss cml_datapath
 
-* switch pairs as drawn in dac_array (lvt, W=12 nf=8 per side for a unary line, 6 nf=4 for B4, 3 nf=2 for B2,
-* 1.5 for B1 and E) with the dummy pair of B1, tails from ideal sources, and the top level's 30 um of met2 on every line
+* switch pairs as drawn in dac_array (lvt W=12 nf=8 a side on a unary line, 6 nf=4 on B4, 3 nf=2 on B2,
+* 1.5 on B1 and E) with the B1 dummy pair, ideal tails and the top level's 30 um of met2 on every line
 Vout_p outp 0 {vdd-0.2}
 Vout_n outn 0 {vdd-0.2}
 XMsw0p outp sw_p0 cs0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
@@ -133,7 +133,7 @@ let held_q = min2(held_q, v(xdut.q9_n) - v(xdut.q9_p))
 meas tran held_q_margin_v min held_q from=33n to=57n
 echo "held_q_margin_v = $&held_q_margin_v"
 
-* clock to switch gate, the rising edge at 3 ns takes code 63 and the one at 5 ns takes code 0
+* clock to switch gate, code 63 at the 3 ns edge and 0 at 5 ns
 let clk = v(clk_p) - v(clk_n)
 let line0 = v(sw_p0) - v(sw_n0)
 let line9 = v(sw_p9) - v(sw_n9)
@@ -147,7 +147,7 @@ let delay_unary_ps = 1e12 * max2(unary_up - clock_up, unary_down - clock_down)
 let delay_b1_ps = 1e12 * max2(b1_up - clock_up, b1_down - clock_down)
 let skew_ps = 1e12 * max2(abs(unary_up - b1_up), abs(unary_down - b1_down))
 
-* 10-90% edges of sw_p, levels from the settled codes 0 and 63
+* sw_p 10-90% edges
 meas tran unary_low find v(sw_p0) at=2.9n
 meas tran unary_high find v(sw_p0) at=4.9n
 let unary_10 = unary_low + 0.1 * (unary_high - unary_low)
@@ -167,7 +167,7 @@ let fall_b1_ps = 1e12 * b1_fall
 let edge_skew_ps = max2(abs(rise_unary_ps - rise_b1_ps), abs(fall_unary_ps - fall_b1_ps))
 let sw_swing_v = unary_high - unary_low
 
-* crossing of sw_p and sw_n below the high level, and the step it leaves on the fixture's source node
+* crossing level and source step
 meas tran cross_up find v(sw_p0) at=$&unary_up
 meas tran cross_down find v(sw_p0) at=$&unary_down
 let crossing_mv = 1000 * (unary_high - min2(cross_up, cross_down))
@@ -182,7 +182,7 @@ let b1_glitch = max2(b1_source - b1_source_low, b1_source_high - b1_source)
 let source_glitch_unary_mv = 1000 * unary_glitch
 let source_glitch_b1_mv = 1000 * b1_glitch
 
-* supply current of the data path while data runs
+* data path supply current
 meas tran idd avg i(Vvdd) from=1n to=29n
 let idd_ma = -1e3 * idd
 
@@ -200,7 +200,7 @@ echo "source_glitch_unary_mv = $&source_glitch_unary_mv"
 echo "source_glitch_b1_mv = $&source_glitch_b1_mv"
 echo "idd_ma = $&idd_ma"
 
-* code on the lines just before each rising edge, against the code expected there
+* codes before each rising edge
 linearize v(sw_p0) v(sw_n0) v(sw_p1) v(sw_n1) v(sw_p2) v(sw_n2) v(sw_p3) v(sw_n3) v(sw_p4) v(sw_n4) v(sw_p5) v(sw_n5) v(sw_p6) v(sw_n6) v(sw_p7) v(sw_n7) v(sw_p8) v(sw_n8) v(sw_p9) v(sw_n9) v(swe_p) v(swe_n)
 let code = 4 * (v(sw_p7) gt v(sw_n7)) + 2 * (v(sw_p8) gt v(sw_n8)) + (v(sw_p9) gt v(sw_n9))
 let code = code + 8 * (v(sw_p0) gt v(sw_n0))

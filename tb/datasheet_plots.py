@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Curves of the datasheet from the run folders of `signoff run signoff/zonetrim.toml`.
-
-usage: datasheet_plots.py SIGNOFF_FOLDER OUTPUT_FOLDER [--only NAME ...] [--run COMMAND]
-"""
+"""usage: datasheet_plots.py SIGNOFF_FOLDER OUTPUT_FOLDER [--only NAME ...] [--run COMMAND]"""
 
 import argparse
 import sys
@@ -24,13 +21,13 @@ import waves  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COMMAND = "signoff run signoff/zonetrim.toml"
 
-# outp - outn moves two per-side LSB a code, and the settling band is one per-side LSB of it
+# a code moves outp - outn by two per-side LSB, and the band is one per-side LSB
 CODE_STEP_A = 2 * measure.LSB_A
 BAND_LSB = measure.LSB_A / CODE_STEP_A
 FLOOR_LSB = 1e-3
 STEP_TEMPERATURES = (-40, 85)
 
-# before and after calibration, and the whole circuit
+# curve colours and line styles
 CURVES = {"before": ("tab:orange", "--"), "after": ("tab:blue", "-"), "circuit": ("black", "-")}
 
 
@@ -153,10 +150,7 @@ def step_runs(root):
 
 
 def step_traces(run):
-    """Settling error of the two full-scale steps of a step run in LSB of outp - outn, and each settling time.
-
-    The times are measured again as tb/step_post.py does and must match what it printed.
-    """
+    """Settling error in LSB of both full-scale steps of a step run, and times that must match step_post's."""
     table = waves.read_table(run / "step_waves.txt")
     time = table["time"]
     differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
-// bench fixture in place of cal_cosim, with the same ports: after reset every unary cell is on at
-// c = 0 (t = 8), E is off and done is high, so the array is measured as it stands before calibration
+// stands in for cal_cosim with unary cells on at c = 0 (t = 8), E off and done high after
+// reset, so that the array is measured as it stands before calibration
 module hold_codes(input [2:0] in, output [1:0] flags, output [27:0] trim, output [9:0] control);
   wire rst_n = in[1];
 

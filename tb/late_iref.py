@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-"""Whole circuit at tt with iref stepping on 1 us after reset release, the arrival order of design review DR2."""
 
 import bench
 import stimulus as stim
 import top
 
 DELAY = 1e-6
-CLOCK_START = 4.601e-6  # room for three restarts before done
+CLOCK_START = 4.601e-6  # room for three restarts
 
 
 def main(corner):

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Calibration at tt with the outp load 1% high and no mismatch, the case of design review DR12."""
 
 import bench
 import cal

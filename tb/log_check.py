@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Post script of the plain decks: the run's log must show the kit's compatibility mode and no model warning."""
 
 import os
 from pathlib import Path

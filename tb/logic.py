@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Logic bench: cal_ctrl around the real-number model, and the Icarus reset test."""
 
 import os
 import re
@@ -139,6 +138,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except Exception as error:  # any failure voids the run, with its reason on stderr
+    except Exception as error:  # any failure voids the run
         print(f"logic bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,7 @@ module logic_tb;
   localparam int  CELLS = 7;
   localparam int  NOMINAL = 8;
 
-  // clk_cal edges from reset release, as the sequence is laid out
+  // sequence lengths in clk_cal edges
   localparam int SYNC_EDGES = 2;
   localparam int SETTLE_EDGES = 8;
   localparam int SEARCH_EDGES = 8;
@@ -31,7 +31,7 @@ module logic_tb;
   logic [6:0]  en_u;
   logic [27:0] trim;
 
-  // a stuck comparator overrides the model's decision
+  // stuck comparator override
   bit stuck = 1'b0;
   bit stuck_value = 1'b0;
   assign cmp = stuck ? stuck_value : model_cmp;
@@ -47,19 +47,19 @@ module logic_tb;
   always #1 clk_p = ~clk_p;
   always @(negedge clk_p) d <= ~d;
 
-  // case settings in LSB (offset in LSB at the loads, 6.25 mV each)
+  // case settings in LSB
   real   error [CELLS];
   real   reference;
   real   offset;
   bit    dead;
   string name;
 
-  // expected outcome of a run, with the place of the first failed end-point check
+  // expected outcome of a run
   logic [27:0] expected_trim, expected_a, expected_b;
   bit          expected_ok, expected_clipped, expected_tie, expected_monotonic;
   int          expected_edges, expected_restarts, expected_failure;
 
-  // searches as the outputs show them
+  // searches seen at the outputs
   bit          running = 1'b0;
   int          edges, restarts_seen, visit_cell, visit_trials;
   bit          visit_order;
@@ -116,7 +116,7 @@ module logic_tb;
     return model.load_p * cell_current(u, code) - model.load_n * reference_current(1'b1) + model.cmp_offset;
   endfunction
 
-  // decision as the logic reads it: the cell is larger than the reference
+  // cell larger than the reference
   function automatic bit larger(input int u, input int code, input bit order_b);
     bit decision;
     decision = stuck ? stuck_value : comparator_input(u, code, order_b) > 0.0;
@@ -138,7 +138,7 @@ module logic_tb;
     passed = !answer[0] && answer[15];
   endtask
 
-  // mean of the two orders, a half code rounded to the even code
+  // mean code, halves to even
   function automatic int mean_code(input int code_a, input int code_b);
     int sum;
     sum = code_a + code_b;
@@ -186,7 +186,7 @@ module logic_tb;
     return $isunknown(outputs);
   endfunction
 
-  // phase as the outputs show it
+  // phase seen at the outputs
   function automatic phase_t phase_now();
     if (outputs_unknown()) return UNDEFINED;
     if (done) return FINISHED;
@@ -273,7 +273,7 @@ module logic_tb;
     last_phase = phase;
   endtask
 
-  // reset and the values that it must give at once and hold
+  // immediate and held reset values
   task automatic check_reset(input string when);
     #0.001;
     check(!outputs_unknown(), {"an output is unknown ", when});
@@ -360,7 +360,7 @@ module logic_tb;
     check(expected_monotonic, "the comparator's answers are not monotonic in the code");
   endtask
 
-  // what a case must hold to test what it is named for
+  // case precondition check
   task automatic require(input bit condition, input string what);
     check(condition, {"the case does not test ", what});
   endtask
@@ -391,7 +391,7 @@ module logic_tb;
   initial begin
     #1;
 
-    // known errors and an offset that moves the two orders apart
+    // nominal errors, orders apart
     set_nominal();
     begin_case("nominal");
     require(expected_ok && expected_restarts == 0 && expected_a != expected_trim, "two orders that differ");
@@ -405,7 +405,7 @@ module logic_tb;
     begin_case("reset_while_running");
     run_case(ORDER_A, 49);
 
-    // U1 sits exactly on the reference at c = 0, so the comparator sees a tie in both orders
+    // U1 exactly on the reference
     set_errors(1.0 / 16.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0);
     reference = 0.0;
     offset = 0.0;
@@ -413,21 +413,21 @@ module logic_tb;
     require(expected_tie && expected_a[3:0] == 4'd8 && expected_b[3:0] == 4'd7 && expected_ok, "an exact tie");
     run_case();
 
-    // an offset near the end of the range clips order A of U1 while every end point passes
+    // U1 order A clipped
     set_errors(0.16, -0.01, 0.0, 0.02, 0.04, 0.05, 0.03);
     offset = 0.8;
     begin_case("clipped");
     require(expected_clipped && !expected_ok && expected_restarts == 0, "a clean clipped search");
     run_case();
 
-    // U1 needs c = +6 and U6 c = -7, just inside the trim range
+    // U1 needs +6, U6 -7
     set_errors(-0.75, 0.0, 0.05, -0.02, 0.0, 0.9, -0.04);
     offset = 0.0;
     begin_case("range_inside");
     require(expected_ok && expected_trim[3:0] == 4'd14 && expected_trim[23:20] == 4'd1, "cells just inside the range");
     run_case();
 
-    // U2 needs c = -8, so both its searches end on the end of the range
+    // U2 needs c = -8
     set_errors(-0.75, 1.0, 0.05, -0.02, 0.0, 0.9, -0.04);
     begin_case("range_low_end");
     require(expected_clipped && !expected_ok && expected_restarts == 0 && expected_trim[7:4] == 4'd0, "a cell at c = -8");
@@ -440,7 +440,7 @@ module logic_tb;
     require(!expected_ok && expected_failure == 3 && expected_trim[15:12] == 4'(NOMINAL), "a cell beyond c = +7");
     run_case();
 
-    // comparator offsets of +0.9 and -0.9 LSB, where every order A or every order B ends on -8
+    // +0.9 and -0.9 LSB offsets
     set_errors(0.1, 0.12, 0.15, 0.14, 0.09, 0.16, 0.11);
     offset = 0.9;
     begin_case("clip_positive");
@@ -478,7 +478,7 @@ module logic_tb;
     require(expected_failure == 0 && expected_trim == {CELLS{4'(NOMINAL)}}, "a failed first check");
     run_case();
 
-    // no bias: every current is zero and the comparator answers on its own offset
+    // no bias, offset decides
     stuck = 1'b0;
     dead = 1'b1;
     offset = 0.2;
@@ -491,7 +491,7 @@ module logic_tb;
     require(expected_failure == 0 && expected_trim == {CELLS{4'(NOMINAL)}}, "a failed first check");
     run_case();
 
-    // reset in the middle of each phase, then a whole run
+    // reset in every phase
     set_nominal();
     begin_case("reset_settle");
     run_case(SETTLE, 4);

@@ -1,5 +1,3 @@
-"""Figures of zonetrim_dac from simulated waveforms, as the plan's Figures table defines them."""
-
 import math
 
 import numpy as np
@@ -88,7 +86,7 @@ def settle_time(time, current, clock_crossing, hold_end, band=LSB_A, final_windo
     last = outside[-1]
     if last + 1 >= span_time.size:
         raise MeasureError("settle: the current is still outside the band at the end of the hold")
-    # interpolate to where the error enters the band
+    # band entry, interpolated
     e0 = abs(span_current[last] - final) - band
     e1 = abs(span_current[last + 1] - final) - band
     share = e0 / (e0 - e1) if e0 != e1 else 0.0
@@ -156,7 +154,7 @@ def transition_time(time, value, start, stop, low_share=0.1, high_share=0.9):
     before, after = span_value[0], span_value[-1]
     swing = after - before
 
-    # a pulse or a flat trace with a little drift leaves a swing far below its own excursion
+    # refuse a pulse or a drifting flat trace, whose swing is far below its excursion
     if not abs(swing) > 0.5 * np.ptp(span_value):
         raise MeasureError("edge: no swing between start and stop, or more than one edge")
     direction = 1 if swing > 0 else -1
@@ -212,7 +210,7 @@ def inl_endpoint(levels):
     return _inl(levels)
 
 
-# spectrum
+# spectrum and SFDR
 
 def test_vector(k=7, samples=64):
     """code[n] = round(31.5 + 31.5 sin(2 pi k n / 64 + pi / 64))."""
@@ -260,13 +258,13 @@ def _spectrum_sfdr(samples, cycles, tone):
     return float(20 * math.log10(fundamental / largest)), spur_bin
 
 
-# supply
+# supply and held states
 
 def code_dependence(time, current, start, stop, window=2e-9):
     """Largest mean over consecutive windows against the mean over [start, stop], in percent."""
     time, current = _trace(time, current, "supply")
     _window(time, current, start, stop, "supply")
-    # whole windows only, so the last one never reaches past stop
+    # whole windows only
     count = int(math.floor((stop - start) / window * (1 + 1e-9)))
     if count < 2:
         raise MeasureError("supply: fewer than two windows")
@@ -308,14 +306,10 @@ def held_movement(time, value, windows):
     return spans[index], index
 
 
-# noise
+# input-referred noise
 
 def input_referred_sigma(frequency, density, gain):
-    """sqrt of the integral of density squared over frequency, divided by the DC gain.
-
-    density is the output noise in V/sqrt(Hz) at the latch input, so the integral is taken
-    over the band that the stage itself sets, and referred to its input by its DC gain.
-    """
+    """Sigma in V at the stage input from its output density in V/sqrt(Hz) over its own band, divided by its DC gain."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 3:
@@ -328,7 +322,7 @@ def input_referred_sigma(frequency, density, gain):
         raise MeasureError("noise: negative density")
     if not (math.isfinite(gain) and gain > 0):
         raise MeasureError(f"noise: gain {gain} is not a positive number")
-    # the sweep is logarithmic, so integrate in ln f to keep the low decades accurate
+    # integrate in ln f to keep the low decades of the log sweep accurate
     variance = np.trapezoid(density ** 2 * frequency, np.log(frequency)) if frequency[0] > 0 else np.trapezoid(density ** 2, frequency)
     tail = density[-1] ** 2 * frequency[-1]
     if tail > 0.01 * variance:
@@ -336,7 +330,7 @@ def input_referred_sigma(frequency, density, gain):
     return float(math.sqrt(variance) / gain)
 
 
-# figure arithmetic of the whole-circuit benches
+# whole-circuit figure arithmetic
 
 FULL_SCALE_STEP_A = 126 * LSB_A
 

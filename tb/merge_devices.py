@@ -39,13 +39,12 @@ def _device(line):
 
 
 def merge(text):
-    """The extracted netlist with parallel fingers of a transistor joined into one device of nf fingers.
+    """The extracted netlist with the parallel fingers of each transistor joined into one nf device.
 
-    Fingers join when they share model, gate, bulk, length, finger width and the pair of nets at
-    their diffusions, in either orientation, since an nf device is binned by its finger width as
-    its fingers are. A dummy whose diffusions and gate sit on one net is dropped, and its junction
-    area and perimeter move to a kept device on that net, so the net keeps its capacitance. A
-    resistor with both ends on one net carries nothing and is dropped too.
+    Fingers join when model, gate, bulk, length, finger width and diffusion nets agree in either
+    orientation, because an nf device is binned by its finger width. A dummy with every terminal on
+    one net is dropped and its junctions move to a kept device on that net. A resistor with both
+    ends on one net is dropped too.
     """
     out, groups, dummies, order = [], {}, [], []
     inside = False

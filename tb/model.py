@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner, then seeded mismatch draws of the model, each calibrated by cal_ctrl."""
 
 import numpy as np
 
@@ -9,7 +8,7 @@ import model_draws
 
 DRAWS = 200
 DRAW_MINUTES = 4
-SEED_BASE = 7000  # keeps the draws apart from the kit's own mismatch seed of the sample
+SEED_BASE = 7000  # apart from the kit's seeds
 
 
 def draw_seed(corner):

@@ -10,10 +10,10 @@ import waves
 
 CMP_COPIES = 16
 UNARY = 7
-LINES = 10  # U1..U7, B4, B2, B1; line 10 is E
-BINARY_LINES = {7: 2, 8: 1, 9: 0}  # line to binary index (B1 = 0, B2 = 1, B4 = 2)
+LINES = 10  # U1..U7, B4, B2 and B1, with E as line 10
+BINARY_LINES = {7: 2, 8: 1, 9: 0}  # line to binary index
 MINUTES = 5
-CMP_STEP = 1e-3  # differential input of the comparator's second operating point
+CMP_STEP = 1e-3  # second operating point input
 
 
 GATE_PORTS = " ".join([f"gu{u}" for u in range(UNARY)] + [f"gt{bit}" for bit in range(28)])
@@ -49,7 +49,7 @@ def _array_circuit(copies, nominal):
         + " ".join(f"half_{name}" for name in GATE_PORTS.split()) + " ge_unused geh vdd 0 gate_switch",
     ]
     if nominal:
-        # each cell's nominal current, so that a draw's error is the model's own
+        # no kit mismatch, so that a draw's error is the model's own
         lines.insert(0, ".param mc_mm_switch=0")
     for copy in range(copies):
         lines += [
@@ -62,8 +62,7 @@ def _array_circuit(copies, nominal):
     for copy in range(LOAD_COPIES):
         lines += [f"xrl{copy} vdd load{copy} sky130_fd_pr__res_generic_po w=20 l=41.5", f"il{copy} load{copy} 0 0.5m"]
 
-    # switch gates at CML levels, a line state of 1 steers the cell to outp; every control
-    # follows the swept state index, so one dc sweep walks through every state of the run
+    # every control follows the swept state index, so one dc sweep walks through every state
     states = array_states()
     lines.append("vstate state 0 0")
     for line in range(LINES + 1):
@@ -86,12 +85,10 @@ def _follow(node, values):
 
 
 def array_states():
-    """The states of the run, in order: every cell to outn with no trim and each line flipped alone,
-    then each trim bit of each unary cell on alone, with that cell flipped.
+    """States in order: base, each line flipped alone, then each unary trim bit alone with its cell flipped.
 
-    The trim bits are set one cell at a time, so a trim source whose gate follows another cell's
-    line shows as a missing unit in its own cell. A bit's current is twice the change that it makes
-    to its cell's flipped state, because in the base state it would have been on outn.
+    Bits are set one cell at a time, so a trim source on another cell's line shows as a missing unit.
+    A bit's current is twice its change to the flipped state, because in the base state it is on outn.
     """
     states = [{"name": "base", "to_p": (), "bits": (), "half": 0}]
     states += [{"name": f"line{line}", "to_p": (line,), "bits": (), "half": 0} for line in range(LINES + 1)]
@@ -167,13 +164,9 @@ def _rms(values, freedom=None):
 
 
 def array_parameters(nominal, mismatch):
-    """Cell, trim and load figures of the array from its nominal and its mismatch run.
+    """Cell, trim and load figures of the array, currents from the nominal run and sigmas from the mismatch run.
 
-    Each cell's current and each of its trim currents are taken from the nominal run, so a cell
-    built of the wrong number of units, or a trim unit that is missing, shows in its own figure.
-    The unit sigma comes from every cell's deviation in the mismatch run from its nominal
-    current, scaled by the root of its unit count, and each trim bit's sigma from the cells whose
-    unit of that bit is present.
+    Currents come from the nominal run so that a wrong unit count or a missing trim unit shows in its own figure.
     """
     cells, bits, half, loads = nominal
     drawn_cells, drawn_bits, _, drawn_loads = mismatch
@@ -291,7 +284,7 @@ def cmp_offsets(printed):
 def cmp_run(corner):
     log = bench.run(corner, "model_cmp", cmp_deck(corner), MINUTES)
     offsets = cmp_offsets(waves.figures(log))
-    # root mean square about zero, so that a systematic offset of the copies counts as well
+    # rms about zero, so that a systematic offset of the copies counts too
     sigma = float(np.sqrt(np.mean(offsets ** 2)))
     noise, _, _, _ = cal.noise(corner)
     return {"cmp_offset_sigma_v": sigma, "cmp_noise_v": noise}
@@ -317,14 +310,13 @@ def parameters(corner, mismatch=True):
 
 STEP_EDGE = 1e-9
 STEP_HOLD = 4e-9
-GATE_LOAD = {"unary": 507.5, 7: 1015.0, 8: 2030.0, 9: 2030.0, "e": 2030.0}  # unit buffer loads, 2.03 kohm each
+GATE_LOAD = {"unary": 507.5, 7: 1015.0, 8: 2030.0, 9: 2030.0, "e": 2030.0}  # 2.03 kohm unit buffer loads
 
 
 def step_deck(corner):
-    """The extracted array with its bias, gate switches and loads, and cal_cmp isolated as after done.
+    """Extracted array, bias, gate switches, loads and isolated cal_cmp, with 60 ps CML gate drive.
 
-    The switch gates are driven at CML levels through the load resistance of their unit
-    buffers with 60 ps edges, so the data path's own latency is left out of the delay.
+    The gates are driven through their unit buffers' load resistance, which leaves the data path's latency out of the delay.
     """
     trims = " ".join("vdd" if bit % 4 == 3 else "0" for bit in range(28))
     edge = f"{STEP_EDGE:.6g} {{vdd-0.4}} {STEP_EDGE + 60e-12:.6g} {{vdd}}"
@@ -375,7 +367,7 @@ def step_figures(table):
     tau = measure.time_constant(time, differential, STEP_EDGE - 0.5e-9, crossing + STEP_HOLD)
     middle = measure.first_crossing(time, differential, (before + final) / 2, 1, crossing)
     bench.emit("step_settle_ns", settle * 1e9)
-    # the one-pole fit can put the start a few ps ahead of the gate crossing, where the model starts it
+    # clamp at 0, because the one-pole fit can start a few ps before the gate crossing
     return {"delay_s": max(0.0, middle - crossing - tau * math.log(2)), "tau_s": tau}
 
 

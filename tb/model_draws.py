@@ -1,5 +1,3 @@
-"""Mismatch draws of the real-number model, each calibrated by cal_ctrl, and the figures of the model bench."""
-
 import math
 import re
 import shutil
@@ -23,13 +21,13 @@ COUNT_A = 1e-9
 YIELD_SFDR_DB = 40.0
 SAMPLE_MHZ = 500.0
 
-# parameter file order, with the length of each list
+# parameter file order and lengths
 BLOCK_KEYS = (
     ("lsb_a", 1), ("unit_sigma", 1), ("unary_a", 7), ("trim_a", 28), ("trim_sigma", 4), ("binary_a", 3),
     ("extra_a", 1), ("extra_half_a", 1), ("extra_half_sigma", 1), ("load_ohm", 1), ("load_sigma", 1),
     ("cmp_offset_sigma_v", 1), ("cmp_noise_v", 1), ("delay_s", 1), ("tau_s", 1),
 )
-# a trim current may be zero, as for a missing trim unit, which the model must show
+# trim currents may be zero, so that a missing trim unit shows in the model
 POSITIVE = {"lsb_a", "unary_a", "binary_a", "extra_a", "extra_half_a", "load_ohm", "tau_s"}
 
 INTEGER = r"-?\d+"
@@ -251,8 +249,7 @@ class Reader:
 def trace_sfdr(time, current, tone):
     """SFDR of a record trace, whose samples lie on the grid that measure.sfdr resamples to.
 
-    The window of sfdr must lie inside the trace, so the trace is padded with its own end values
-    at the window's edges, half a sample step beyond the first and last points.
+    The trace is padded with its end values half a step beyond its ends, because sfdr's window must lie inside it.
     """
     step = PERIOD / POINTS
     start, end = time[0] - step / 2, time[-1] + step / 2

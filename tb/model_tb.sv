@@ -2,7 +2,7 @@
 
 module model_tb;
 
-  // Output file, one record a header line followed by its numbers, currents in integer nA:
+  // output records, a header line and its numbers, currents in integer nA:
   //   draw N                         start of draw N
   //   levels N before|after          then one line of the settled levels of codes 0 to 63
   //   tone N before|after K FIRST    then 64 lines of 32 samples, sample j of line n taken
@@ -34,7 +34,7 @@ module model_tb;
 
   cal_ctrl logic_block (.clk_cal, .rst_n, .cmp, .cal_busy, .swap, .en_x, .done, .cal_ok, .en_u, .trim);
 
-  // the bench drives the model's controls before calibration, the logic during and after it
+  // bench controls, then the logic's
   logic        from_logic = 1'b0;
   logic        bench_busy = 1'b0, bench_swap = 1'b0, bench_en_x = 1'b0;
   logic [6:0]  bench_en_u = 7'h7f;
@@ -49,7 +49,7 @@ module model_tb;
   dac_model model (.clk_p, .d, .clk_cal, .cal_busy(model_busy), .swap(model_swap), .en_x(model_en_x),
                    .en_u(model_en_u), .trim(model_trim), .cmp);
 
-  // block figures, in the order of the parameter file
+  // block figures, file order
   real lsb_a, unit_sigma;
   real unary_a [0:6];
   real trim_a [0:27];
@@ -77,7 +77,7 @@ module model_tb;
     $fatal(1, "model_tb: %s", text);
   endtask
 
-  // parameter file, one number a line
+  // parameter file reader
   localparam int FIGURES = 53;
 
   task automatic read_blocks();
@@ -113,7 +113,7 @@ module model_tb;
     if (!(delay_s >= 0.0 && delay_s < (PERIOD - STEP / 2) * 1.0e-9)) fail("delay_s must lie between 0 and 31.5 sample steps");
   endtask
 
-  // standard normal of the seeded stream, zero for a nominal run
+  // seeded standard normal
   function automatic real normal();
     if (mismatch == 0) return 0.0;
     return $dist_normal(seed, 0, 1000000) / 1.0e6;
@@ -155,13 +155,12 @@ module model_tb;
     $fwrite(out, "%0d\n", level[63]);
   endtask
 
-  // tones
+  // tone records
   real    decay [0:31];
   integer first;
 
-  // The model settles with one time constant, so the 32 samples of a period follow from the
-  // segment's value at the first sample and its final value. Two calls of differential() a
-  // period replace 32, and the first period of each phase is checked sample by sample.
+  // two calls of differential() a period replace 32, because the model settles with one time
+  // constant. The first period of each phase is checked sample by sample.
 `define SAMPLE(j) integer'((target + span * decay[j]) * SCALE)
 
   task automatic write_segment(input realtime rise, input bit check);
@@ -185,9 +184,8 @@ module model_tb;
 
 `undef SAMPLE
 
-  // Period n of the record starts on the first sample after the code change of rising edge n,
-  // so its 32 samples lie on one segment. The record is the clock-aligned trace shifted by
-  // whole sample steps, which leaves the spectrum of the periodic tone unchanged.
+  // period n starts on the first sample after the code change of rising edge n, so that its 32
+  // samples lie on one segment. A shift by whole sample steps leaves the tone's spectrum unchanged.
   task automatic play(input integer draw, input string phase, input integer tone);
     realtime rise;
     $fwrite(out, "tone %0d %s %0d %0d\n", draw, phase, 2 * tone + 1, first);
@@ -209,7 +207,7 @@ module model_tb;
     for (int tone = 0; tone < TONES; tone++) play(draw, phase, tone);
   endtask
 
-  // calibration, with the reset released 5 ns before a rising edge of clk_cal
+  // reset released 5 ns before a clk_cal rise
   task automatic calibrate(input integer draw, output bit finished);
     realtime released;
     integer  cycles;

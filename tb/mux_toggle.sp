@@ -4,8 +4,8 @@ mux_toggle: extracted unit MUX whose select is toggled at 500 MHz by a unit buff
 
 vsup vdd 0 {vdd}
 
-* vbn_cml as the CML bias makes it: 5/11 of vdd across eight loads in series sets a current that
-* follows the load resistor, which the bench's mirror copies into the tail reference diode
+* vbn_cml as cml_bias makes it, a current of 5/11 vdd over eight loads in series mirrored into
+* the tail reference diode, so that it follows the load resistor
 evrep rep 0 vdd 0 {5/11}
 vmrep rep rep0 0
 xrrep0 rep0 rep1 0 sky130_fd_pr__res_high_po_0p35 l=1.07
@@ -19,18 +19,18 @@ xrrep7 rep7 0 0 sky130_fd_pr__res_high_po_0p35 l=1.07
 fcml vdd vbn_cml vmrep 1
 xmcml vbn_cml vbn_cml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* select source at CML levels, 100 ohm per side, 60 ps edges, first edge at 0.5 ns and every 1 ns after
+* 500 MHz CML select source
 vsrcp srcp 0 pulse({vdd-0.4} {vdd} 0.5n 60p 60p 940p 2n)
 vsrcn srcn 0 pulse({vdd} {vdd-0.4} 0.5n 60p 60p 940p 2n)
 rsrcp srcp src_p 100
 rsrcn srcn src_n 100
 
-* unit buffer driving the select over 30 um of met2
+* unit buffer select drive
 xdrive src_p src_n in_p in_n vbn_cml vdd 0 cml_buf
 xwin_p in_p 0 wire_met2 length=30
 xwin_n in_n 0 wire_met2 length=30
 
-* a held high and b held low, each from a unit buffer at DC, so that the select alone moves the output
+* a high, b low
 vhigh high 0 {vdd}
 vlow low 0 {vdd-0.4}
 xdata_a high low a_p a_n vbn_cml vdd 0 cml_buf
@@ -42,7 +42,7 @@ xwb_n b_n 0 wire_met2 length=30
 
 xdut a_p a_n b_p b_n in_p in_n outp outn vbn_cml vdd 0 cml_mux
 
-* load: 30 um of met2 and four unit gate inputs, each of whose outputs carries 30 um of met2 too
+* four loaded unit inputs
 xwout_p outp 0 wire_met2 length=30
 xwout_n outn 0 wire_met2 length=30
 xload1 outp outn load1_p load1_n vbn_cml vdd 0 cml_buf

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Runs one recorded bench of tb/records.toml at tt and writes its figures, or its failure, as a small table."""
 
 import subprocess
 import sys

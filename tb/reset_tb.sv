@@ -2,7 +2,7 @@
 
 module reset_tb;
 
-  // no initial values, so every register of cal_ctrl starts unknown
+  // no initial values, so that every register starts unknown
   logic        clk_cal = 1'b0;
   logic        rst_n;
   logic        cmp = 1'b0;

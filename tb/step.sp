@@ -1,6 +1,6 @@
 zonetrim_dac full-scale steps 0 to 63 and 63 to 0
-* the logic is held in its state after done (every unary cell on at c = 0, E off, cal_busy low)
-* by the bench fixture hold_codes, so cal_cmp sits isolated as in normal operation
+* hold_codes holds the logic's state after done (unary cells on at c = 0, E off, cal_busy low),
+* so cal_cmp sits isolated as in normal operation
 
 .include design/spice/wire_loads.spice
 .include design/spice/cml_latch.spice
@@ -14,12 +14,12 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 xdut vdd 0 d0 d1 d2 d3 d4 d5 clk_p clk_n clk_cal rst_n iref outp outn done cal_ok zonetrim_dac
-* the bias generator's operating point needs a start at ss_cold
+* bias start for ss_cold
 .nodeset v(xdut.vbn_cs)=1.1 v(xdut.vbn_trim)=1.1 v(xdut.vbn_cml)=0.9 v(xdut.vbn_cmp)=0.9
 + v(iref)=1.15 v(xdut.xbias.nbias)=0.85 v(xdut.xbias.pbias)=0.85 v(xdut.xbias.pcas)=0.65
 + v(xdut.cml_rep)=0.8 v(xdut.xcmlbias.gate)=0.75 v(xdut.xcmlbias.load)=0.95 v(xdut.xcmlbias.tail)=0.15
 
-* loads: res_generic_po 20 um by 41.5 um is 100 ohm, mim 22.2 um square is 1 pF
+* 100 ohm, 1 pF loads
 vammp vdd loadp 0
 vammn vdd loadn 0
 xrloadp loadp outp sky130_fd_pr__res_generic_po w=20 l=41.5
@@ -27,25 +27,24 @@ xrloadn loadn outn sky130_fd_pr__res_generic_po w=20 l=41.5
 xcfiltp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcfiltn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* reference
+* reference current
 iiref vdd iref 100u
 riref vdd iref 1meg
 ciref vdd iref 0.2p
 
-* sample clock from 100 ohm sources, parked while the cells and their bias settle after enable,
-* then rising edges at 79 ns + k 2 ns
+* the sample clock is parked until 79 ns while the cells and their bias settle after enable
 vclk_p clk_p_src 0 pulse({vdd-0.4} {vdd} 79n 60p 60p 0.94n 2n)
 vclk_n clk_n_src 0 pulse({vdd} {vdd-0.4} 79n 60p 60p 0.94n 2n)
 rclk_p clk_p_src clk_p 100
 rclk_n clk_n_src clk_n 100
 
-* reset released and calibration clock stopped, as after done
+* reset released, clk_cal stopped
 vrst_n rst_n_src 0 {vdd}
 xbuf_rst rst_n_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 vclk_cal clk_cal_src 0 0
 xbuf_clk clk_cal_src 0 0 vbench vbench clk_cal sky130_fd_sc_hd__buf_1
 
-* data: 63 launched on the falling edge at 86 ns and taken at 87 ns, 0 launched at 92 ns and taken at 93 ns
+* 63 taken at 87 ns, 0 at 93 ns
 vdata data_src 0 pwl(0 0 86n 0 86.06n {vdd} 92n {vdd} 92.06n 0)
 xbuf_d0 data_src 0 0 vbench vbench d0 sky130_fd_sc_hd__buf_1
 xbuf_d1 data_src 0 0 vbench vbench d1 sky130_fd_sc_hd__buf_1

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Settling, edge skew and common-source glitch of the full-scale steps of tb/step.sp."""
 
 import os
 from pathlib import Path
@@ -11,7 +10,7 @@ import waves
 UP_EDGE = 87e-9
 DOWN_EDGE = 93e-9
 HOLD = 6e-9
-EDGE_HALF_WINDOW = 0.5e-9  # about each line's own crossing, wide enough for its settled levels
+EDGE_HALF_WINDOW = 0.5e-9  # wide enough to reach the settled levels
 
 
 def main():
@@ -23,11 +22,11 @@ def main():
     differential = waves.column(table, "i(vammp)") - waves.column(table, "i(vammn)")
     clock = waves.column(table, "v(clk_p)") - waves.column(table, "v(clk_n)")
 
-    # the crossings of clk_p - clk_n that take 63 and then 0
+    # clock crossings to 63, 0
     up = measure.first_crossing(time, clock, 0.0, 1, UP_EDGE - 0.5e-9)
     down = measure.first_crossing(time, clock, 0.0, 1, DOWN_EDGE - 0.5e-9)
 
-    # a flat or partial step would settle at once, so the step itself is checked first
+    # the step is checked too, because a flat or partial step would settle at once
     rise, high = measure.settle_time(time, differential, up, up + HOLD)
     fall, low = measure.settle_time(time, differential, down, down + HOLD)
     before = measure.mean_between(time, differential, up - 0.7e-9, up - 0.5e-9)
@@ -40,7 +39,7 @@ def main():
     tau = max(measure.time_constant(time, differential, up, up + HOLD), measure.time_constant(time, differential, down, down + HOLD))
     bench.emit("tau_ns", tau * 1e9)
 
-    # switch-gate edges of U1 (line 0) against B1 (line 9)
+    # U1 against B1 gate edges
     unary = waves.column(table, "v(xdut.sw_p0)") - waves.column(table, "v(xdut.sw_n0)")
     binary = waves.column(table, "v(xdut.sw_p9)") - waves.column(table, "v(xdut.sw_n9)")
     skews = {"rise": abs(measure.edge_skew(time, unary, binary, 0.0, up - 0.2e-9, 1)),
@@ -57,7 +56,7 @@ def main():
     bench.emit("edge_skew_ps", skew * 1e12)
     bench.emit("edge_skew_from_times", float(worst_edge.endswith("_time")))
 
-    # crossing level of the U1 pair and the glitch of its source node
+    # U1 crossing and source glitch
     p, n = waves.column(table, "v(xdut.sw_p0)"), waves.column(table, "v(xdut.sw_n0)")
     cross = measure.first_crossing(time, p - n, 0.0, 1, up - 0.2e-9)
     level = float(measure.mean_between(time, p, cross - 1e-13, cross + 1e-13))

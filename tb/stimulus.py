@@ -1,5 +1,3 @@
-"""Sources and loads of the plan's Ports table, shared by the whole-circuit benches."""
-
 PERIOD = 2e-9
 RELEASE = 30.05e-9  # rst_n, between two clk_cal edges
 FIRST_RISE = 1e-9
@@ -18,8 +16,8 @@ def supplies():
 
 
 def loads(outp_scale=1.0):
-    # res_generic_po 20 um wide, 41.5 um long is 100 ohm at 48.2 ohm/sq; the mim cap of
-    # 22.2 um by 22.2 um is 1 pF and follows the cap corner
+    # res_generic_po 20 um by 41.5 um is 100 ohm at 48.2 ohm/sq, and the 22.2 um square mim cap
+    # is 1 pF and follows the cap corner
     return "\n".join([
         "vammp vdd loadp 0",
         "vammn vdd loadn 0",
@@ -114,9 +112,5 @@ def dut():
 
 
 def run_options():
-    """.control lines ahead of run.
-
-    ngspice drops trtol to 1 beside XSPICE devices, and xtrtol gives back its usual truncation
-    error control.
-    """
+    """.control lines ahead of run. xtrtol restores truncation error control, since ngspice sets trtol to 1 beside XSPICE."""
     return ["set wr_singlescale", "set wr_vecnames", "set xtrtol=7"]

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Least differential swing at the end of each half period of tb/buf_toggle.sp and tb/mux_toggle.sp."""
 
 import os
 from pathlib import Path
@@ -10,17 +9,14 @@ import bench
 import measure
 import waves
 
-SKIP = 6  # three periods of the 500 MHz toggle to settle
+SKIP = 6  # three periods to settle
 COUNT = 8  # half periods judged after them
 
 
 def end_swings(time, source, swing, skip=SKIP, count=COUNT):
-    """Signed output swing at the end of each judged half period, as (sign, swing) pairs.
+    """(sign, swing) of each judged half period, sign the source's polarity and swing the output times sign.
 
-    A half period runs from one zero crossing of the source to the next, and sign is the
-    source's polarity in it. The swing is taken at the next crossing, before the new edge
-    has passed the driving buffer, and multiplied by sign, so an output that did not
-    switch gives a negative value.
+    The swing is taken at the next source crossing, so an output that did not switch gives a negative value.
     """
     time = np.asarray(time, dtype=float)
     swing = np.asarray(swing, dtype=float)

@@ -7,7 +7,7 @@ import model_draws
 import stimulus as stim
 import waves
 
-CLOCK_START = 2.741e-6  # first rising edge of clk_p, about 130 ns after done
+CLOCK_START = 2.741e-6  # clk_p starts about 130 ns after done
 WARMUP_PERIODS = 8
 RAMP_HOLD = 3
 TONE_WARMUP = 16
@@ -15,7 +15,7 @@ TONE_SAMPLES = 64
 TONES = (7, 25)
 LATENCY = 0.1e-9
 MINUTES = 40
-MAX_STEP = 1e-9  # the clock edges bound the steps of the ramp and tones, so this paces only the parked calibration
+MAX_STEP = 1e-9  # paces only the parked calibration, since the clock edges bound the later steps
 
 
 def first_code(clock_start):
@@ -65,7 +65,7 @@ def figures(corner, table, log, clock_start=CLOCK_START):
     supply = -waves.column(table, "i(vdd)")
     half = corner.vdd / 2
 
-    # calibration
+    # calibration and restarts
     released, done, _, finals, cal_ok, restarts = bench.calibration(corner, table, log, clock_start - 60e-9, "the sample clock")
     bench.emit("done_us", (done - released) * 1e6)
     bench.emit("cal_ok", cal_ok)
@@ -74,7 +74,7 @@ def figures(corner, table, log, clock_start=CLOCK_START):
         bench.emit(f"code_u{cell}", finals[cell])
     bench.emit("restarts", restarts)
 
-    # ramp
+    # ramp linearity and supply
     levels = ramp_levels(time, differential, clock_start)
     inl, _, _ = measure.inl_endpoint(levels)
     bench.emit("inl_lsb", inl)
@@ -86,7 +86,7 @@ def figures(corner, table, log, clock_start=CLOCK_START):
     ramp_end = stim.capture_edge(ramp_start, 64 * RAMP_HOLD) + LATENCY
     bench.emit("idd_code_pct", measure.code_dependence(time, supply, ramp_begin, ramp_end))
 
-    # tones
+    # tone SFDR and power
     found = {}
     for tone in TONES:
         end = tone_end(clock_start, tone)

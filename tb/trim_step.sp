@@ -1,8 +1,8 @@
 trim_step: trim steps of U7 as a search makes them, bias generator, gate switches and array
 
 .include design/spice/wire_loads.spice
-* every trial is held for two clk_cal cycles, so the level at the strobe 6 ns after the trim edge
-* can be compared with the settled level at the end of the hold; trims come through kit buffers
+* each trial holds for two clk_cal cycles, so that its level at the strobe, 6 ns after the trim
+* edge, can be compared with its settled level
 
 vdd vdd 0 {vdd}
 
@@ -16,7 +16,7 @@ xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd 0 bias_gen
 * wire as in zonetrim_dac
 xw_vbn_trim vbn_trim 0 wire_met3 length=400
 
-* U7 under test in order A with E on, as in calibration
+* U7 order A, E on
 xgates 0 0 0 0 0 0 vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 trim24 trim25 trim26 trim27
 + vbn_cs vbn_trim gu0 gu1 gu2 gu3 gu4 gu5 gu6
@@ -64,7 +64,7 @@ xdut outp outn sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5
 + gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
 + gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vbn_cs 0 dac_array
 
-* switch gates held at cml levels: U7's line to outp, the binary lines and E to outn
+* held gates, U7 to outp
 vsw_p0 sw_p0 0 {vdd - 0.4}
 vsw_n0 sw_n0 0 {vdd}
 vsw_p1 sw_p1 0 {vdd - 0.4}
@@ -98,7 +98,7 @@ xbuf_trim26 trim26_src 0 0 vdd vdd trim26 sky130_fd_sc_hd__buf_1
 vtrim27 trim27_src 0 pwl(0 0 60n 0 60.1n {vdd} 140n {vdd} 140.1n 0 260n 0 260.1n {vdd})
 xbuf_trim27 trim27_src 0 0 vdd vdd trim27 sky130_fd_sc_hd__buf_1
 
-* loads, 100 ohm and 1 pF per side
+* 100 ohm, 1 pF loads
 vammp vdd loadp 0
 vammn vdd loadn 0
 xrloadp loadp outp sky130_fd_pr__res_generic_po w=20 l=41.5

@@ -9,8 +9,8 @@ import waves
 
 START = 20e-9
 HOLD = 40e-9
-STROBE = 6e-9  # the logic's outputs may arrive 4 ns after the rising edge, 10 ns before the strobe
-TRIALS = [0, 15, 8, 4, 6, 7, 8, 12, 10, 9]  # offset binary, c = code - 8
+STROBE = 6e-9  # outputs may arrive 4 ns after the edge, 10 ns before the strobe
+TRIALS = [0, 15, 8, 4, 6, 7, 8, 12, 10, 9]  # codes are c + 8
 
 
 def main():
@@ -29,13 +29,13 @@ def main():
             errors.append(abs(at_strobe - level) / measure.LSB_A)
         settled.append(level)
 
-    # the step from c = -8 to c = +7 must be the trim range, or the trims did not switch
+    # trim range check
     span = (settled[1] - settled[0]) / measure.LSB_A
     if not 1.5 < span < 2.3:
         raise measure.MeasureError(f"trim range of {span:.3f} LSB from c = -8 to +7 is not about 15/8 LSB")
     bench.emit("trim_range_lsb", span)
 
-    # the end points only need opposite decisions, so their settling is printed apart
+    # end points are printed apart, since they only need opposite decisions
     bench.emit("endpoint_settle_lsb", errors[0])
     bench.emit("search_settle_lsb", max(errors[1:]))
     bench.emit("vbn_trim_v", float(table["v(vbn_trim)"][-1]))

@@ -1,5 +1,3 @@
-"""Tables that ngspice writes with wrdata (set wr_singlescale, set wr_vecnames)."""
-
 import math
 import re
 from pathlib import Path

@@ -22,11 +22,11 @@ def case(tmp_path, monkeypatch):
     return tmp_path / "case"
 
 
-# linearity
+# linearity curves
 
 def test_linearity_of_a_known_error():
     levels = np.arange(64) * 125e-6
-    levels[40:] += 62.5e-6  # half a code step from code 40 on, before the end-point fit
+    levels[40:] += 62.5e-6  # half-step jump at code 40
     inl, dnl = datasheet_plots.linearity(levels)
     lsb = (levels[63] - levels[0]) / 63
     assert dnl[39] == pytest.approx(62.5e-6 / lsb + 125e-6 / lsb - 1, abs=1e-9)
@@ -44,7 +44,7 @@ def test_linearity_sign_follows_the_span():
 
 
 def test_percentile_band_of_known_draws():
-    # code 10 of draw k is off by -0.2 + 0.4 k / 40 LSB, so the 2.5th and 97.5th percentiles are -0.19 and +0.19
+    # draw k is off by -0.2 + 0.4 k / 40 LSB at code 10, so the 2.5th and 97.5th percentiles are -0.19 and +0.19
     rows = np.tile(np.arange(64) * 125e-6, (41, 1))
     rows[:, 10] += (-0.2 + 0.4 * np.arange(41) / 40) * 125e-6
     (inl_low, inl_high), (dnl_low, dnl_high) = datasheet_plots.percentile_band(rows[::-1])

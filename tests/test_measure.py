@@ -16,7 +16,7 @@ def exponential(start, stop, tau=TAU, t0=1e-9, end=7e-9, points=20000):
     return time, current
 
 
-# crossings
+# level crossings
 
 def triangle():
     # corners at every 0.5 ns, samples every 0.1 ns, so the crossings of 0.3 lie a quarter
@@ -85,7 +85,7 @@ def test_mean_of_an_empty_or_outside_window_fails(window):
         measure.mean_between(time, value, *window)
 
 
-# settling
+# settling time
 
 def test_settle_of_known_exponential():
     time, current = exponential(0, STEP)
@@ -153,7 +153,7 @@ def test_settle_of_a_flat_trace_is_refused_by_the_step_check():
 
 
 def test_settle_of_a_partial_step_is_refused_by_the_step_check():
-    # only B4, B2 and B1 switch
+    # only B4, B2, B1 switch
     partial = 7 * measure.LSB_A
     time, current = exponential(0, partial)
     settle, final = measure.settle_time(time, current, 1e-9, 7e-9)
@@ -235,7 +235,7 @@ def test_window_outside_the_run_fails():
         measure.settle_time(time, current, 1e-9, 9e-9)
 
 
-# edges
+# edges and deviations
 
 def test_edge_skew_sign():
     time = np.linspace(0, 1e-9, 1001)
@@ -255,7 +255,7 @@ def tanh_rise(width):
 
 
 def test_transition_time_of_a_ramp():
-    # 100 ps from -0.2 V to 0.4 V on an uneven grid
+    # 100 ps ramp, uneven grid
     time = np.array([0, 50, 100, 117, 133, 171, 188, 200, 260, 400]) * 1e-12
     value = np.interp(time, [100e-12, 200e-12], [-0.2, 0.4])
     assert measure.transition_time(time, value, 0, 400e-12) == pytest.approx(80e-12, abs=1e-18)
@@ -288,14 +288,14 @@ def test_transition_time_without_swing_fails():
     with pytest.raises(MeasureError):
         measure.transition_time(time, np.full_like(time, 1.8), 0.2e-9, 0.8e-9)
 
-    # a pulse that all but returns to its start
+    # pulse back near its start
     pulse = np.exp(-((time - 0.45e-9) / 50e-12) ** 2)
     with pytest.raises(MeasureError):
         measure.transition_time(time, pulse, 0.2e-9, 0.8e-9)
 
 
 def test_transition_time_of_an_edge_next_to_the_window_start():
-    # the 10% point lies between the window start and the first sample after it
+    # 10% point between the window start and the next sample
     time = np.array([0, 100, 200, 300]) * 1e-12
     value = np.array([0.0, 0.0, 1.0, 1.0])
     assert measure.transition_time(time, value, 105e-12, 300e-12) == pytest.approx(76e-12, abs=1e-18)
@@ -309,7 +309,7 @@ def test_peak_deviation():
 
 @pytest.mark.parametrize("dip, bump", [(0.14, 0.10), (0.10, 0.14)])
 def test_peak_deviation_from_the_settled_level(dip, bump):
-    # the node starts at 1.0 V and settles at 0.97 V
+    # 1.0 V to 0.97 V
     time = np.linspace(0, 2e-9, 2001)
     node = np.interp(time, [0, 0.3e-9, 1.2e-9, 2e-9], [1.0, 1.0, 0.97, 0.97])
     node = node - dip * np.exp(-((time - 0.5e-9) / 20e-12) ** 2) + bump * np.exp(-((time - 0.8e-9) / 20e-12) ** 2)
@@ -456,7 +456,7 @@ def test_linearity_missing_code_fails():
         measure.inl_endpoint(levels)
 
 
-# spectrum
+# spectrum and SFDR
 
 def staircase(codes, period=2e-9, repeats=2, lsb=125e-6):
     time, current = [], []
@@ -480,7 +480,7 @@ def test_sfdr_of_a_known_harmonic():
         codes = np.sin(2 * np.pi * 7 * samples / 64) + spur * np.sin(2 * np.pi * 21 * samples / 64)
         time, current, end = staircase(codes, period, repeats=1, lsb=1)
         value, spur_bin = measure.sfdr(time, current, end, period)
-        # sinc droop of the hold: 21/64 and 7/64 of fs
+        # sinc droop of the hold
         droop = 20 * math.log10(np.sinc(7 / 64) / np.sinc(21 / 64))
         assert spur_bin == 21
         assert value == pytest.approx(level_db + droop, abs=0.05)
@@ -652,7 +652,7 @@ def single_pole(frequency, density0, pole):
 
 
 def test_noise_of_a_single_pole_stage():
-    # density at the latch input of a stage of gain 10 with one pole at 100 MHz
+    # gain 10, 100 MHz pole
     frequency = np.logspace(3, 12, 901)
     density0, pole, gain = 40e-9, 100e6, 10.0
     expected = density0 * math.sqrt(math.pi / 2 * pole) / gain

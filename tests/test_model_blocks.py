@@ -44,7 +44,7 @@ def test_a_missing_trim_unit_is_kept_in_its_own_cell(missing):
 
 @pytest.mark.parametrize("factors, sigma", [((1.02, 0.98), 0.02), ((0.97, 1.03), 0.03)])
 def test_trim_sigma_comes_from_each_cells_deviation(factors, sigma):
-    # one cell's bit 2 drawn off by the given factors in its two copies, the other six exact
+    # one cell's bit 2 off by factors in its two copies, the other six exact
     drawn = synthetic(copies=2, scale={(4, 2): factors})
     found = model_blocks.array_parameters(synthetic(), drawn)
     assert found["trim_sigma"][2] == pytest.approx(sigma * math.sqrt(2 / 14), rel=1e-6)

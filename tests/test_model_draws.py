@@ -146,8 +146,7 @@ def test_a_missing_trim_unit_stays_in_its_own_cell(image, tmp_path, cell):
     assert worst == cell + 1
     assert dnl == pytest.approx(1.0, abs=2e-3)
     assert [abs(steps[k]) < 0.05 for k in range(1, 8) if k != cell + 1] == [True] * 6
-    # no code reaches the reference, so the cell's end-point check fails on every attempt, the
-    # codes stay at c = 0 and cal_ok stays low
+    # no code reaches the reference, so the end-point check fails on every attempt and the codes stay at c = 0
     assert result["codes"] == [0] * 7
     assert result["cal_ok"] == 0
     assert result["after"]["dnl_unary_lsb"] == pytest.approx(1.0, abs=2e-3)

@@ -17,7 +17,7 @@ def write(folder, text, name="waves.txt"):
     return path
 
 
-# tables
+# wrdata tables
 
 def test_read_table(tmp_path):
     table = waves.read_table(write(tmp_path, TABLE), names=["time", "v(outp)"])

@@ -1,7 +1,6 @@
-# cal_cmp drawn in Magic from the PDK's own device generators
 # make layout runs this in build/layout/cal_cmp, where it writes cal_cmp.gds
 
-# units of um, snapped to the 5 nm grid
+# snap to 5 nm grid
 proc g {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
@@ -22,7 +21,7 @@ proc label_at {net layer x y} {
     label $net c $layer
 }
 
-# each enclosure is stretched along its own line: h along x, v along y
+# enclosure along h or v
 proc patch {layer x y along long short} {
     if {$along eq "h"} {
         rect $layer [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
@@ -49,14 +48,14 @@ proc via3 {x y} {
     square via3 $x $y 0.16
 }
 
-# m2 up to m4 through an m3 pad stretched to its minimum area
+# m2 to m4 stack, its m3 pad stretched to the minimum area
 proc via2_4 {x y lower} {
     via2 $x $y $lower
     via3 $x $y
     rect metal3 [expr {$x - 0.22}] [expr {$y - 0.28}] [expr {$x + 0.22}] [expr {$y + 0.28}]
 }
 
-# tap strip with li, mcon and m1 on top, long side along x or y
+# tap strip, either direction
 proc tap {kind x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
     if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
@@ -80,7 +79,7 @@ proc place {cell x y {orientation 0}} {
     getcell $cell $orientation child 0 0 parent [g $x]um [g $y]um
 }
 
-# device cells are drawn once each, then the top cell is loaded again
+# device cells, drawn once
 set made {}
 proc device {name generator params} {
     global made
@@ -97,11 +96,10 @@ cellname create cal_cmp
 load cal_cmp
 box values 0 0 0 0
 
-# floorplan, from the bottom: strip 1 (control, SR latch and output), the shared vdd rail,
-# strip 2 (isolation switches and StrongARM latch), then the preamp with its loads.
-# Channel 2 is ordered for the latch's offset: strb between dp and dm, tl between xp and xm,
-# and a ground shield on each side of both groups, so that every coupling of a latch net
-# has its mirror image on the other net (strb and tl edges move the nodes as they decide)
+# from the bottom: strip 1 (control, SR latch and output), the shared vdd rail, strip 2
+# (isolation switches and StrongARM latch), then the preamp and its loads. Channel 2 puts strb
+# between dp and dm, tl between xp and xm and a ground shield beside both groups, so that every
+# coupling of a latch net is mirrored on the other net and the strb and tl edges add no offset.
 set width 60.6
 set track_pitch 0.8
 set tracks {
@@ -156,7 +154,7 @@ proc track_y {channel net} {
     error "no track for $net in $channel"
 }
 
-# pins wait for their tracks: each is {channel net x y}; links and edges add points to a track
+# pins {channel net x y} wait for their tracks, and links and edges add points to a track
 set stubs {}
 set points {}
 proc stub {channel net x y} {
@@ -168,11 +166,10 @@ proc point {channel net x} {
     lappend points [list $channel $net $x]
 }
 
-# devices turned a quarter, so their stripes run along x. Stripes are listed from the rail side
-# to the channel side, each a net, "rail" (m1 to the row's rail) or "jump" (m2 over the others
-# to the rail). Gate pads are taken on side l or r, or on both where the kit alternates them;
-# a lone wired stripe takes its pin a quarter of the width to the right (p) or left (n) of the
-# centre unless the side adds +, - or 0, and a - turns the order of several pins round
+# devices turned a quarter, stripes listed from the rail side as a net, "rail" (m1 to the row's
+# rail) or "jump" (m2 over the others to the rail). Gate pads are taken on side l, r or both
+# where the kit alternates them. A lone wired stripe takes its pin a quarter width right (p) or
+# left (n) of centre unless the side adds +, - or 0, and a - reverses several pins.
 set generators {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt}
 proc turned {row type w l stripes gate side x {mirror 0}} {
     global rows generators
@@ -187,7 +184,7 @@ proc turned {row type w l stripes gate side x {mirror 0}} {
     set sign [expr {$mirror ? -1 : 1}]
     set pitch [expr {$l + 0.29}]
 
-    # stripes
+    # stripe wiring
     set wired [lsearch -all -not -exact $stripes rail]
     set count [llength $wired]
     set offsets [dict get {1 {0} 2 {-0.25 0.25} 3 {-0.333 0 0.333}} $count]
@@ -257,7 +254,7 @@ proc outline {type w} {
     expr {$w / 2.0 + ([string index $type 0] eq "n" ? 0.16 : 0.205) + 0.3}
 }
 
-# strip 1: groups of p devices over n devices, each n device under its p partner where the counts agree
+# strip 1 device groups
 set groups {
     {{{p 2 0.15 {rail busy_b} cal_busy l}} {{n 1 0.15 {rail busy_b} cal_busy l}}}
     {{{p 4 0.15 {rail strb_mid} clk_cal l} {p 4 0.15 {strb_mid strb_nor} busy_b l}}
@@ -353,7 +350,7 @@ foreach device $latch_p {
 }
 if {$x - $gap > $width - 1.2} {error "latch runs over the cell's edge"}
 
-# input pair on the axis, then the tail halves and the cross-coupled pair outward
+# latch devices outward from axis
 set x [expr {$x_latch + $input_half + $gap}]
 foreach device $latch_n {
     set half [outline [lindex $device 0] [lindex $device 1]]
@@ -383,7 +380,7 @@ foreach net {dummy lp lp lm lm lm lm lp lp dummy} f {0 1 2 3 4 5 6 7 8 9} {
 }
 dummy_gates $x_latch $y_n2 10 2 bottom
 
-# preamp columns: m3 and m4 risers between the two pairs
+# preamp riser columns
 set x_pair1 22.7
 set x_pair2 53.6
 set x_tail $x_latch
@@ -396,7 +393,7 @@ set x_gp 6.0
 set x_gn 7.0
 set x_vbn 57.4
 
-# m3 lines from the latch's input gates to the risers of lp and lm
+# latch gates to lp, lm
 foreach item $up_stubs {
     lassign $item net x y
     set line [expr {$net eq "lp" ? $y_lp : $y_lm}]
@@ -466,7 +463,7 @@ proc pair {cell x nf units buses gates bus_ends gate_ends} {
 
     dummy_gates $x $y_pair $nf 10 top
 
-    # buses, each from its first stripe to its far end
+    # pair buses
     set left [expr {[stripe_x $x $nf 0] - 0.2}]
     foreach net $buses {
         set y [dict get $bus_y $net]
@@ -491,7 +488,7 @@ pair pair1 $x_pair1 50 [concat {*}[lrepeat 6 $abba]] {t1 s1p s1n} {gp gn} \
 pair pair2 $x_pair2 10 $abba {t2 lm lp} {s1p s1n} \
     [dict create t2 $x_t2 lm $x_lm lp $x_lp] [dict create s1p $x_s1p s1n $x_s1n]
 
-# risers between the pairs and down to the tail
+# risers to the tail
 set y_top_pad [expr {$y_pair + 5.275}]
 set y_bottom_pad [expr {$y_pair - 5.275}]
 foreach x [list $x_s1p $x_s1n] from [list [expr {$y_pair - 1.0}] [expr {$y_pair + 1.0}]] to [list $y_top_pad $y_bottom_pad] {
@@ -542,7 +539,7 @@ proc loads {cell model w l x y outputs tap_left tap_right} {
     rect metal2 $x1 [expr {$bottom - 0.2}] $x4 [expr {$bottom + 0.2}]
     rect metal1 $x2 [expr {$bottom - 0.5}] $x3 [expr {$bottom + 0.5}]
 
-    # dummies to the taps at both heads
+    # dummies to the taps
     foreach yh [list $top $bottom] {
         rect metal1 $tap_left [expr {$yh - 0.5}] [expr {$x0 - $half + 0.1}] [expr {$yh + 0.5}]
         rect metal1 [expr {$x5 + $half - 0.1}] [expr {$yh - 0.5}] $tap_right [expr {$yh + 0.5}]
@@ -590,7 +587,7 @@ foreach y [list $y_r $y_top] {via1 [expr {$width - 0.4}] $y v v}
 label_at vss metal2 0 $y_v1
 label_at vdd metal2 $width $y_r
 
-# links between the channels on m4, and the risers of gp and gn to the first pair
+# m4 channel links and risers
 proc link {net x} {
     point c1 $net $x
     point c2 $net $x
@@ -613,7 +610,7 @@ foreach net {gp gn} x [list $x_gp $x_gn] y [list $y_top_pad $y_bottom_pad] {
     rect metal4 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $y
 }
 
-# ports that leave on a channel track
+# channel-track ports
 set edges {c1 {cal_busy 0 clk_cal 0} c2 {inp 0 inn 0}}
 dict set edges c1 cmp $width
 dict for {channel list} $edges {
@@ -658,7 +655,7 @@ foreach a $segments {
     }
 }
 
-# pins down or up to their tracks
+# pins to their tracks
 set spans [dict create]
 foreach item $stubs {
     lassign $item channel net x y
@@ -672,7 +669,7 @@ foreach item $points {
     dict lappend spans "$channel $net" $x
 }
 
-# tracks, each as long as its pins; nets that share a track must stay apart
+# tracks from pin spans
 set labelled {}
 dict for {channel list} $tracks {
     set index 0
@@ -702,7 +699,7 @@ dict for {channel list} $tracks {
     }
 }
 
-# inner nets of the preamp, for probes
+# preamp probe labels
 label_at s1p metal2 [expr {$x_pair1 - 19.0}] [expr {$y_pair - 1.0}]
 label_at s1n metal2 [expr {$x_pair1 - 19.0}] [expr {$y_pair + 1.0}]
 label_at t1 metal2 [expr {$x_pair1 - 19.0}] [expr {$y_pair - 3.0}]

@@ -1,7 +1,6 @@
-# cml_buf drawn in Magic from the PDK's own device generators
 # make layout runs this in build/layout/cml_buf, where it writes cml_buf.gds
 
-# units of um, snapped to the 5 nm grid
+# snap to 5 nm grid
 proc g {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
@@ -17,28 +16,28 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# via1 from a vertical m1 line to a horizontal m2 line
+# via1 at an m1-m2 crossing
 proc via1_cross {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     square via1 $x $y 0.13
 }
 
-# via1 on a gate pad, whose m1 is stretched along the pad and clear of the stripes below
+# via1 on a gate pad, its m1 along the pad to clear the stripes below
 proc via1_pad {x y} {
     rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     square via1 $x $y 0.13
 }
 
-# via2 from a horizontal m2 line to a vertical m3 line
+# via2 at an m2-m3 crossing
 proc via2_cross {x y} {
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     square via2 $x $y 0.14
 }
 
-# p-tap strip along x with li and m1 on top
+# p-tap strip along x
 proc tap {x0 y0 x1 y1} {
     rect psubdiff $x0 $y0 $x1 $y1
     set yc [expr {($y0 + $y1) / 2.0}]
@@ -59,7 +58,7 @@ proc device {name generator params} {
     sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
 }
 
-# fingers and source/drain stripes of a generator device, from its centre
+# finger and stripe offsets
 proc finger_x {nf i {pitch 0.48}} {
     expr {($i - ($nf - 1) / 2.0) * $pitch}
 }
@@ -68,10 +67,9 @@ proc stripe_x {nf j {pitch 0.48}} {
     expr {($j - $nf / 2.0) * $pitch}
 }
 
-# a row of two-finger letters between two dummies, l = 0.15. The generator contacts such
-# fingers at the top and bottom in turn, so a poly bar over the top heads joins the two
-# fingers of each letter, and the lower pad, left on its own, is widened to the m1 area. Every stripe between letters is a source, so the dummies have
-# the source on both sides and are tied to it, which leaves them shorted.
+# the generator contacts the fingers at top and bottom in turn, so a poly bar over the top
+# heads joins each two-finger letter and its lone lower pad is widened to the m1 minimum area.
+# The dummies have a source on both sides and are tied to it, which leaves them shorted.
 proc row {name model width letters} {
     set nf [expr {2 * $letters + 2}]
     device $name $model [list w $width l 0.15 nf $nf guard 0]
@@ -90,7 +88,7 @@ proc row {name model width letters} {
     rect metal1 [expr {$x + 0.125}] [expr {$top - 0.1}] [expr {$x + 0.355}] [expr {$top + 0.39}]
 }
 
-# m2 line along x with via1 onto the listed stripes of a row
+# m2 bus onto row stripes
 proc bus {x_row nf stripes y x0 x1 {pitch 0.48}} {
     rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
     foreach j $stripes {
@@ -100,8 +98,8 @@ proc bus {x_row nf stripes y x0 x1 {pitch 0.48}} {
 
 box values 0 0 0 0
 
-# device cells. M1 and M2 (W = 7) are four 1.75 um fingers each, laid out A B B A with M1
-# outer; the tail keeps its four 2 um fingers and the loads get a dummy on each side.
+# M1 and M2 (W = 7) are four 1.75 um fingers each in A B B A with M1 outer, and the loads
+# get a dummy on each side
 row cml_buf_pair sky130_fd_pr__nfet_01v8_lvt 1.75 4
 device cml_buf_tail sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 4 guard 0}
 device cml_buf_load sky130_fd_pr__res_high_po_0p35 {l 1.07 nx 4 guard 0}
@@ -110,7 +108,7 @@ cellname create cml_buf
 load cml_buf
 box values 0 0 0 0
 
-# frame shared with cml_mux: rails, rows and tracks sit at the same heights in both cells
+# same frame heights as cml_mux
 set width 6.0
 set height 13.5
 set xc 3.0
@@ -129,13 +127,13 @@ place cml_buf_tail $xc $tail_y
 place cml_buf_pair $xc $pair_y
 place cml_buf_load $xc $load_y
 
-# rails: vss over a tap, vbn on the tail's lower gate heads, vdd over the loads
+# vss, vbn and vdd rails
 rect metal1 0 0 $width 0.6
 tap 0.2 0.15 [expr {$width - 0.2}] 0.45
 rect metal1 0 0.76 $width 0.99
 rect metal1 0 [expr {$height - 0.6}] $width $height
 
-# tail: sources to vss through the outer stripes, drains up to the pair's sources
+# tail sources and drains
 bus $xc 4 {0 2 4} $vss_track [expr {$xc - 1.71}] [expr {$xc + 1.71}] 0.79
 foreach side {-1 1} {
     set x [expr {$xc + $side * 1.58}]
@@ -145,12 +143,12 @@ foreach side {-1 1} {
 bus $xc 4 {1 3} $tail_track [expr {$xc - 0.97}] [expr {$xc + 0.97}] 0.79
 rect metal2 [expr {$xc - 0.13}] $tail_track [expr {$xc + 0.13}] $source_track
 
-# pair: sources, drains of M1 (outer letters) on outn and of M2 (inner letters) on outp
+# pair buses, M1 drains on outn and M2 drains on outp
 bus $xc 10 {0 1 3 5 7 9 10} $source_track [expr {$xc - 2.58}] [expr {$xc + 2.58}]
 bus $xc 10 {4 6} $outp_track [expr {$xc - 1.62}] $width
 bus $xc 10 {2 8} $outn_track [expr {$xc - 1.62}] $width
 
-# gates: M1's pads straight onto the lower track, M2's up to the next one
+# M1 and M2 gate tracks
 set inn_track [expr {$gate_track + $gate_pitch}]
 foreach finger {1 7} {
     via1_pad [expr {$xc + [finger_x 10 $finger]}] $gate_track
@@ -163,8 +161,7 @@ foreach finger {3 5} {
 }
 rect metal2 0 [expr {$inn_track - 0.13}] [expr {$xc + [finger_x 10 5] + 0.18}] [expr {$inn_track + 0.13}]
 
-# loads: every top head into the vdd rail, the dummies shorted along their length, the
-# active bottom heads down on m3 to their output lines
+# load heads and dummies
 foreach offset {-1.245 -0.415 0.415 1.245} {
     set x [expr {$xc + $offset}]
     rect metal1 [expr {$x - 0.125}] [expr {$load_y + 2.4}] [expr {$x + 0.125}] [expr {$height - 0.3}]

@@ -1,7 +1,6 @@
-# cml_mux drawn in Magic from the PDK's own device generators
 # make layout runs this in build/layout/cml_mux, where it writes cml_mux.gds
 
-# units of um, snapped to the 5 nm grid
+# snap to 5 nm grid
 proc g {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
@@ -17,28 +16,28 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# via1 from a vertical m1 line to a horizontal m2 line
+# via1 at an m1-m2 crossing
 proc via1_cross {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     square via1 $x $y 0.13
 }
 
-# via1 on a gate pad, whose m1 is stretched along the pad and clear of the stripes below
+# via1 on a gate pad, its m1 along the pad to clear the stripes below
 proc via1_pad {x y} {
     rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     square via1 $x $y 0.13
 }
 
-# via2 from a horizontal m2 line to a vertical m3 line
+# via2 at an m2-m3 crossing
 proc via2_cross {x y} {
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     square via2 $x $y 0.14
 }
 
-# p-tap strip along x with li and m1 on top
+# p-tap strip along x
 proc tap {x0 y0 x1 y1} {
     rect psubdiff $x0 $y0 $x1 $y1
     set yc [expr {($y0 + $y1) / 2.0}]
@@ -59,7 +58,7 @@ proc device {name generator params} {
     sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
 }
 
-# fingers and source/drain stripes of a generator device, from its centre
+# finger and stripe offsets
 proc finger_x {nf i {pitch 0.48}} {
     expr {($i - ($nf - 1) / 2.0) * $pitch}
 }
@@ -68,10 +67,9 @@ proc stripe_x {nf j {pitch 0.48}} {
     expr {($j - $nf / 2.0) * $pitch}
 }
 
-# a row of two-finger letters between two dummies, l = 0.15. The generator contacts such
-# fingers at the top and bottom in turn, so a poly bar over the top heads joins the two
-# fingers of each letter, and the lower pad, left on its own, is widened to the m1 area. Every stripe between letters is a source, so the dummies have
-# the source on both sides and are tied to it, which leaves them shorted.
+# the generator contacts the fingers at top and bottom in turn, so a poly bar over the top
+# heads joins each two-finger letter and its lone lower pad is widened to the m1 minimum area.
+# The dummies have a source on both sides and are tied to it, which leaves them shorted.
 proc row {name model width letters} {
     set nf [expr {2 * $letters + 2}]
     device $name $model [list w $width l 0.15 nf $nf guard 0]
@@ -90,7 +88,7 @@ proc row {name model width letters} {
     rect metal1 [expr {$x + 0.125}] [expr {$top - 0.1}] [expr {$x + 0.355}] [expr {$top + 0.39}]
 }
 
-# m2 line along x with via1 onto the listed stripes of a row
+# m2 bus onto row stripes
 proc bus {x_row nf stripes y x0 x1 {pitch 0.48}} {
     rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
     foreach j $stripes {
@@ -100,10 +98,8 @@ proc bus {x_row nf stripes y x0 x1 {pitch 0.48}} {
 
 box values 0 0 0 0
 
-# device cells. Each data device (W = 7) is four 1.75 um fingers, laid out A B B A as in
-# cml_buf. MS1 and MS2 (W = 12) are eight 1.5 um fingers each in A B B A A B B A, which keeps
-# their row as low as the tail's. The tail's four 2 um fingers are split into two halves on
-# either side of the select pair, and the loads get a dummy on each side.
+# MS1 and MS2 (W = 12) are eight 1.5 um fingers each in A B B A A B B A, which keeps their row
+# as low as the tail's. The tail is split into halves on either side of the select pair.
 row cml_mux_pair sky130_fd_pr__nfet_01v8_lvt 1.75 4
 row cml_mux_select sky130_fd_pr__nfet_01v8 1.5 8
 device cml_mux_tail sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 2 guard 0}
@@ -113,7 +109,7 @@ cellname create cml_mux
 load cml_mux
 box values 0 0 0 0
 
-# frame shared with cml_buf: rails, rows and tracks sit at the same heights in both cells
+# same frame heights as cml_buf
 set width 14.6
 set height 13.5
 set xc 7.3
@@ -140,13 +136,13 @@ foreach side {-1 1} {
 }
 place cml_mux_load $xc $load_y
 
-# rails: vss over a tap, vbn on the tail's lower gate heads, vdd over the loads
+# vss, vbn and vdd rails
 rect metal1 0 0 $width 0.6
 tap 0.2 0.15 [expr {$width - 0.2}] 0.45
 rect metal1 0 0.76 $width 0.99
 rect metal1 0 [expr {$height - 0.6}] $width $height
 
-# tail halves: sources to vss through the outer stripes, drains on the select pair's sources
+# tail halves
 foreach side {-1 1} {
     set x [expr {$xc + $side * $half_x}]
     bus $x 2 {0 2} $low_track [expr {$x - 0.92}] [expr {$x + 0.92}] 0.79
@@ -158,8 +154,7 @@ foreach side {-1 1} {
 set sources {0 1 3 5 7 9 11 13 15 17 18}
 bus $xc 18 $sources $tail_track [expr {$xc - $half_x - 0.18}] [expr {$xc + $half_x + 0.18}]
 
-# select pair: MS1 (A letters) drains on src_a, MS2 (B letters) on src_b, each taken up on
-# m3 to the sources of its data pair
+# select pair, MS1 drains on src_a and MS2 drains on src_b
 bus $xc 18 {2 8 10 16} $high_track [expr {$xc - 3.54}] [expr {$xc + 3.54}]
 bus $xc 18 {4 6 12 14} $low_track [expr {$xc - 3.54}] [expr {$xc + 3.54}]
 foreach side {-1 1} track [list $high_track $low_track] {
@@ -169,7 +164,7 @@ foreach side {-1 1} track [list $high_track $low_track] {
     via2_cross $x $source_track
 }
 
-# select gates: MS1's pads straight onto the lower track, MS2's up to the next one
+# MS1 and MS2 gate tracks
 set s_n_track [expr {$select_track + $gate_pitch}]
 foreach finger {1 7 9 15} {
     via1_pad [expr {$xc + [finger_x 18 $finger]}] $select_track
@@ -182,8 +177,7 @@ foreach finger {3 5 11 13} {
 }
 rect metal2 0 [expr {$s_n_track - 0.13}] [expr {$xc + [finger_x 18 13] + 0.18}] [expr {$s_n_track + 0.13}]
 
-# data pairs: sources, drains of MA1 and MB1 (outer letters) on outn and of MA2 and MB2
-# (inner letters) on outp
+# data pairs, MA1 and MB1 drains on outn and MA2 and MB2 drains on outp
 foreach side {-1 1} {
     set x [expr {$xc + $side * $pair_x}]
     bus $x 10 {0 1 3 5 7 9 10} $source_track [expr {$x - 2.58}] [expr {$x + 2.58}]
@@ -194,10 +188,8 @@ bus [expr {$xc + $pair_x}] 10 {4 6} $outp_track $first_drain $width
 bus [expr {$xc - $pair_x}] 10 {2 8} $outn_track $first_drain $width
 bus [expr {$xc + $pair_x}] 10 {2 8} $outn_track $first_drain $width
 
-# data gates: on each pair the outer letters' pads go straight onto the lower track and the
-# inner letters' up to the next one. Pair b's two lines step up between the pairs to the
-# third and fourth tracks, which pass over pair a to the west edge. The steps run up
-# between the loads' active and dummy heads, which reach down to the third track.
+# pair b's gate lines step up between the pairs to the third and fourth tracks, which pass
+# over pair a to the west edge. The steps run between the loads' active and dummy heads.
 set tracks {}
 for {set k 0} {$k < 4} {incr k} {lappend tracks [expr {$gate_track + $k * $gate_pitch}]}
 lassign $tracks track_p track_n track_b_p track_b_n
@@ -227,8 +219,7 @@ foreach step $steps from [list $track_p $track_n] to [list $track_b_p $track_b_n
     rect metal2 0 [expr {$to - 0.13}] [expr {$step + 0.18}] [expr {$to + 0.13}]
 }
 
-# loads: every top head into the vdd rail, the dummies shorted along their length, the
-# active bottom heads down on m3 to their output lines between the data pairs
+# load heads and dummies
 foreach offset {-1.245 -0.415 0.415 1.245} {
     set x [expr {$xc + $offset}]
     rect metal1 [expr {$x - 0.125}] [expr {$load_y + 2.4}] [expr {$x + 0.125}] [expr {$height - 0.3}]

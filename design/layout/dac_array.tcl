@@ -1,7 +1,6 @@
-# dac_array drawn in Magic from the PDK's own device generators
 # make layout runs this in build/layout, where it writes dac_array.gds
 
-# units of um, snapped to the 5 nm grid
+# snap to 5 nm grid
 proc g {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
@@ -17,14 +16,14 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# via1 from a vertical m1 line to a horizontal m2 line, each enclosure stretched along its own line
+# via1 at an m1-m2 crossing
 proc via1_cross {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     square via1 $x $y 0.13
 }
 
-# via2 from a horizontal m2 line to a vertical m3 line
+# via2 at an m2-m3 crossing
 proc via2_cross {x y} {
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
@@ -37,15 +36,14 @@ proc via3_at {x y} {
     square via3 $x $y 0.16
 }
 
-# stacked vias from a horizontal m2 line to a vertical m4 line; the m3 between is
-# stretched along the m4 line to reach its minimum area
+# m2 to m4 stack, its m3 stretched along the m4 line to the minimum area
 proc via2_4 {x y} {
     via2_cross $x $y
     via3_at $x $y
     rect metal3 [expr {$x - 0.22}] [expr {$y - 0.28}] [expr {$x + 0.22}] [expr {$y + 0.28}]
 }
 
-# p-tap strip with li and m1 on top, long side along x or y
+# p-tap strip, either direction
 proc tap {x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
     if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
@@ -94,7 +92,7 @@ cellname create dac_array
 load dac_array
 box values 0 0 0 0
 
-# floorplan
+# floorplan pitches and positions
 set column_pitch 3.0
 set track_pitch 0.35
 set drain_trunk_pitch 1.5
@@ -141,7 +139,7 @@ set trim {
     }
 }
 
-# gate, drain and source of each map entry
+# map entry nets
 proc role {entry} {
     set k [string range $entry 1 end]
     switch -glob -- $entry {
@@ -160,7 +158,7 @@ proc role {entry} {
     }
 }
 
-# every group of two or more units must have its centroid on the centre of the map
+# common-centroid check
 proc check_centroids {map key} {
     set rows [llength $map]
     set columns [llength [lindex $map 0]]
@@ -199,7 +197,7 @@ proc drain_trunk_x {net} {
     expr {$drain_trunk_x0 + $index * $drain_trunk_pitch}
 }
 
-# gate, drain and source of the unit in a row and column of a block, none for a dummy
+# unit nets, none for dummies
 proc wiring {block row column} {
     set rows [dict get $block rows]
     if {$row == 0 || $row == $rows - 1 || $column == 0 || $column == [dict get $block columns] - 1} {
@@ -208,7 +206,7 @@ proc wiring {block row column} {
     role [lindex [dict get $block map] [expr {$rows - 2 - $row}] [expr {$column - 1}]]
 }
 
-# nets of the units in a row, gates or drains, in the block's order
+# row gate or drain nets
 proc row_nets {block row kind} {
     set here {}
     for {set column 0} {$column < [dict get $block columns]} {incr column} {
@@ -226,10 +224,9 @@ proc leaving {block row} {
     return {}
 }
 
-# gate lines of a row from the top. The bias, E and trim lines, and every line that leaves
-# the block in this row, have a ground shield on each side, so that a switching trim line
-# cannot kick a bias line or another trim line. The enables of the unary cells run together
-# below them.
+# the bias, E and trim lines and every line leaving the block in the row get a ground shield on
+# each side, so that a switching trim line cannot kick a bias or trim line. The unary enables
+# run together below them.
 proc gate_slots {block row} {
     set out [leaving $block $row]
     set lone {}
@@ -283,7 +280,7 @@ proc track_y {block row net {index -1}} {
     expr {[dict get $block y0] + $row * [dict get $block pitch] + [dict get $block track0] - $index * $track_pitch}
 }
 
-# units of each gate line as {row x}
+# gate line units {row x}
 proc units {block} {
     global column_pitch
     set units [dict create]
@@ -337,10 +334,10 @@ proc plan {block} {
     return $block
 }
 
-# a line in several rows is joined by a thin m4 trunk, which couples less to the tracks
-# it crosses than an m3 one would. The trunk runs half a column east of the line's unit
-# in its top row nearest the middle of the line, clear of every gate via. Lines that share
-# a top row get trunks apart, and two trunks in one column are refused.
+# a line in several rows is joined by a thin m4 trunk, which couples less to the tracks it
+# crosses than m3 would. It runs half a column east of the line's top-row unit nearest the
+# line's middle, clear of every gate via. Lines sharing a top row get trunks apart, and two
+# trunks in one column are refused.
 proc anchor {places} {
     set top [tcl::mathfunc::max {*}[lmap place $places {lindex $place 0}]]
     set xs [lmap place $places {lindex $place 1}]
@@ -353,7 +350,7 @@ proc anchor {places} {
     return $best
 }
 
-# ground bar under the lowest track, over a tap, and the room left to the next row
+# ground bar and row spacing
 proc add_bar {block} {
     global track_pitch
     set most [dict get $block slots]
@@ -368,8 +365,7 @@ proc add_bar {block} {
     return $block
 }
 
-# one unit with its gate strap and drain and source stripes, wired as {gate drain source};
-# a dummy, with no wiring, ties all three to the bar
+# unit or dummy tile
 proc tile {block row column wiring} {
     global column_pitch
     set xc [expr {[dict get $block x0] + $column * $column_pitch}]
@@ -468,7 +464,7 @@ proc block {block} {
             tile $block $row $column $wiring
         }
 
-        # ground bar over a tap in every row
+        # row ground bar
         rect metal1 [expr {$x0 - 2.4}] [expr {$yc + $bar_bottom}] [expr {$x_last + 2.4}] [expr {$yc + $bar_top}]
         tap [expr {$x0 - 2.3}] [expr {$yc + $tap_bottom}] [expr {$x_last + 2.3}] [expr {$yc + $tap_top}]
         if {$row == 0 || $row == $rows - 1} continue
@@ -532,7 +528,7 @@ proc block {block} {
         ground_ties $block $row [expr {$x_last + 2.0}] $ground_east [expr {"east" in [dict get $block straps]}]
     }
 
-    # side spines of ground over taps
+    # ground side spines
     foreach x [list [expr {$x0 - 2.0}] [expr {$x_last + 2.0}]] {
         rect metal1 [expr {$x - 0.4}] $bottom [expr {$x + 0.4}] $top
         tap [expr {$x - 0.3}] [expr {$bottom + 0.15}] [expr {$x + 0.3}] [expr {$top - 0.15}]
@@ -551,10 +547,8 @@ set west_edge [expr {min([dict get $main x0], [dict get $trim x0]) - 2.4}]
 block $trim
 block $main
 
-# ground strap between the blocks on m1 to m3, tied to every side spine, with the ground pin
-# at its west end. m3 straps over the side spines, tied to the shields there, carry the
-# main array's current to it. The trim array's west spine has none, since the gate pins
-# lie over it.
+# the ground strap between the blocks carries the main array's current in from m3 straps over
+# the side spines. The trim array's west spine has none, since the gate pins lie over it.
 set main_x0 [dict get $main x0]
 lassign [dict get $main bar] bar_bottom bar_top
 set main_bottom [expr {[dict get $main y0] + $bar_bottom}]
@@ -634,7 +628,7 @@ proc pair {devices source} {
         foreach offset [stripes $nf] {
             set us [expr {$centre + $offset}]
             if {$index % 2 == 0 && $role ne "d"} {
-                # drain up to its output bus, two cuts of via1 and via2 on each stripe
+                # drains up to output bus
                 local_rect metal1 [expr {$us - 0.13}] -0.22 [expr {$us + 0.13}] 0.48
                 local_rect metal2 [expr {$us - 0.13}] -0.22 [expr {$us + 0.13}] 0.48
                 local_rect via1 [expr {$us - 0.13}] -0.17 [expr {$us + 0.13}] 0.43
@@ -644,7 +638,7 @@ proc pair {devices source} {
                 local_rect metal2 [expr {$us - 0.14}] [expr {$bus - 0.41}] [expr {$us + 0.14}] [expr {$bus + 0.41}]
                 local_rect via2 [expr {$us - 0.14}] [expr {$bus - 0.36}] [expr {$us + 0.14}] [expr {$bus + 0.36}]
             } else {
-                # source down to the bar, two cuts of via1 on each stripe
+                # sources down to bar
                 local_rect metal1 [expr {$us - 0.13}] -0.48 [expr {$us + 0.13}] 0.22
                 local_rect metal2 [expr {$us - 0.13}] -0.48 [expr {$us + 0.13}] 0.22
                 local_rect via1 [expr {$us - 0.13}] -0.43 [expr {$us + 0.13}] 0.17
@@ -654,7 +648,7 @@ proc pair {devices source} {
         }
     }
 
-    # gate straps above and below the fingers, joined by a connector at each end
+    # gate straps and connectors
     set first [lindex $groups 0]
     set last [lindex $groups end]
     set p_end 0
@@ -693,7 +687,7 @@ proc pair {devices source} {
     rect metal4 $trunk [expr {$y - 0.2}] $x [expr {$y + 0.2}]
     dict lappend trunk_spans $source [expr {$y - 0.82}] [expr {$y + 0.82}]
 
-    # m1 rung across the gap to the next pair, joining the column taps
+    # m1 rung to next pair
     local_rect metal1 [expr {$length + 0.45}] -2.9 [expr {$length + 0.75}] 5.3
     return [expr {$length + 1.2}]
 }
@@ -729,7 +723,7 @@ foreach net {outn outp} span [list $outn_v $outp_v] {
     label $net c metal3
 }
 
-# drain trunks, labelled so that benches can probe the source nodes
+# drain trunks, labelled for probes
 set lows {}
 set highs {}
 foreach net $drain_nets {
@@ -744,7 +738,7 @@ foreach net $drain_nets {
     lappend highs $high
 }
 
-# ground shields between the drain trunks, tied to every ground bar that crosses them
+# shields between drain trunks
 set shields {}
 for {set index 0} {$index < [llength $drain_nets] - 1} {incr index} {
     set x [expr {$drain_trunk_x0 + ($index + 0.5) * $drain_trunk_pitch}]

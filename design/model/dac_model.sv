@@ -12,17 +12,17 @@ module dac_model (
   output logic        cmp
 );
 
-  // currents in A, loads in ohm, voltages in V, times in s
-  real    unary [0:6];         // the seven units of each unary cell
+  // parameters in SI units
+  real    unary [0:6];         // seven units of each cell
   real    trim_source [0:27];  // bit b of cell u at 4u + b, nominally 2^b / 8 LSB
   real    binary [0:2];        // B1, B2, B4
   real    extra;               // E, the calibration reference LSB
   real    extra_half;          // half trim unit beside E
   real    load_p, load_n;
-  real    cmp_offset;          // input-referred, positive favours cmp = 1
+  real    cmp_offset;          // input-referred, favours cmp = 1
   real    cmp_noise;           // input-referred sigma
   integer noise_seed;
-  real    delay;               // rising clock crossing to the start of the output's exponential
+  real    delay;               // clock crossing to exponential start
   real    tau;
 
   task automatic nominal(input real lsb);
@@ -58,14 +58,14 @@ module dac_model (
     return en_u[u] ? current : 0.0;
   endfunction
 
-  // each unary cell with the present trim and enable, weighed again whenever they change
+  // present cell currents
   real present [0:6];
 
   task automatic weigh();
     for (int u = 0; u < 7; u++) present[u] = cell_current(u, trim);
   endtask
 
-  // current into outp (positive) or outn for a data code or the held calibration pattern
+  // outp or outn current
   function automatic real steered(input logic [5:0] word, input bit positive);
     real cells, held, current;
     current = 0.0;
@@ -84,7 +84,7 @@ module dac_model (
     return current;
   endfunction
 
-  // each side moves from where it stands towards its target with one time constant
+  // one-pole approach to each target
   real     start_p = 0.0, start_n = 0.0;
   real     target_p = 0.0, target_n = 0.0;
   realtime since = 0.0;
@@ -106,12 +106,12 @@ module dac_model (
     return current_p(now) - current_n(now);
   endfunction
 
-  // settled outp - outn current of a code with the present trims, for static linearity
+  // settled differential current
   function automatic real settled(input logic [5:0] word);
     return steered(word, 1'b1) - steered(word, 1'b0);
   endfunction
 
-  // retiming flip-flops take d on the rising edge, the cells switch delay later
+  // retiming, cells switching delay later
   logic [5:0] code = 6'd0;
 
   always @(posedge clk_p) code <= #(delay * 1.0e9) d;
@@ -134,7 +134,7 @@ module dac_model (
 
   always @(cal_busy or swap or en_x or en_u or trim) refresh();
 
-  // comparator strobed on the falling edge of clk_cal; outp current lowers outp
+  // strobed on falling clk_cal, cmp = 1 when outp carries more current
   initial cmp = 1'b0;
 
   always @(negedge clk_cal) begin

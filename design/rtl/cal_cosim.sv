@@ -1,9 +1,8 @@
 `timescale 1ns/1ps
 
-// The 40 outputs are split into ports of at most 32 bits, because ngspice's ivlng
-// bridge hangs once bits 8 to 31 of a wider port change. d_cosim joins the ports
-// in order, so the instance's 40 nodes still read {out_high, out_low} = out[39:0]
-// with out[0] = cal_busy and out[39] = cal_ok.
+// the outputs are split into ports of at most 32 bits, because ngspice's ivlng bridge
+// hangs once bits 8 to 31 of a wider port change. d_cosim joins the ports in order, so
+// the instance's 40 nodes still read {out_high, out_low} = out[39:0].
 module cal_cosim (
   input  [2:0]  in,
   output [7:0]  out_high,
@@ -12,12 +11,12 @@ module cal_cosim (
 
   wire [39:0] out;
 
-  // the outputs reach the blocks 4 ns after the rising edge of clk_cal, the latest that the
-  // flow's output constraints allow, so a trial settles in the 6 ns left before the strobe
+  // 4 ns after clk_cal rises is the latest that the flow's output constraints allow, which
+  // leaves a trial 6 ns to settle before the strobe
   assign #4.0 {out_high, out_low} = out;
 
-  // adc_bridge passes through x while its input crosses the band between its
-  // thresholds, and 0 -> x -> 1 would give two rising edges, so x is taken as 0
+  // x is taken as 0, because adc_bridge passes x while its input crosses between its
+  // thresholds and 0 -> x -> 1 would give two rising edges
   wire clk_cal = (in[0] === 1'b1);
   wire rst_n   = (in[1] === 1'b1);
   wire cmp     = (in[2] === 1'b1);

@@ -59,12 +59,11 @@ module cal_ctrl (
   // comparator's input never runs through the mean
   wire [4:0]  pair_sum = {1'b0, order_a} + {1'b0, trial};
 
-  // a mean that falls on a half code goes to the even code, so that half codes round both
-  // ways and a matched array is not trimmed high
+  // a half-code mean rounds to the even code, so that half codes round both ways and a
+  // matched array is not trimmed high
   wire [3:0]  average  = pair_sum[4:1] + {3'd0, pair_sum[0] & pair_sum[1]};
 
-  // a cell that fails an end-point check in the last attempt is left at its
-  // nominal code (c = 0), since its search results mean nothing
+  // a cell failing an end-point check in the last attempt stays at c = 0, since its searches mean nothing
   wire [3:0]  final_code = (failed[target] || !check_ok) ? NOMINAL : average;
   wire        restart    = failed[target] && (attempt != 2'(LAST_ATTEMPT));
 
@@ -72,7 +71,7 @@ module cal_ctrl (
     place = 28'(value) << (4 * index);
   endfunction
 
-  // sequencer
+  // sequencer next state
   always_comb begin
     phase_d   = phase;
     count_d   = count;
@@ -155,7 +154,7 @@ module cal_ctrl (
     endcase
   end
 
-  // outputs, registered from the next state
+  // outputs from next state
   always_comb begin
     en_u_d     = 7'd0;
     trim_d     = 28'd0;

@@ -2,8 +2,8 @@
 
 .subckt cml_datapath d0 d1 d2 d3 d4 d5 clk_p clk_n cal_busy swap sw_p0 sw_n0 sw_p1 sw_n1 sw_p2 sw_n2 sw_p3 sw_n3 sw_p4 sw_n4 sw_p5 sw_n5 sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9 swe_p swe_n vbn_cml vdd vss
 
-* cmos inputs, held at 0 while cal_busy is high so that the decoder and the flip-flops
-* stay still during calibration whatever the sample clock and d[5:0] do
+* the inputs are held at 0 while cal_busy is high, so that the decoder and flip-flops stay
+* still during calibration whatever the sample clock and d[5:0] do
 xinv_d0 d0 vss vss vdd vdd d0_b sky130_fd_sc_hd__inv_1
 xin_d0 busy_n busy_p d0 d0_b busy_p busy_n in0_p in0_n vbn_cml vdd vss cml_mux
 xinv_d1 d1 vss vss vdd vdd d1_b sky130_fd_sc_hd__inv_1
@@ -20,7 +20,7 @@ xinv_cal_busy cal_busy vss vss vdd vdd cal_busy_b sky130_fd_sc_hd__inv_1
 xin_cal_busy cal_busy cal_busy_b busy_p busy_n vbn_cml vdd vss cml_buf
 xinv_swap swap vss vss vdd vdd swap_b sky130_fd_sc_hd__inv_1
 xin_swap swap swap_b swap_p swap_n vbn_cml vdd vss cml_buf
-* 10 um of met1 from each pin, 5 um from each inverter
+* input wires
 xw_d0 d0 vss wire_met1 length=10
 xw_d0_b d0_b vss wire_met1 length=5
 xw_d1 d1 vss wire_met1 length=10
@@ -48,7 +48,7 @@ xdelay5c in5_p in5_n delay5c_p delay5c_n vbn_cml vdd vss cml_buf
 xdelay0 in0_p in0_n delay0_p delay0_n vbn_cml vdd vss cml_buf
 xdelay1 in1_p in1_n delay1_p delay1_n vbn_cml vdd vss cml_buf
 xdelay2 in2_p in2_n delay2_p delay2_n vbn_cml vdd vss cml_buf
-* 40 um of met1 for in4, 30 um for in5, 20 um for in3, 10 um for each binary bit
+* first-level wires
 xw_in4_p in4_p vss wire_met1 length=40
 xw_in4_n in4_n vss wire_met1 length=40
 xw_in5_p in5_p vss wire_met1 length=30
@@ -73,7 +73,7 @@ xdec6 and43_p and43_n delay5b_p delay5b_n delay5b_p delay5b_n dec6_p dec6_n vbn_
 xdec7 delay2_p delay2_n dec7_p dec7_n vbn_cml vdd vss cml_buf
 xdec8 delay1_p delay1_n dec8_p dec8_n vbn_cml vdd vss cml_buf
 xdec9 delay0_p delay0_n dec9_p dec9_n vbn_cml vdd vss cml_buf
-* 40 um of met1 to three second-level gates, 30 um to two, 10 um to one
+* second-level wires
 xw_delay5a_p delay5a_p vss wire_met1 length=40
 xw_delay5a_n delay5a_n vss wire_met1 length=40
 xw_delay5b_p delay5b_p vss wire_met1 length=40
@@ -93,14 +93,14 @@ xw_delay1_n delay1_n vss wire_met1 length=10
 xw_delay2_p delay2_p vss wire_met1 length=10
 xw_delay2_n delay2_n vss wire_met1 length=10
 
-* clock receiver and leaves, one leaf for two flip-flops
+* clock receiver and leaves
 xclk_rx clk_p clk_n clk_rx_p clk_rx_n vbn_cml vdd vss cml_buf
 xclk_leaf0 clk_rx_p clk_rx_n clk_leaf0_p clk_leaf0_n vbn_cml vdd vss cml_buf
 xclk_leaf1 clk_rx_p clk_rx_n clk_leaf1_p clk_leaf1_n vbn_cml vdd vss cml_buf
 xclk_leaf2 clk_rx_p clk_rx_n clk_leaf2_p clk_leaf2_n vbn_cml vdd vss cml_buf
 xclk_leaf3 clk_rx_p clk_rx_n clk_leaf3_p clk_leaf3_n vbn_cml vdd vss cml_buf
 xclk_leaf4 clk_rx_p clk_rx_n clk_leaf4_p clk_leaf4_n vbn_cml vdd vss cml_buf
-* 100 um of met2 to the leaves, 30 um from each leaf
+* clock wires
 xw_clk_rx_p clk_rx_p vss wire_met2 length=100
 xw_clk_rx_n clk_rx_n vss wire_met2 length=100
 xw_clk_leaf0_p clk_leaf0_p vss wire_met2 length=30
@@ -114,7 +114,7 @@ xw_clk_leaf3_n clk_leaf3_n vss wire_met2 length=30
 xw_clk_leaf4_p clk_leaf4_p vss wire_met2 length=30
 xw_clk_leaf4_n clk_leaf4_n vss wire_met2 length=30
 
-* retiming
+* retiming flip-flops
 xdff0 dec0_p dec0_n clk_leaf0_p clk_leaf0_n q0_p q0_n vbn_cml vdd vss cml_dff
 xdff1 dec1_p dec1_n clk_leaf0_p clk_leaf0_n q1_p q1_n vbn_cml vdd vss cml_dff
 xdff2 dec2_p dec2_n clk_leaf1_p clk_leaf1_n q2_p q2_n vbn_cml vdd vss cml_dff
@@ -125,7 +125,7 @@ xdff6 dec6_p dec6_n clk_leaf3_p clk_leaf3_n q6_p q6_n vbn_cml vdd vss cml_dff
 xdff7 dec7_p dec7_n clk_leaf3_p clk_leaf3_n q7_p q7_n vbn_cml vdd vss cml_dff
 xdff8 dec8_p dec8_n clk_leaf4_p clk_leaf4_n q8_p q8_n vbn_cml vdd vss cml_dff
 xdff9 dec9_p dec9_n clk_leaf4_p clk_leaf4_n q9_p q9_n vbn_cml vdd vss cml_dff
-* 20 um of met1 from the decoder
+* decoder output wires
 xw_dec0_p dec0_p vss wire_met1 length=20
 xw_dec0_n dec0_n vss wire_met1 length=20
 xw_dec1_p dec1_p vss wire_met1 length=20
@@ -158,7 +158,7 @@ xforce6 swap_n swap_p q6_p q6_n busy_p busy_n force6_p force6_n vbn_cml vdd vss 
 xforce7 swap_p swap_n q7_p q7_n busy_p busy_n force7_p force7_n vbn_cml vdd vss cml_mux
 xforce8 swap_p swap_n q8_p q8_n busy_p busy_n force8_p force8_n vbn_cml vdd vss cml_mux
 xforce9 swap_p swap_n q9_p q9_n busy_p busy_n force9_p force9_n vbn_cml vdd vss cml_mux
-* 150 um of met2 along the force muxes for busy, 160 um for swap, 10 um from each flip-flop
+* force mux wires
 xw_busy_p busy_p vss wire_met2 length=150
 xw_busy_n busy_n vss wire_met2 length=150
 xw_swap_p swap_p vss wire_met2 length=160
@@ -184,7 +184,7 @@ xw_q8_n q8_n vss wire_met1 length=10
 xw_q9_p q9_p vss wire_met1 length=10
 xw_q9_n q9_n vss wire_met1 length=10
 
-* drivers
+* switch drivers
 xdrv0_0 force0_p force0_n sw_p0 sw_n0 vbn_cml vdd vss cml_buf
 xdrv0_1 force0_p force0_n sw_p0 sw_n0 vbn_cml vdd vss cml_buf
 xdrv0_2 force0_p force0_n sw_p0 sw_n0 vbn_cml vdd vss cml_buf
@@ -229,7 +229,7 @@ xdummy8_2 force8_p force8_n dummy8_2_p dummy8_2_n vbn_cml vdd vss cml_buf
 xdummy9_0 force9_p force9_n dummy9_0_p dummy9_0_n vbn_cml vdd vss cml_buf
 xdummy9_1 force9_p force9_n dummy9_1_p dummy9_1_n vbn_cml vdd vss cml_buf
 xdummy9_2 force9_p force9_n dummy9_2_p dummy9_2_n vbn_cml vdd vss cml_buf
-* 37 um of met1 to the four buffer inputs, 10 um of output strap for each unit driver
+* driver wires and straps
 xw_force0_p force0_p vss wire_met1 length=37
 xw_force0_n force0_n vss wire_met1 length=37
 xw_force1_p force1_p vss wire_met1 length=37

@@ -1,6 +1,6 @@
 * estimated wire loads between blocks, used until the level that holds a wire is drawn
 
-* capacitance to substrate of a minimum-width line, area and fringe, per um of length
+* minimum-width line capacitance per um
 .param cw_met1 = 0.15f
 .param cw_met2 = 0.15f
 .param cw_met3 = 0.1f

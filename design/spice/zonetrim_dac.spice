@@ -4,11 +4,10 @@
 
 .subckt zonetrim_dac vdd vss d0 d1 d2 d3 d4 d5 clk_p clk_n clk_cal rst_n iref outp outn done cal_ok
 
-* bias
+* bias generator
 xbias iref vbn_cs vbn_trim vbn_cml vbn_cmp vdd vss bias_gen
 xcmlbias vbn_cmp cml_rep cml_rep vbn_cml vdd vss cml_bias
-* wire: vbn_trim along the gate switches, vbn_cml across the data path, vbn_cmp to the comparator;
-* vbn_cs inside the array is extracted with the array
+* bias wires except vbn_cs
 xw_vbn_trim vbn_trim vss wire_met3 length=400
 xw_vbn_cml vbn_cml vss wire_met2 length=800
 xw_vbn_cmp vbn_cmp vss wire_met3 length=200
@@ -19,7 +18,7 @@ xdata d0 d1 d2 d3 d4 d5 clk_p clk_n cal_busy swap
 + sw_p5 sw_n5 sw_p6 sw_n6 sw_p7 sw_n7 sw_p8 sw_n8 sw_p9 sw_n9
 + swe_p swe_n vbn_cml vdd vss cml_datapath
 
-* wire: switch-gate lines, about 30 um of met2 each, because the switch pairs sit in one row beside the
+* switch-gate lines are only about 30 um, because the switch pairs sit in one row beside the
 * drivers and the long runs are the source nodes inside the array
 xw_sw_p0 sw_p0 vss wire_met2 length=30
 xw_sw_n0 sw_n0 vss wire_met2 length=30
@@ -44,14 +43,14 @@ xw_sw_n9 sw_n9 vss wire_met2 length=30
 xw_swe_p swe_p vss wire_met2 length=30
 xw_swe_n swe_n vss wire_met2 length=30
 
-* gate switches of the enables and trim bits
+* enable and trim gate switches
 xgates en_u0 en_u1 en_u2 en_u3 en_u4 en_u5 en_u6 en_x
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13
 + trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
 + vbn_cs vbn_trim gu0 gu1 gu2 gu3 gu4 gu5 gu6
 + gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 gt13
 + gt14 gt15 gt16 gt17 gt18 gt19 gt20 gt21 gt22 gt23 gt24 gt25 gt26 gt27 ge geh vdd vss gate_switch
-* wire: gate lines from the switches beside the array to its edge, about 20 um of met1 each
+* gate lines to array edge
 xw_gu0 gu0 vss wire_met1 length=20
 xw_gu1 gu1 vss wire_met1 length=20
 xw_gu2 gu2 vss wire_met1 length=20
@@ -100,7 +99,7 @@ xarray outp outn
 
 * calibration comparator
 xcmp outp outn clk_cal_in cal_busy cmp vbn_cmp vdd vss cal_cmp
-* wire: outputs to the comparator's isolation switches
+* output wires to comparator
 xw_outp outp vss wire_met2 length=200
 xw_outn outn vss wire_met2 length=200
 
@@ -170,7 +169,7 @@ xbuf_trim25 ltrim25 vss vss vdd vdd trim25 sky130_fd_sc_hd__buf_1
 xbuf_trim26 ltrim26 vss vss vdd vdd trim26 sky130_fd_sc_hd__buf_1
 xbuf_trim27 ltrim27 vss vss vdd vdd trim27 sky130_fd_sc_hd__buf_1
 
-* wire: control lines from the logic, about 100 um each
+* logic control wires
 xw_cal_busy cal_busy vss wire_met3 length=250
 xw_swap swap vss wire_met3 length=150
 xw_en_x en_x vss wire_met3 length=100

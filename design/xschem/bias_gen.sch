@@ -11,8 +11,8 @@ C {devices/opin.sym} -400 -480 0 0 {name=p4 lab=vbn_cml}
 C {devices/opin.sym} -400 -440 0 0 {name=p5 lab=vbn_cmp}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=vss}
-T {wide-swing input: 3.55 kohm puts the cascode gate 0.355 V
-above the mirror gate, so every branch is forced by iref alone} -40 200 0 0 0.2 0.2 {}
+T {wide-swing input: 3.55 kohm sets the cascode gate 0.355 V
+above the mirror gate, so iref alone forces every branch} -40 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=RN L=2.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l2 sig_type=std_logic lab=nbias}
@@ -27,8 +27,8 @@ C {devices/lab_pin.sym} 20 620 0 1 {name=l8 sig_type=std_logic lab=nin}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l9 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {nmos 8/2 mirror fingers at 25 uA and 8/0.5 cascodes,
-the sink is a copy of the input} -40 760 0 0 0.2 0.2 {}
+T {8/2 mirror fingers at 25 uA, 8/0.5 cascodes,
+sink copied from the input} -40 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNOC W=32 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l12 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l13 sig_type=std_logic lab=iref}
@@ -39,9 +39,9 @@ C {devices/lab_pin.sym} 320 620 0 1 {name=l16 sig_type=std_logic lab=nout}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l17 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 320 680 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 650 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {lvt pmos 16/3 fingers at 12.5 uA and 16/0.5 cascodes. The standard pfet
-needs about 1.3 V of Vsg at ss_cold and leaves no room for a cascode.
-2 kohm sets the pmos cascode 0.2 V below the mirror gate.} 240 -220 0 0 0.2 0.2 {}
+T {lvt 16/3 fingers at 12.5 uA, 16/0.5 cascodes, because the standard
+pfet needs about 1.3 V of Vsg at ss_cold and leaves no room for a cascode.
+2 kohm sets the cascode 0.2 V below the mirror gate.} 240 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MPR W=128 L=3 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l21 sig_type=std_logic lab=pbias}
@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 1520 20 0 1 {name=l59 sig_type=std_logic lab=pcmp}
 C {devices/lab_pin.sym} 1480 50 0 0 {name=l60 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1520 80 0 1 {name=l61 sig_type=std_logic lab=vbn_cmp}
 C {devices/lab_pin.sym} 1520 50 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {vbn_cs replica: 4 units under a 4 LSB lvt switch with its gate at vdd,
-so the units' drain sits at the array's source node. At ff_hot the switch
-enters triode and the drain sits 0.11 V low.} 560 200 0 0 0.2 0.2 {}
+T {vbn_cs replica: 4 units under a 4 LSB lvt switch gated at vdd,
+so the drain sits at the array's source node (0.11 V low at ff_hot,
+where the switch enters triode)} 560 200 0 0 0.2 0.2 {}
 T {vbn_trim replica: 8 trim units
 at 62.5 uA under a 1 LSB switch} 860 560 0 0 0.2 0.2 {}
-T {unit tail references, 2/0.5 at 50 uA each.
+T {unit tail references, 2/0.5 at 50 uA.
 vbn_cml is fed by cml_bias, whose current
 follows the CML load resistor} 1160 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=MRSW W=6 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -126,10 +126,10 @@ C {devices/lab_pin.sym} 1520 420 0 1 {name=l83 sig_type=std_logic lab=vbn_cmp}
 C {devices/lab_pin.sym} 1480 450 0 0 {name=l84 sig_type=std_logic lab=vbn_cmp}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 450 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {nmos capacitors of 0.83 pF: 1.7 pF on vbn_cs against source-node glitches,
+T {0.83 pF nmos capacitors: 1.7 pF on vbn_cs against source-node glitches,
 2.5 pF on vbn_cml against the kick of 96 CML tails, 0.83 pF on vbn_cmp
-against latch kickback. vbn_trim has none, so it recovers within a trial
-after trim gates are switched on.} 560 760 0 0 0.2 0.2 {}
+against latch kickback. None on vbn_trim, so that it recovers within a
+trial after trim gates switch on.} 560 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 650 0 0 {name=MCCS W=20 L=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l88 sig_type=std_logic lab=vbn_cs}

@@ -12,7 +12,7 @@ C {devices/opin.sym} -600 -640 0 0 {name=p5 lab=cmp}
 C {devices/ipin.sym} -600 -600 0 0 {name=p6 lab=vbn_cmp}
 C {devices/iopin.sym} -600 -560 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -600 -520 0 0 {name=p8 lab=vss}
-T {control} -420 -620 0 0 0.2 0.2 {}
+T {control logic} -420 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -500 0 0 {name=MBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -530 0 1 {name=l1 sig_type=std_logic lab=busy_b}
 C {devices/lab_pin.sym} -380 -470 0 1 {name=l2 sig_type=std_logic lab=vss}

@@ -105,9 +105,8 @@ C {devices/lab_pin.sym} 280 -400 0 0 {name=l18 sig_type=std_logic lab=load}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l19 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {replica and output: 16/2 lvt pmos at 50 uA.
-rep carries va over eight loads in series, so the
-50 uA into vbn_cml, and the four-unit CML tails
-mirrored from it, follow the load resistor} 560 -460 0 0 0.2 0.2 {}
+rep holds va over eight loads in series, so vbn_cml and
+the four-unit CML tails mirrored from it follow the load resistor} 560 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MP1
 W=16
 L=2

@@ -159,9 +159,8 @@ C {devices/lab_pin.sym} 200 250 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l45 sig_type=std_logic lab=vss}
 T {R1, R2: as in cml_buf, 2.03 kohm for 0.40 V at tt (cml.py)} 560 -350 0 0 0.3 0.3 {}
 T {MA1 to MB2: lvt W=7, the data pair of cml_buf (cml.py)} 560 -130 0 0 0.3 0.3 {}
-T {MS1, MS2: standard-threshold select pair. Its threshold sits about 0.19 V
-above the lvt data pairs at the same source voltage, so it steers under them
-with the select at full CML levels and needs no level shift. It runs near
-triode at about 0.1 V, and W=12 keeps the off share under 0.2% there (cml.py)} 560 30 0 0 0.3 0.3 {}
+T {MS1, MS2: standard-threshold pair about 0.19 V above the lvt data pairs at the
+same source voltage, so it steers under them at full CML levels with no level shift.
+W=12 keeps the off share under 0.2% near triode at about 0.1 V (cml.py)} 560 30 0 0 0.3 0.3 {}
 T {MT: four fingers of the vbn_cml unit (2/0.5) for 0.2 mA, one instance
 because the tail's own mismatch moves only the swing} 180 280 0 0 0.3 0.3 {}

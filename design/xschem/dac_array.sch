@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 6180 -570 0 1 {name=l937 sig_type=std_logic lab=cs9}
 C {devices/lab_pin.sym} 6140 -540 0 0 {name=l938 sig_type=std_logic lab=sw_n9}
 C {devices/lab_pin.sym} 6180 -510 0 1 {name=l939 sig_type=std_logic lab=cs9}
 C {devices/lab_pin.sym} 6180 -540 0 1 {name=l940 sig_type=std_logic lab=vss}
-T {E} 6560 -1060 0 0 0.4 0.4 {}
+T {E, reference LSB} 6560 -1060 0 0 0.4 0.4 {}
 T {one unit, off outside calibration} 6560 -1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6600 -900 0 0 {name=MSPE W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 6620 -930 0 1 {name=l941 sig_type=std_logic lab=outp}

@@ -76,7 +76,7 @@ def route_violations(text):
     return int(count)
 
 
-# running
+# running the flow
 
 def run(command, log, minutes, cwd, env=None):
     with open(log, "w") as out:
@@ -128,7 +128,7 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
-    # stock flow through the final stage
+    # stock flow to finish
     make = ["make", "-f", str(flow_home / "Makefile"), f"FLOW_HOME={flow_home}",
             f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"]
     run(make, out / "flow.log", FLOW_MINUTES, work, env)
@@ -139,7 +139,7 @@ def main():
     spef = need(results / "6_final.spef")
     figures = {"route_violations": route_violations(need(logs / "5_2_route.json").read_text())}
 
-    # each corner alone, with the extracted parasitics
+    # each corner with parasitics
     for corner, lib in libs.items():
         setup = out / f"setup_{corner}.rpt"
         hold = out / f"hold_{corner}.rpt"
