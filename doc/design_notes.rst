@@ -311,10 +311,19 @@ setup slack of -1.99 ns. The flow routes at a core utilisation of 30% and a plac
 Output delay in the co-simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The flow's constraints let the logic's outputs arrive 4 ns after the rising edge of clk_cal, and
-the co-simulation wrapper cal_cosim delays them by exactly that, so every whole-circuit bench
-sees a trial settle in the 6 ns that the array is given. The sequence is unchanged, and done
-rises 4 ns later than before.
+The flow's constraints let the logic's outputs arrive 4 ns after the rising edge of clk_cal,
+which leaves a trial 6 ns before the strobe. trim_step judges every search trial 6 ns after its
+trim edge, but the whole-circuit benches still give the outputs only d_cosim's own delay of
+1 ns (its delay parameter, whose smaller values let ngspice step back past the Icarus time and
+stop the run). With 4 ns in all, cal_proof at tt failed U5's end-point check in all three
+attempts: U5 carries the bench-side error of -0.57 LSB, so its trial at c = -8 puts -1.6 LSB
+on the comparator and its trial at c = +7 only +0.24 LSB, and 6 ns after the trim edge the
+array's step and the preamp's recovery from the previous trial left the decision wrong. With
+the outputs 6 ns after the edge, the first end-point check of order B failed at ss_cold in both
+mismatch samples (cal and cal_proof, whole circuit, extracted cells). Tightening the output
+constraint to 2 ns, so that the logic gives the analog blocks 8 ns, left the router with
+76 violations after 10 minutes. The comparator or the budget must change before the benches
+can take the full 4 ns, and the item stands in the open items.
 
 Model
 -----

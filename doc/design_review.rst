@@ -257,10 +257,12 @@ and the open item stands in ``signoff/pending``.
      - The flow's constraints let the trim bits arrive 4 ns after clk_cal rises, but
        trim_step judged at 10 ns and the co-simulated logic had no output delay.
      - Serious
-     - cal_cosim delays the logic's outputs by 4 ns, and trim_step judges 6 ns after the trim
-       edge. At 6 ns the drawn array missed (0.063 LSB at ss_cold), so the gate switches
-       of the main lines and of the 1 LSB trim lines were widened.
-     - Row trial_settle at 6 ns, and every whole-circuit bench through cal_cosim.
+     - trim_step judges 6 ns after the trim edge. At 6 ns the drawn array missed (0.063 LSB at
+       ss_cold), so the gate switches of the main lines and of the 1 LSB trim lines were
+       widened. The whole-circuit benches still give the logic's outputs d_cosim's 1 ns: with
+       4 ns the comparator decided U5's end-point check wrongly in cal_proof at tt.
+     - Row trial_settle at 6 ns. The 4 ns in the whole-circuit benches is open in
+       ``signoff/pending`` (logic_output_delay).
    * - R4
      - Only one planted fault was in a schematic.
      - Minor

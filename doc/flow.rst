@@ -51,10 +51,11 @@ layout than the kit's files at 100 C.
      - driven by ``sky130_fd_sc_hd__buf_2``
 
 The output budget leaves 6 ns of the 10 ns between a trial's rising edge and the comparator
-strobe for the trim step in the array. The whole-circuit benches give the logic's outputs this
-4 ns of delay in the co-simulation wrapper, and the trim_step bench judges every search trial
-6 ns after its trim edge on the extracted array (row trial_settle, at most 0.05 LSB at every
-corner), so the budget holds on both sides of the boundary.
+strobe for the trim step in the array, and the trim_step bench judges every search trial 6 ns
+after its trim edge on the extracted array (row trial_settle, at most 0.05 LSB at every corner).
+The whole-circuit benches give the logic's outputs only the 1 ns of the co-simulation, because
+with the full 4 ns the comparator decided an end-point check wrongly, as the design notes
+describe; that item is open.
 
 Results
 -------

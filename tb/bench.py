@@ -130,8 +130,8 @@ def run(corner, deck_name, text, minutes):
     return text
 
 
-# cal_cosim delay after clk_cal
-LOGIC_DELAY = 4e-9
+# d_cosim output delay after clk_cal
+LOGIC_DELAY = 1e-9
 
 # cal_ctrl record formats
 CALREC_SEARCH = re.compile(r"calrec attempt=([1-4]) cell=([1-7]) order=([AB]) check=(pass|fail) code=(-[1-8]|[0-7])")

@@ -10,10 +10,10 @@ import stimulus as stim
 import waves
 
 CLOCK_START = 2.381e-6  # clk_p starts 4 ns before U7's order B at 2.385 us
-DNL_START = 2.650e-6  # first DNL code, on a falling edge 45 ns after done
+DNL_START = 2.656e-6  # first DNL code, on a falling edge about 45 ns after done
 HOLD = 3
 LATENCY = 0.1e-9
-MINUTES = 30
+MINUTES = 45
 NOISE_MINUTES = 5
 CONTROL = ["en_u0", "en_u1", "en_u2", "en_u3", "en_u4", "en_u5", "en_u6", "en_x", "swap"] + [f"trim{bit}" for bit in range(24, 28)]
 U7_ORDER_B = (0, 0, 0, 0, 0, 0, 1, 1, 1)  # enables, E and swap

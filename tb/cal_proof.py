@@ -10,7 +10,7 @@ import top
 import waves
 
 LATENCY = 0.1e-9
-MINUTES = 30
+MINUTES = 45
 DC_MINUTES = 5
 
 # the errors are bench devices beside the unchanged array, each on its cell's gate line so that it

@@ -14,7 +14,7 @@ TONE_WARMUP = 16
 TONE_SAMPLES = 64
 TONES = (7, 25)
 LATENCY = 0.1e-9
-MINUTES = 40
+MINUTES = 45
 MAX_STEP = 1e-9  # paces only the parked calibration, since the clock edges bound the later steps
 
 

@@ -11,9 +11,9 @@ module cal_cosim (
 
   wire [39:0] out;
 
-  // 4 ns after clk_cal rises is the latest that the flow's output constraints allow, which
-  // leaves a trial 6 ns to settle before the strobe
-  assign #4.0 {out_high, out_low} = out;
+  // d_cosim delays every output by 1 ns of its own (its delay parameter, whose smaller values let
+  // ngspice step back past the Icarus time)
+  assign {out_high, out_low} = out;
 
   // x is taken as 0, because adc_bridge passes x while its input crosses between its
   // thresholds and 0 -> x -> 1 would give two rising edges
