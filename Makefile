@@ -47,12 +47,14 @@ logic:
 
 # each Magic script runs in its own folder under build/layout, so that nothing lands in the
 # source tree and parallel runs stay apart
-DRAWN := $(basename $(notdir $(wildcard design/layout/*.tcl)))
+# draw.tcl and cml_frame.tcl hold the helpers that the scripts source
+HELPERS := draw cml_frame
+DRAWN := $(filter-out $(HELPERS),$(basename $(notdir $(wildcard design/layout/*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: design/layout/%.tcl
+build/layout/%.gds: design/layout/%.tcl $(HELPERS:%=design/layout/%.tcl)
 	@mkdir -p build/layout/$*
 	@rm -f $@ build/layout/$*/$*.gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1

@@ -1,20 +1,6 @@
 # make layout runs this in build/layout/cal_cmp, where it writes cal_cmp.gds
 
-# snap to 5 nm grid
-proc g {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [g $x0]um [g $y0]um [g $x1]um [g $y1]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc label_at {net layer x y} {
     box values [g $x]um [g $y]um [g $x]um [g $y]um
@@ -72,11 +58,6 @@ proc tap {kind x0 y0 x1 y1} {
     rect ${kind}subdiffcont {*}$area
     rect mcon {*}$area
     rect metal1 [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
-}
-
-proc place {cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [g $x]um [g $y]um
 }
 
 # device cells, drawn once
@@ -405,7 +386,6 @@ foreach net {lp lm} line [list $y_lp $y_lm] riser [list $x_lp $x_lm] {
     rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.21}] [expr {$line - 0.15}] [expr {$riser + 0.22}] [expr {$line + 0.15}]
     via3 $riser $line
 }
-
 
 # tail sources: six 50 uA units of 2/0.5 and a dummy at each end, t1 from four and t2 from two
 device tail_row sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 8 guard 0}
