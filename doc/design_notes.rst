@@ -320,9 +320,10 @@ attempts: U5 carries the bench-side error of -0.57 LSB, so its trial at c = -8 p
 on the comparator and its trial at c = +7 only +0.24 LSB, and 6 ns after the trim edge the
 array's step and the preamp's recovery from the previous trial left the decision wrong. With
 the outputs 6 ns after the edge, the first end-point check of order B failed at ss_cold in both
-mismatch samples (cal and cal_proof, whole circuit, extracted cells). Tightening the output
-constraint to 2 ns, so that the logic gives the analog blocks 8 ns, left the router with
-76 violations after 10 minutes. The comparator or the budget must change before the benches
+mismatch samples (cal and cal_proof, whole circuit, extracted cells). With 2 ns cal_proof
+calibrated (U3 at c = -4, U5 at c = +4, unary-step DNL after calibration 0.073 LSB), but
+tightening the output constraint to 2 ns, so that the logic gives the analog blocks 8 ns, left
+the router with 76 violations after 10 minutes. The comparator or the budget must change before the benches
 can take the full 4 ns, and the item stands in the open items.
 
 Model

@@ -55,7 +55,7 @@ strobe for the trim step in the array, and the trim_step bench judges every sear
 after its trim edge on the extracted array (row trial_settle, at most 0.05 LSB at every corner).
 The whole-circuit benches give the logic's outputs only the 1 ns of the co-simulation, because
 with the full 4 ns the comparator decided an end-point check wrongly, as the design notes
-describe; that item is open.
+describe. That item is open.
 
 Results
 -------
