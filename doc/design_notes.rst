@@ -323,8 +323,12 @@ the outputs 6 ns after the edge, the first end-point check of order B failed at 
 mismatch samples (cal and cal_proof, whole circuit, extracted cells). With 2 ns cal_proof
 calibrated (U3 at c = -4, U5 at c = +4, unary-step DNL after calibration 0.073 LSB), but
 tightening the output constraint to 2 ns, so that the logic gives the analog blocks 8 ns, left
-the router with 76 violations after 10 minutes. The comparator or the budget must change before the benches
-can take the full 4 ns, and the item stands in the open items.
+the router with 76 violations after 10 minutes. The cmp_resolve bench of the drawn comparator, with its inputs
+stepped 6 ns before the strobe in place of 10 ns, is met at tt and ss_cold at both
+temperatures, and with 4.5 ns it is missed at both, so the comparator needs about 5 ns after its
+input settles, where the array and the full 4 ns of the logic leave it about 4 ns. The preamp
+must be about 1.5 times faster before the benches can take the full 4 ns, and the item stands in
+the open items.
 
 Model
 -----
