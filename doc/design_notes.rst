@@ -416,6 +416,21 @@ when the clock starts and resuming it with the new option, cost more than it sav
 by less than a millivolt, which a comparator deciding 0.39 mV cannot allow, and gear
 integration was 51% slower.
 
+Operating point of the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the CML cells extracted and the CML bias in the circuit, the whole-circuit operating point
+met no Newton or gmin step at any corner and was found only by source stepping. For cal's first
+mismatch sample at tt source stepping failed too, and ngspice fell back to a transient of 10 us
+in steps of 100 ns, which ran past the bench's 45 minutes in the 2-core run of ``.ci/run``. The
+whole-circuit decks now put 1 Tohm from every node to vss (``.options rshunt=1e12``, 2 pA at
+vdd), with which true gmin stepping finds that sample's point, and bound the fallback to 200 ns
+of 1 ns steps (``optran 1 1 1 1n 200n 0``). Run alone from the same deck, with signoff's
+.spiceinit, the sample finished in about 16 min of one core either way, with the same searches,
+codes and cal_ok, and outputs within 4e-8 LSB of each other. On the second sample at tt, whose
+point source stepping finds, the shunt moved the output by at most 3e-5 LSB after calibration,
+with the same searches and codes (cal, tt, extracted array and cells).
+
 Figures before calibration from operating points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

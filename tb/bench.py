@@ -89,6 +89,8 @@ def whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, s
         includes(corner),
         logic,
         ".options klu",
+        # 1 Tohm from every node to vss, 2 pA at vdd: one mismatch sample met no gmin or source step without it
+        ".options rshunt=1e12",
         stim.supplies(),
         stim.dut(),
         loads or stim.loads(),
@@ -102,6 +104,8 @@ def whole_circuit(corner, name, logic, clock_start, codes, first, stop, saved, s
         f".tran {steps[0]:.3g} {stop:.6g} 0 {steps[1]:.3g}",
         ".control",
         *stim.run_options(),
+        # a failed operating point falls back to 200 ns of 1 ns steps, not ngspice's 10 us of 100 ns
+        "optran 1 1 1 1n 200n 0",
         "run",
         f"wrdata {name}_waves.txt {saved}",
         ".endc",
