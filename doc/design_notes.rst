@@ -431,6 +431,19 @@ codes and cal_ok, and outputs within 4e-8 LSB of each other. On the second sampl
 point source stepping finds, the shunt moved the output by at most 3e-5 LSB after calibration,
 with the same searches and codes (cal, tt, extracted array and cells).
 
+Where a calibration's time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A cal run at tt on one idle core took 1028 s with cal's largest step of 2 ns, 1040 s with 4 ns
+and 1044 s with 10 ns, with the same searches and codes, and top at tt took 24.4 CPU-min with
+1 ns and 23.9 with 2 ns, with the same codes, SFDR at both tones and power (``signoff sim
+signoff/zonetrim.toml top --corner tt`` on two copies of the project at the same time,
+extracted array and cells). The steps are set by the circuit's own edges, not by the largest
+step: in cal the parked calibration takes about 365 time points per 100 ns, about 73 a cycle of
+clk_cal, and the 370 ns with the sample clock running take about 1,700 per 100 ns, and each
+point costs about 69 ms, almost all of it device evaluation, so the stretch with the clock
+running is 39% of the run.
+
 Figures before calibration from operating points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
