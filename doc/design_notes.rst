@@ -442,7 +442,7 @@ extracted array and cells). The steps are set by the circuit's own edges, not by
 step: in cal the parked calibration takes about 365 time points per 100 ns, about 73 a cycle of
 clk_cal, and the 370 ns with the sample clock running take about 1,700 per 100 ns, and each
 point costs about 69 ms, almost all of it device evaluation, so the stretch with the clock
-running is 39% of the run.
+running is 42% of the points.
 
 Figures before calibration from operating points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
