@@ -66,7 +66,14 @@ means that everything that failed is on the list of open items, `signoff/pending
 
 ### Run times
 
-RUN_TIMES
+Every bench prints its own CPU time: `cpu_min` in the command log of a command bench and
+`ngspice_cpu_s` in the log of a plain deck, in its run folder under `build/signoff`. In a
+clean-clone run of `.ci/run` held to two cores (`taskset -c 0,1`), a cal sample took 15.3 to
+19.2 CPU-min (ss_cold, ff_hot and tt), a step run about 2.1, and a cmp_resolve run about 0.8;
+top at tt took 24.4 CPU-min in a separate `signoff sim` run. That run stopped when one cal sample
+ran past its time-out (see the design notes, Benches and simulation), so its totals are not a
+measure of `make test`; `make test` needs more than its budget of 190 CPU-min and the 2-core run
+more than 105 min, which the open items list as `cpu_budget`.
 
 ## Repository
 
