@@ -14,7 +14,7 @@ RTL := design/rtl/cal_ctrl.sv design/rtl/cal_cosim.sv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl logic sizing crossing late-iref load-mismatch test pytest signoff pending clean
+.PHONY: all netlists rtl logic sizing crossing late-iref load-mismatch data-timing test pytest signoff pending clean
 
 all: netlists rtl layout merged
 	signoff sim $(CONFIG) top --corner tt
@@ -89,11 +89,15 @@ crossing:
 	$(PYTHON) sizing/crossing.py
 
 # design review runs DR2, DR12
-late-iref: netlists rtl layout
+late-iref: netlists rtl layout merged
 	$(PYTHON) tb/record.py late_iref doc/late_iref.txt
 
-load-mismatch: netlists rtl layout
+load-mismatch: netlists rtl layout merged
 	$(PYTHON) tb/record.py load_mismatch doc/load_mismatch.txt
+
+# setup and hold of d[5:0] for the datasheet
+data-timing: netlists rtl layout merged
+	$(PYTHON) tb/record.py data_timing doc/data_timing.txt ss_cold ff_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -33,7 +33,7 @@ Ports
    * - d[5:0]
      - input
      - data word at CMOS levels, launched on the falling edge of clk_p and taken on the rising
-       edge
+       edge, with the setup and hold times of Conditions of use
    * - clk_p, clk_n
      - input
      - 500 MHz differential clock at CML levels, each side from vdd to vdd - 0.4 V
@@ -77,6 +77,38 @@ Conditions of use
      - one res_generic_po of 100 ohm (20 um wide, 41.5 um long) from each output to vdd and
        1 pF per side for the filter input. Narrower loads add their mismatch to the trim range
        in each order.
+
+Each bit of d[5:0] must cross vdd/2 at its pin a setup time or more before the rising crossing
+of clk_p and clk_n, and hold until a hold time after it. A negative hold time allows a change
+before the crossing. A data edge later than the setup time is taken wrongly, with codes up to
+63 LSB off. A source that launches d[5:0] on the falling crossing has 1 ns less the setup time,
+0.71 ns at ss_cold, to bring its edges to the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setup time
+     - setup with wrong codes
+     - hold time
+     - hold with wrong codes
+   * - ss_cold
+     - 0.290 ns
+     - 0.265 ns
+     - -0.067 ns
+     - -0.090 ns
+   * - ff_hot
+     - 0.134 ns
+     - 0.104 ns
+     - 0.014 ns
+     - -0.007 ns
+
+The figures come from ``make data-timing``, whose table is committed beside this datasheet: the
+step bench with its data edges moved in 50 ps steps at the inputs of its
+sky130_fd_sc_hd__buf_1 drivers, whole circuit with the extracted array, CML cells and
+comparator, the logic in its state after done, every trim at c = 0 and no mismatch. A time is
+the smallest margin at which that change and every larger one took the right code, and the
+next column gives the largest margin that took a wrong one.
 
 The inputs must arrive in this order:
 
@@ -157,6 +189,16 @@ range), the cell gives the range of every value that they printed. The comparato
 an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
 silent in transient.
 
+The SFDR figures of the whole circuit and of the model are those of the coherent 64-sample
+vector code[n] = round(31.5 + 31.5 sin(2 pi k n / 64 + pi / 64)), at the tones k that each row
+or curve names. A tone of another phase or amplitude has other
+quantization spurs, and a full-scale tone of phase 0 gives a lower figure. Held for one period
+each, the ideal codes of this vector give 47.7 dB at 7/64 fs and 47.2 dB at 25/64 fs, and those
+of the tone of phase 0 give 43.1 dB and 41.1 dB (the staircase SFDR of the measurement code,
+tb/measure.py, on ideal levels). top, step and cal_proof run without mismatch, so top's INL on
+its 64-code ramp leaves out the mismatch that calibration leaves behind. The cal runs, at two
+mismatch samples a corner, give the INL at the measured codes with it.
+
 .. include:: datasheet_figures.rst
 
 Curves
@@ -167,12 +209,13 @@ Curves
    INL and DNL against code at tt. The legend names the model's bands before and after
    calibration, each bounding 95% of the 200 mismatch draws of sample 1 (model at tt), and the
    black line is the whole circuit after calibration on its 64-code ramp (top at tt, whole
-   circuit with the extracted array).
+   circuit with the extracted array, no mismatch).
 
 .. figure:: spectrum_7.png
 
-   Spectrum of the coherent 64-sample tone at 7/64 fs after calibration at each corner, over the
-   last 64 clock periods resampled to 32 points a period (top, whole circuit, extracted array).
+   Spectrum of the coherent 64-sample vector code[n] = round(31.5 + 31.5 sin(2 pi 7 n / 64 +
+   pi / 64)) after calibration at each corner, over the last 64 clock periods resampled to 32
+   points a period (top, whole circuit, extracted array, no mismatch).
 
 .. figure:: step.png
 
@@ -188,7 +231,8 @@ Curves
 
    SFDR against tone frequency for every odd k to 25, 5th percentile of the model's 200 draws of
    sample 1 at each corner, before and after calibration, with the share of draws at 40 dB or
-   more at every tone (model).
+   more at every tone (model). Each tone is the vector code[n] = round(31.5 + 31.5 sin(2 pi k n /
+   64 + pi / 64)).
 
 .. figure:: dac_array_layout.png
 

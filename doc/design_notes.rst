@@ -214,6 +214,19 @@ took every toggle of d[5:0] during calibration, and a running clock moved the ou
 0.070 LSB (top, ff_hot, schematic). The datapath bench decodes every count of unary cells
 before cal_busy rises, codes 21 and 42 included, with no code error at ss_cold.
 
+Setup and hold of d[5:0]
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+d[5:0] pass a kit inverter, their input MUX and the decoder or its matching delay buffers before
+the flip-flops, while the clock passes only its receiver and tree, so the flip-flops take the
+data before the clock crossing at the pins. The datasheet had said only that d[5:0] is launched
+on the falling edge and taken on the rising edge, which left a user to assume the whole half
+period. The step bench with its data edges moved in 50 ps steps (``make data-timing``, whole
+circuit with the extracted array and cells, no mismatch) took every code right with a setup of
+0.290 ns at ss_cold and 0.134 ns at ff_hot and took codes up to 63 LSB off at 0.265 ns and
+0.104 ns. The hold times are -0.067 ns and 0.014 ns. The datasheet now gives both in its
+conditions of use, and the circuit is unchanged.
+
 Drawn unit cells
 ~~~~~~~~~~~~~~~~
 
@@ -475,3 +488,16 @@ a", or on a model warning, and the command benches make the same checks on each 
 Every bench prints its own CPU time: the command benches from Python's resource module over
 their child processes, and the plain decks from the ngspice process's own counters, read at the
 end of the control block.
+
+Datasheet
+---------
+
+Test vector of the SFDR figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet gave its SFDR figures without their test vector. The project's vector,
+code[n] = round(31.5 + 31.5 sin(2 pi k n / 64 + pi / 64)), has its ideal codes alone at 47.7 dB
+at 7/64 fs, where a full-scale tone of phase 0 gives 43.1 dB (the staircase SFDR of
+tb/measure.py on ideal levels), so a user who played the tone of phase 0 would have measured
+about 4.6 dB less than the datasheet. The datasheet now gives the vector in Characteristics and
+in the captions of the SFDR curves, and says that top runs without mismatch.
