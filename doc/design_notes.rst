@@ -478,6 +478,16 @@ the current was still 0.6 mA short of full scale 21 ns after enable in the first
 step deck parks the sample clock for 78 ns after enable, and in the whole circuit the cells are
 enabled at done, 280 ns before the ramp.
 
+Time-out of the logic flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow script stopped the stock flow of cal_ctrl after 10 minutes. Alone the flow took 7.9 min
+(``make flow``), with 120 s of CPU time in global routing and 262 s in detailed routing. In an
+8-core run of ``.ci/run``, beside seven ngspice runs, the same steps took 150 s and 335 s, the
+flow passed 10 minutes in its last step, and every row of the flow gave no value. The flow's
+time-out is now 25 minutes and the bench's 30. The run alone gave the same slacks, area and
+route violations as the flow's earlier runs.
+
 Checks of every run
 ~~~~~~~~~~~~~~~~~~~
 

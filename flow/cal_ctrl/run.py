@@ -17,7 +17,7 @@ DESIGN = "cal_ctrl"
 PLATFORM = "sky130hd"
 CORES = 1
 
-FLOW_MINUTES = 10
+FLOW_MINUTES = 25
 STA_MINUTES = 1
 
 SLACK = re.compile(r"^\s*(\S+)\s+slack\s+\((?:MET|VIOLATED)\)\s*$", re.MULTILINE)
