@@ -502,6 +502,19 @@ end of the control block.
 Datasheet
 ---------
 
+Figures of an earlier design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table of figures had been written by ``make datasheet`` from the clean-clone run made before
+the CML bias that follows the load resistor, the drawn CML cells and the drawn comparator, and
+the README's results were empty. Its supply power of 46.41 mW at tt, 43.92 mW at ss_cold and
+49.07 mW at ff_hot scaled with vdd alone, as tails mirrored from iref did. The CML tail current
+now follows vdd over the load resistor, so the power follows vdd squared over the resistor's
+corner, and the clean-clone run of the present design gives 46.66 mW, 40.00 mW and 55.36 mW
+(top, whole circuit with the extracted array and cells, ``.ci/run`` on 8 cores). The table, its
+curves and the README's results are written again by ``make datasheet`` from that run, in which
+every row's runs completed.
+
 Test vector of the SFDR figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
