@@ -182,6 +182,8 @@ block run of the extracted array with the schematics of its bias generator and g
 with the switch gates held at CML levels by ideal sources. The figures of cal_proof before
 calibration are of this kind, from an operating point at every code, and its SFDR before
 calibration is the spectrum of a staircase that holds each code's settled level for one period.
+"extracted cells" is a block run of the extracted comparator or CML cells, with their parallel
+fingers joined and every other block as schematic.
 "schematic" is a block run of schematics, and "model" is the real-number model, whose
 parameters come from block runs made in the same run at the same corner and mismatch sample.
 Where a corner holds several runs (two mismatch samples, or both ends of the temperature

@@ -218,14 +218,14 @@ Setup and hold of d[5:0]
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 d[5:0] pass a kit inverter, their input MUX and the decoder or its matching delay buffers before
-the flip-flops, while the clock passes only its receiver and tree, so the flip-flops take the
-data before the clock crossing at the pins. The datasheet had said only that d[5:0] is launched
-on the falling edge and taken on the rising edge, which left a user to assume the whole half
-period. The step bench with its data edges moved in 50 ps steps (``make data-timing``, whole
-circuit with the extracted array and cells, no mismatch) took every code right with a setup of
-0.290 ns at ss_cold and 0.134 ns at ff_hot and took codes up to 63 LSB off at 0.265 ns and
-0.104 ns. The hold times are -0.067 ns and 0.014 ns. The datasheet now gives both in its
-conditions of use, and the circuit is unchanged.
+the flip-flops, while the clock passes two unit buffers, its receiver and a leaf, so the
+flip-flops take the data before the clock crossing at the pins. The datasheet had said only that
+d[5:0] is launched on the falling edge and taken on the rising edge, which left a user to assume
+the whole half period. The step bench with its data edges moved in 50 ps steps (``make
+data-timing``, whole circuit with the extracted array and cells, no mismatch) took every code
+right with a setup of 0.290 ns at ss_cold and 0.134 ns at ff_hot and took codes up to 63 LSB off
+at 0.265 ns and 0.104 ns. The hold times are -0.067 ns and 0.014 ns. The datasheet now gives
+both in its conditions of use, and the circuit is unchanged.
 
 Drawn unit cells
 ~~~~~~~~~~~~~~~~

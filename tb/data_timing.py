@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 
-import math
-
 import bench
 import measure
 import stimulus as stim
@@ -28,7 +26,7 @@ HOLD_NS = [round(0.2 - 0.05 * step, 2) for step in range(23)]
 READ_WINDOW = (1.5e-9, 1.95e-9)
 BITS = [f"v(d{bit})" for bit in range(6)]
 SAVED = ["i(vammp)", "i(vammn)", "v(clk_p)", "v(clk_n)", *BITS]
-MINUTES = 30
+MINUTES = 20
 
 
 class TimingError(RuntimeError):
@@ -159,8 +157,8 @@ def judge(time, bits, clock, differential, changes, edges, half):
         error = codes[edge] - expected[edge]
         rows.append({"kind": kind, "offset_ns": offset, "code": code, "edge": edge, "margin_ns": margin * 1e9,
                      "expected": expected[edge], "read": codes[edge], "right": abs(error) < 0.5})
-    strays = [index for index in range(edges) if abs(codes[index] - expected[index]) >= 0.5
-              and index not in [row["edge"] for row in rows]]
+    judged = {row["edge"] for row in rows}
+    strays = [index for index in range(edges) if index not in judged and abs(codes[index] - expected[index]) >= 0.5]
     return rows, strays
 
 

@@ -14,6 +14,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 EXTRACTED = "whole circuit, extracted array"
 ARRAY = "extracted array"
 SCHEMATIC = "schematic"
+CELLS = "extracted cells"
 MODEL = "model"
 
 # runs that print a figure
@@ -59,10 +60,10 @@ FIGURES = [
     ("Supply and calibration", "Supply power at 500 MS/s", "top", "power_mw", "mW", EXTRACTED, EVERY),
     ("Supply and calibration", "Reset release to done", "top", "done_us", "us", EXTRACTED, EVERY),
     ("Supply and calibration", "cal_ok pin after done", "top", "cal_ok_pin", "", EXTRACTED, EVERY),
-    ("Supply and calibration", "Comparator input-referred noise sigma, estimate from .noise", "cal", "cmp_noise_uv", "uV", SCHEMATIC, EVERY),
-    ("Supply and calibration", "Comparator input-referred offset sigma, 16 copies", "model", "cmp_offset_sigma_mv", "mV", SCHEMATIC, EVERY),
-    ("Supply and calibration", "Comparator supply current while strobing", "cmp_zero", "cmp_current_ma", "mA", SCHEMATIC, EVERY),
-    ("Blocks", "CML differential swing of the unit MUX and latch in every state, -40 C and 85 C", "cml_op", "swing_v", "V", SCHEMATIC, EVERY_TEMPERATURE),
+    ("Supply and calibration", "Comparator input-referred noise sigma, estimate from .noise", "cal", "cmp_noise_uv", "uV", CELLS, EVERY),
+    ("Supply and calibration", "Comparator input-referred offset sigma, 16 copies", "model", "cmp_offset_sigma_mv", "mV", CELLS, EVERY),
+    ("Supply and calibration", "Comparator supply current while strobing", "cmp_zero", "cmp_current_ma", "mA", CELLS, EVERY),
+    ("Blocks", "CML differential swing of the unit MUX and latch in every state, -40 C and 85 C", "cml_op", "swing_v", "V", CELLS, EVERY_TEMPERATURE),
     ("Blocks", "Phase margin of the CML bias loop, -40 C and 85 C", "cml_bias_loop", "phase_margin_deg", "deg", SCHEMATIC, EVERY_TEMPERATURE),
     ("Blocks", "Unity-gain frequency of the CML bias loop, -40 C and 85 C", "cml_bias_loop", "unity_mhz", "MHz", SCHEMATIC, EVERY_TEMPERATURE),
     ("Blocks", "Current of the off switches against full scale, larger of codes 0 and 63", "array_dc", "sw_off_pct", "%", ARRAY, EXTREMES),

@@ -283,7 +283,8 @@ def test_every_figure_of_the_datasheet_has_its_runs():
     names = [(bench, name) for _, _, bench, name, _, _, _ in datasheet_table.FIGURES]
     assert len(names) == len(set(names))
     for _, _, _, _, _, source, runs in datasheet_table.FIGURES:
-        assert source in (datasheet_table.EXTRACTED, datasheet_table.ARRAY, datasheet_table.SCHEMATIC, datasheet_table.MODEL)
+        assert source in (datasheet_table.EXTRACTED, datasheet_table.ARRAY, datasheet_table.CELLS, datasheet_table.SCHEMATIC,
+                          datasheet_table.MODEL)
         assert runs
 
 
