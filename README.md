@@ -135,24 +135,24 @@ measure of `make test`; `make test` needs more than its budget of 190 CPU-min an
 more than 105 min, which the open items list as `cpu_budget`.
 
 The datasheet's table of figures and the results above come from a clean-clone run of
-`.ci/run` on 8 cores, with `signoff run -j 8`, which took 50.3 min and 279.5 CPU-min and ended
-every configuration with SIGNOFF PASS. Its benches took these CPU times, summed over their runs
-from the logs in `build/signoff`:
+`.ci/run` in a temporary folder on 8 cores, with `signoff run -j 8`, which took 46.7 min and
+265.4 CPU-min and ended every configuration with SIGNOFF PASS. Its benches took these CPU times,
+summed over their runs from the logs in `build/signoff`:
 
 | configuration | bench | runs | CPU-min |
 |---|---|---|---|
-| zonetrim | cal | 6 | 105.9 (16.7 to 18.3 a run) |
-| zonetrim | top | 3 | 75.1 (24.3 to 25.6 a run) |
-| zonetrim | cal_proof | 1 | 20.1 |
-| zonetrim | datapath | 2 | 13.8 |
-| zonetrim | model | 6 | 12.9 |
-| zonetrim | flow | 1 | 8.8 |
+| zonetrim | cal | 6 | 97.2 (15.1 to 16.9 a run) |
+| zonetrim | top | 3 | 70.3 (22.4 to 24.1 a run) |
+| zonetrim | cal_proof | 1 | 18.4 |
+| zonetrim | model | 6 | 13.4 |
+| zonetrim | datapath | 2 | 12.7 |
+| zonetrim | flow | 1 | 9.3 |
 | zonetrim | step | 2 | 4.5 |
-| zonetrim | cmp_zero, trim_step, array_dc, array_mc, cml_op, cmp_noise, cml_bias_loop, logic | 34 | 4.4 |
-| zonetrim | the four planted faults (model, step and logic runs) | 15 | 26.5 |
-| cal_cmp | cmp_resolve | 6 | 4.8 |
+| zonetrim | cmp_zero, trim_step, array_dc, array_mc, cml_op, cmp_noise, cml_bias_loop, logic | 34 | 4.0 |
+| zonetrim | the four planted faults (model, step and logic runs) | 15 | 28.4 |
+| cal_cmp | cmp_resolve | 6 | 4.5 |
 | cml_mux | mux_toggle | 6 | 0.8 |
-| dac_array | array_step | 2 | 0.5 |
+| dac_array | array_step | 2 | 0.4 |
 | cml_buf | buf_toggle | 6 | 0.4 |
 
 ## Repository
