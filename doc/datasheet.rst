@@ -79,10 +79,11 @@ Conditions of use
        in each order.
 
 Each bit of d[5:0] must cross vdd/2 at its pin a setup time or more before the rising crossing
-of clk_p and clk_n, and hold until a hold time after it. A negative hold time allows a change
+of clk_p and clk_n, and hold until a hold time after it. The setup time counts from the latest
+bit that changes and the hold time from the earliest. A negative hold time allows a change
 before the crossing. A data edge later than the setup time is taken wrongly, with codes up to
 63 LSB off. A source that launches d[5:0] on the falling crossing has 1 ns less the setup time,
-0.71 ns at ss_cold, to bring its edges to the pins.
+0.585 ns at ss_cold, to bring its edges to the pins.
 
 .. list-table::
    :header-rows: 1
@@ -93,22 +94,26 @@ before the crossing. A data edge later than the setup time is taken wrongly, wit
      - hold time
      - hold with wrong codes
    * - ss_cold
-     - 0.290 ns
-     - 0.265 ns
-     - -0.067 ns
+     - 0.415 ns
+     - 0.365 ns
+     - -0.041 ns
      - -0.090 ns
    * - ff_hot
-     - 0.134 ns
-     - 0.104 ns
-     - 0.014 ns
+     - 0.233 ns
+     - 0.184 ns
+     - 0.043 ns
      - -0.007 ns
 
 The figures come from ``make data-timing``, whose table is committed beside this datasheet: the
 step bench with its data edges moved in 50 ps steps at the inputs of its
 sky130_fd_sc_hd__buf_1 drivers, whole circuit with the extracted array, CML cells and
-comparator, the logic in its state after done, every trim at c = 0 and no mismatch. A time is
-the smallest margin at which that change and every larger one took the right code, and the
-next column gives the largest margin that took a wrong one.
+comparator, the logic in its state after done, every trim at c = 0 and no mismatch. At each
+offset, 57 codes take every change of d[5:3] between two of its eight values while d[2:0]
+swings between 0 and 7, and every change lies that offset from its clock edge. Changes are
+sorted by the direction of the bit that sets their margin. A direction's time is the smallest
+margin of an offset at which all its changes took their codes, as they did at every larger
+margin. The table gives the larger of the two directions' times, and the next column the largest
+margin at which any change took a wrong code.
 
 The inputs must arrive in this order:
 

@@ -221,11 +221,29 @@ d[5:0] pass a kit inverter, their input MUX and the decoder or its matching dela
 the flip-flops, while the clock passes two unit buffers, its receiver and a leaf, so the
 flip-flops take the data before the clock crossing at the pins. The datasheet had said only that
 d[5:0] is launched on the falling edge and taken on the rising edge, which left a user to assume
-the whole half period. The step bench with its data edges moved in 50 ps steps (``make
-data-timing``, whole circuit with the extracted array and cells, no mismatch) took every code
-right with a setup of 0.290 ns at ss_cold and 0.134 ns at ff_hot and took codes up to 63 LSB off
-at 0.265 ns and 0.104 ns. The hold times are -0.067 ns and 0.014 ns. The datasheet now gives
-both in its conditions of use, and the circuit is unchanged.
+the whole half period, so it gives setup and hold times from the step bench with its data edges
+moved in 50 ps steps (``make data-timing``, whole circuit with the extracted array and cells, no
+mismatch).
+
+That run first moved all six bits together between 0 and 63, and gave setup times of 0.290 ns
+at ss_cold and 0.134 ns at ff_hot, which are too short for many changes of the unary bits. Each
+second-level MUX of the decoder selects with d5, through delay5a or delay5b, between a
+first-level term and d5 itself, while dec3 is a buffer of d5. Where d5 moves and the input
+selected before the change holds still, as or43 does in dec4 from 56 to 31 and in dec0 from 0 to
+39, the MUX output can move only through its select, which is slower than its data inputs. dec3
+is not held back, so the unary lines split at the flip-flops. With all six bits moving together,
+the selected input always moved with the select. The first run also took its time from one list
+of rising and falling changes, so the 0.134 ns at ff_hot was the margin of a falling change at
+which no rising change had been run.
+
+The run now plays, at each offset, 57 codes that take every change of d[5:3] between two of its
+eight values while d[2:0] swings between 0 and 7, and each direction of the bit that sets the
+margin has its own time. A direction's time is taken over whole offsets, because the margins of
+one offset spread by about 1 ps and a right change there can lie just above a wrong one. At
+ss_cold, 12 of the 37 changes whose latest bit rises took wrong codes at 0.290 ns (0 to 39 read
+as 15, 55 to 24 as 48), and at ff_hot 12 did at 0.154 ns. The setup times are now 0.415 ns at
+ss_cold and 0.233 ns at ff_hot, with wrong codes at 0.365 ns and 0.184 ns, and the hold times
+-0.041 ns and 0.043 ns. The datasheet gives these figures, and the circuit is unchanged.
 
 Drawn unit cells
 ~~~~~~~~~~~~~~~~
