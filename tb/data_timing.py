@@ -204,7 +204,7 @@ def judge(time, pins, clock, differential, changes, edges, half):
     A setup change is judged at the edge that must take it, and its margin runs from the latest
     changing bit's crossing to that edge's clock crossing. A hold change is judged at the edge
     that must not take it, and its margin runs from the clock crossing to the earliest changing
-    bit's crossing. latest names the direction of the bit that sets the margin.
+    bit's crossing. deciding names the direction of the bit that sets the margin.
     """
     crossings = clock_crossings(time, clock, edges)
     codes = read_codes(time, differential, crossings)
@@ -220,14 +220,14 @@ def judge(time, pins, clock, differential, changes, edges, half):
             arrivals.append((measure.first_crossing(time, pins[bit], half, 1 if rising else -1, change.time),
                              "rise" if rising else "fall"))
         if change.kind == "hold":
-            arrival, latest = min(arrivals)
+            arrival, deciding = min(arrivals)
             margin = arrival - crossings[change.edge]
         else:
-            arrival, latest = max(arrivals)
+            arrival, deciding = max(arrivals)
             margin = crossings[change.edge] - arrival
         error = codes[change.edge] - expected[change.edge]
         rows.append({"kind": change.kind, "offset_ns": change.offset, "before": change.before, "code": change.code,
-                     "edge": change.edge, "latest": latest, "margin_ns": margin * 1e9, "expected": expected[change.edge],
+                     "edge": change.edge, "deciding": deciding, "margin_ns": margin * 1e9, "expected": expected[change.edge],
                      "read": codes[change.edge], "right": abs(error) < 0.5})
     judged = {row["edge"] for row in rows}
     strays = [index for index in range(edges) if index not in judged and abs(codes[index] - expected[index]) >= 0.5]
@@ -252,7 +252,7 @@ def direction_limit(tests):
 
 
 def limit(rows, kind):
-    """(time, largest wrong margin) of kind, and the time of each direction of the latest bit.
+    """(time, largest wrong margin) of kind, and the time of each direction of the deciding bit.
 
     The time is the larger of the two directions' times, so every change of either direction
     took its code at that margin or more, and each direction was run at or below it. The largest
@@ -263,7 +263,7 @@ def limit(rows, kind):
         raise TimingError(f"no {kind} changes")
     each = {}
     for direction in ("rise", "fall"):
-        chosen = [row for row in tests if row["latest"] == direction]
+        chosen = [row for row in tests if row["deciding"] == direction]
         if not chosen:
             raise TimingError(f"no {kind} change whose {'latest' if kind == 'setup' else 'earliest'} bit is a {direction}")
         each[direction] = direction_limit(chosen)
@@ -273,19 +273,19 @@ def limit(rows, kind):
 
 
 def summary(rows):
-    """Rows of the committed table: one for each run and direction of the latest bit, and one for each shown miss."""
+    """Rows of the committed table: one for each run and direction of the deciding bit, and one for each shown miss."""
     groups = {}
     for row in rows:
         if row["kind"] != "reference":
-            groups.setdefault((row["kind"], row["offset_ns"], row["latest"]), []).append(row)
-    lines = ["test kind offset_ns latest changes margin_min_ns margin_max_ns wrong"]
-    misses = ["test miss kind offset_ns latest from to margin_ns read"]
-    for (kind, offset, latest), group in groups.items():
+            groups.setdefault((row["kind"], row["offset_ns"], row["deciding"]), []).append(row)
+    lines = ["test kind offset_ns deciding changes margin_min_ns margin_max_ns wrong"]
+    misses = ["test miss kind offset_ns deciding from to margin_ns read"]
+    for (kind, offset, deciding), group in groups.items():
         margins = [row["margin_ns"] for row in group]
         wrong = [row for row in group if not row["right"]]
-        lines.append(f"test {kind} {offset:g} {latest} {len(group)} {min(margins):.3f} {max(margins):.3f} {len(wrong)}")
+        lines.append(f"test {kind} {offset:g} {deciding} {len(group)} {min(margins):.3f} {max(margins):.3f} {len(wrong)}")
         if wrong and len(wrong) < len(group):
-            misses += [f"test miss {kind} {offset:g} {latest} {row['before']} {row['code']} {row['margin_ns']:.3f} "
+            misses += [f"test miss {kind} {offset:g} {deciding} {row['before']} {row['code']} {row['margin_ns']:.3f} "
                        f"{row['read']:.2f}" for row in wrong]
     return lines + (misses if len(misses) > 1 else [])
 
@@ -318,9 +318,9 @@ def main(corner):
         futures = [pool.submit(run_part, corner, number, runs) for number, runs in enumerate(decks)]
         rows = [row for future in futures for row in future.result()]
 
-    print("change kind offset_ns from to edge latest margin_ns expected read right")
+    print("change kind offset_ns from to edge deciding margin_ns expected read right")
     for row in rows:
-        print(f"change {row['kind']} {row['offset_ns']:g} {row['before']} {row['code']} {row['edge']} {row['latest']} "
+        print(f"change {row['kind']} {row['offset_ns']:g} {row['before']} {row['code']} {row['edge']} {row['deciding']} "
               f"{row['margin_ns']:.3f} {row['expected']} {row['read']:.2f} {'yes' if row['right'] else 'no'}")
     print("\n".join(summary(rows)))
 

@@ -190,9 +190,9 @@ def test_setup_is_the_larger_time_of_the_two_directions(slow):
     fast = "fall" if slow == "rise" else "rise"
     assert each == pytest.approx({slow: 0.51, fast: 0.53}, abs=1e-3)
     assert (right, wrong) == pytest.approx((0.53, 0.48), abs=1e-3)
-    latest = {(row["before"], row["code"]): row["latest"] for row in rows if row["kind"] == "setup"}
-    assert latest[(0, 63)] == "rise" and latest[(63, 8)] == "fall"
-    assert latest[(8, 55)] == slow
+    deciding = {(row["before"], row["code"]): row["deciding"] for row in rows if row["kind"] == "setup"}
+    assert deciding[(0, 63)] == "rise" and deciding[(63, 8)] == "fall"
+    assert deciding[(8, 55)] == slow
 
 
 @pytest.mark.parametrize("slow", ["rise", "fall"])
@@ -201,7 +201,7 @@ def test_hold_takes_the_earliest_bit_of_each_change(slow):
     rows, _ = judged(0.05e-9, 0.2e-9, HOLD_RUNS, delays=delays)
     fast = "fall" if slow == "rise" else "rise"
     mixed = [row for row in rows if row["kind"] == "hold" and (row["before"], row["code"]) == (8, 55)]
-    assert {row["latest"] for row in mixed} == {fast}
+    assert {row["deciding"] for row in mixed} == {fast}
     assert [row["margin_ns"] for row in mixed] == pytest.approx([offset + 0.12 for offset in data_timing.HOLD_NS],
                                                                 abs=1e-3)
 
@@ -217,8 +217,8 @@ def test_a_bit_that_does_not_move_sets_no_margin():
 
 
 def limit_rows(entries):
-    return [{"kind": "setup", "latest": latest, "offset_ns": offset, "margin_ns": margin, "right": right}
-            for latest, offset, margin, right in entries]
+    return [{"kind": "setup", "deciding": deciding, "offset_ns": offset, "margin_ns": margin, "right": right}
+            for deciding, offset, margin, right in entries]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -249,11 +249,11 @@ def test_limit_needs_both_directions_and_a_right_largest_margin():
 
 
 def test_summary_lists_the_misses_of_partly_wrong_runs():
-    rows = [{"kind": "setup", "offset_ns": 0.5, "latest": "rise", "before": 0, "code": 39, "margin_ns": 0.31,
+    rows = [{"kind": "setup", "offset_ns": 0.5, "deciding": "rise", "before": 0, "code": 39, "margin_ns": 0.31,
              "read": 15.0, "right": False},
-            {"kind": "setup", "offset_ns": 0.5, "latest": "rise", "before": 39, "code": 8, "margin_ns": 0.312,
+            {"kind": "setup", "offset_ns": 0.5, "deciding": "rise", "before": 39, "code": 8, "margin_ns": 0.312,
              "read": 8.0, "right": True},
-            {"kind": "setup", "offset_ns": 0.3, "latest": "rise", "before": 0, "code": 39, "margin_ns": 0.11,
+            {"kind": "setup", "offset_ns": 0.3, "deciding": "rise", "before": 0, "code": 39, "margin_ns": 0.11,
              "read": 7.0, "right": False}]
     lines = data_timing.summary(rows)
     assert lines[1:3] == ["test setup 0.5 rise 2 0.310 0.312 1", "test setup 0.3 rise 1 0.110 0.110 1"]

@@ -120,7 +120,7 @@ means that everything that failed is on the list of open items, `signoff/pending
 | `make logic` | runs the logic bench outside signoff into `build/logic` |
 | `make flow` | runs the OpenROAD flow of cal_ctrl into `build/flow` |
 | `make late-iref`, `make load-mismatch` | run the recorded whole-circuit cases of the design review into `doc/late_iref.txt` and `doc/load_mismatch.txt` |
-| `make data-timing` | runs the step bench with its data edges moved at ss_cold and ff_hot into `doc/data_timing.txt`, the setup and hold of d[5:0]; six decks a corner run side by side, 71.2 and 69.2 CPU-min at ss_cold and ff_hot, 19 min on 8 cores |
+| `make data-timing` | runs the step bench with its data edges moved at ss_cold and ff_hot into `doc/data_timing.txt`, the setup and hold of d[5:0] (whole circuit with the extracted array, CML cells and comparator, no mismatch); six decks a corner run side by side, 67.1 and 65.3 CPU-min at ss_cold and ff_hot, 17 min on 8 cores |
 | `make datasheet` | after `make test`, draws the datasheet's curves, writes its table of figures and the results above from `build/signoff/zonetrim` |
 
 ### Run times
